@@ -1,0 +1,34 @@
+* inductively degenerated cascode lna, notch network at the cascode node
+.subckt lna gate source cascode notch lna_out cascode_gate bias_gate vdd vss
+
+* input
+* dc block, about 6x the gate-source total so its corner barely moves the match
+xcdc gate g1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* gate bias, 56 kohm keeps its noise under 0.05 dB
+xrb bias_gate g1 vss sky130_fd_pr__res_high_po w=0.35 l=60
+* extra gate-source capacitance, keeps lg near 10 nH and ls near 0.6 nH
+xcgs g1 source sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* gain device, 3 mA, 2 um fingers to keep the gate resistance near 2 ohm
+xm1 cascode g1 source vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.8 ps=224.4
+
+* cascode, gm2 near 35 mS sets x = gm2 w l2 near 1.2
+xm2 lna_out cascode_gate cascode vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.8 ps=224.4
+
+* notch capacitors
+* c_b brings c_par to about 4.2 pF, so l2 resonates it at 2.44 GHz
+xcb cascode vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+* c3 with m3's drain gives c_eq near 3.2 pF, series zero at 1.84 GHz
+xc3 notch vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+
+* load
+* tank mim with ld near 1.2 nH
+xcl lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* low-gain feed, sets the step by passives
+xclg cascode lna_out sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
+
+* wire loads
+cw_cascode cascode vss 20f
+cw_notch notch vss 15f
+cw_lna_out lna_out vss 20f
+.ends lna

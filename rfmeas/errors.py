@@ -1,0 +1,2 @@
+class MeasurementError(ValueError):
+    """A simulator output file or a measurement input cannot give a figure."""

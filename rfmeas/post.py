@@ -1,0 +1,121 @@
+"""Figures of the front end's benches, from the vectors each deck writes.
+
+Run as ``python3 -m rfmeas.post BENCH [FOLDER]`` after the deck, in the run
+folder named by SIGNOFF_DIR unless FOLDER is given. Each figure is printed as
+``name = value``.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rfmeas.errors import MeasurementError
+from rfmeas.rf import noise_figure_db, value_at, worst_s11_db
+from rfmeas.stability import mu_min, s_from_y
+from rfmeas.tone import tone_amplitude
+from rfmeas.wrdata import need, read_wrdata
+
+F_WANTED = 2.44e9
+F_IMAGE = 1.84e9
+F_LO = 2.14e9
+F_IF = 0.30e9
+
+# available rf amplitude of each conversion run, half the source's open-circuit peak
+AVAILABLE = {
+    "hg_wanted": 1e-3,
+    "hg_image": 1e-3,
+    "hg_strong": 2e-3,
+    "lg_wanted": 10e-3,
+    "lg_image": 10e-3,
+}
+WINDOW = (30e-9, 80e-9)
+LATE_WINDOW = (50e-9, 100e-9)
+
+
+def db(x):
+    return 20.0 * math.log10(x)
+
+
+def emit(name, value, digits=4):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not a finite number ({value})")
+    print(f"{name} = {value:.{digits}f}")
+
+
+def if_gain_db(folder, run, window=WINDOW):
+    data = read_wrdata(folder / f"{run}.txt")
+    t = need(data, "time")
+    v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
+    return db(tone_amplitude(t, v_if, F_IF, *window) / AVAILABLE[run])
+
+
+def conversion(folder):
+    cg_hg = if_gain_db(folder, "hg_wanted")
+    cg_late = if_gain_db(folder, "hg_wanted", LATE_WINDOW)
+    cg_image = if_gain_db(folder, "hg_image")
+    cg_strong = if_gain_db(folder, "hg_strong")
+    cg_lg = if_gain_db(folder, "lg_wanted")
+    cg_lg_image = if_gain_db(folder, "lg_image")
+
+    wanted = read_wrdata(folder / "hg_wanted.txt")
+    t = need(wanted, "time")
+    v_mix = need(wanted, "v(xfe.mix_p)") - need(wanted, "v(xfe.mix_n)")
+    lo_residue = tone_amplitude(t, v_mix, F_LO, *WINDOW)
+
+    # mean supply current over the window, iref included, lo drive excluded
+    inside = (t >= WINDOW[0]) & (t <= WINDOW[1])
+    supply = -need(wanted, "i(vdd)")[inside]
+    volts = need(wanted, "v(vdd)")[inside]
+    power = np.trapezoid(supply * volts, t[inside]) / (t[inside][-1] - t[inside][0])
+
+    rejection_hg = cg_hg - cg_image
+    rejection_lg = cg_lg - cg_lg_image
+    emit("cg_hg_db", cg_hg)
+    emit("cg_image_db", cg_image)
+    emit("cg_lg_db", cg_lg)
+    emit("cg_lg_image_db", cg_lg_image)
+    emit("image_rejection_hg_db", rejection_hg)
+    emit("image_rejection_lg_db", rejection_lg)
+    emit("image_rejection_db", min(rejection_hg, rejection_lg))
+    emit("gain_step_db", cg_hg - cg_lg)
+    emit("power_mw", power * 1e3)
+    emit("cg_strong_db", cg_strong)
+    emit("cg_compression_db", abs(cg_hg - cg_strong))
+    emit("cg_window_shift_db", abs(cg_late - cg_hg))
+    emit("lo_residue_mv", lo_residue * 1e3)
+
+
+def conversion_mismatch(folder):
+    emit("cg_hg_db", if_gain_db(folder, "hg_wanted"))
+
+
+BENCHES = {
+    "conversion": conversion,
+    "conversion_mismatch": conversion_mismatch,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m rfmeas.post {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    if len(argv) == 3:
+        folder = Path(argv[2])
+    elif os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        print("rfmeas.post: no run folder (SIGNOFF_DIR is not set)", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasurementError as error:
+        print(f"rfmeas.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
