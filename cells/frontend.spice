@@ -19,13 +19,13 @@ cp_source source vss 100f
 
 * notch coil with its feed wiring on both sides
 rw_cascode cascode cascode_coil 0.25
-xl2 cascode_coil notch_coil coil l=2.33n q=10
+xl2 cascode_coil notch_coil coil l=2.7n q=10
 rw_notch notch_coil notch 0.25
 cw_cascode_coil cascode_coil vss 30f
 cw_notch_coil notch_coil vss 30f
 
 * load coil
-xld lna_out vdd coil l=1.29n q=10
+xld lna_out vdd coil l=1.32n q=10
 cw_lna_out lna_out vss 30f
 
 xcore gate source cascode notch lna_out low_gain iref bias_mixer bias_lo bias_buffer vdd vss core

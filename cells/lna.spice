@@ -12,17 +12,18 @@ xcgs g1 source sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * gain device, 3 mA, 2 um fingers to keep the gate resistance near 2 ohm
 xm1 cascode g1 source vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.8 ps=224.4
 
-* cascode, gm2 near 35 mS sets x = gm2 w l2 near 1.2
+* cascode, gm2 of 36 mS with l2 of 2.7 nH gives x = gm2 w l2 = 1.48
 xm2 lna_out cascode_gate cascode vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.8 ps=224.4
 
 * notch capacitors
-* c_b brings c_par to about 4.2 pF, so l2 resonates it at 2.44 GHz
-xcb cascode vss sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-* c3 with m3's drain gives c_eq near 3.2 pF, series zero at 1.84 GHz
-xc3 notch vdd sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+* c_b, 2.9 pF, tunes node b's pole to 2.44 GHz with l2 and the device capacitance
+xcb cascode vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* c3, 2.7 pF, with m3's drain puts the series zero at 1.78 GHz, a little below
+* the image, which keeps the noise of the tank lower at 2.44 GHz
+xc3 notch vdd sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 
 * load
-* tank mim with ld near 1.2 nH
+* tank mim, 2.9 pF, with ld of 1.32 nH and the mixer input
 xcl lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 * low-gain feed, sets the step by passives
 xclg cascode lna_out sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8

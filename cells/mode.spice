@@ -9,13 +9,14 @@ xmi1p high_gain low_gain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58
 xmi1n high_gain low_gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * m3 gate drive
-* 10 kohm into the mim and m3's gate gives about 6 ns, so the notch node
+* 10 kohm into the mim and m3's gate gives about 5 ns, so the notch node
 * rises slowly enough that l2 and c_par do not ring node b over the supply
 xrg high_gain m3_gate vss sky130_fd_pr__res_high_po w=0.35 l=10.8
-xcg m3_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcg m3_gate vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* mode device, about 11 ohm on, carries m1's whole current in low gain
-xm3 notch m3_gate vdd vdd sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=60 ad=44.95 as=44.95 pd=610 ps=610
+* mode device, carries m1's whole current in low gain. about 55 ohm on, which
+* stays well above c3's reactance at 1.84 GHz, so the notch survives in low gain
+xm3 notch m3_gate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=123.5 ps=143.5
 
 * switch drive
 * a weak pull-up puts this stage's threshold near 0.6 V, below the level at

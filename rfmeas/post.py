@@ -92,9 +92,50 @@ def conversion_mismatch(folder):
     emit("cg_hg_db", if_gain_db(folder, "hg_wanted"))
 
 
+def match(folder):
+    for mode in ("hg", "lg"):
+        data = read_wrdata(folder / f"match_{mode}.txt")
+        worst, freq = worst_s11_db(need(data, "frequency"), need(data, "zin"), 2.40e9, 2.48e9)
+        emit(f"s11_{mode}_db", worst)
+        emit(f"s11_{mode}_worst_ghz", freq / 1e9)
+
+
+def noise(folder):
+    data = read_wrdata(folder / "noise.txt")
+    freq = need(data, "frequency")
+    inoise = need(data, "inoise_spectrum")
+    emit("nf_db", noise_figure_db(inoise, freq=freq, at=F_WANTED))
+    band = noise_figure_db(inoise)
+    emit("nf_band_max_db", float(np.max(band)))
+
+
+def stability(folder):
+    lowest = None
+    for mode in ("hg", "lg"):
+        drives = [read_wrdata(folder / f"stability_{mode}_port{port}.txt") for port in (1, 2)]
+        freq = need(drives[0], "frequency")
+        if not np.array_equal(freq, need(drives[1], "frequency")):
+            raise MeasurementError(f"{mode}: the two port drives were swept over different frequencies")
+        s = np.empty((freq.size, 2, 2), dtype=complex)
+        s[:, 0, 0] = need(drives[0], "v(rf_in)") - 1.0
+        s[:, 1, 0] = need(drives[0], "v(port2)")
+        s[:, 0, 1] = need(drives[1], "v(rf_in)")
+        s[:, 1, 1] = need(drives[1], "v(port2)") - 1.0
+        value, at = mu_min(freq, s)
+        print(f"mu_min_{mode} = {value:.6f}")
+        emit(f"mu_min_{mode}_ghz", at / 1e9)
+        if lowest is None or value < lowest[0]:
+            lowest = (value, at)
+    print(f"mu_min = {lowest[0]:.6f}")
+    emit("mu_min_ghz", lowest[1] / 1e9)
+
+
 BENCHES = {
     "conversion": conversion,
     "conversion_mismatch": conversion_mismatch,
+    "match": match,
+    "noise": noise,
+    "stability": stability,
 }
 
 

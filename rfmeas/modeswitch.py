@@ -1,0 +1,203 @@
+import itertools
+import math
+
+import numpy as np
+
+from rfmeas.errors import MeasurementError
+from rfmeas.tone import tone_amplitude
+from rfmeas.wrdata import need, read_wrdata
+
+F_IF = 0.30e9
+# 50 ns holds whole periods of the 300 MHz if, the 2.44 GHz rf and the 2.14 GHz lo
+WINDOW = 50e-9
+STRIDE = 10e-9
+TOLERANCE_DB = 0.5
+BASELINE = 5e-9
+
+# series resistance of the degeneration bond wire, 1.2 nH at q = 20
+R_SOURCE_COIL = 2 * math.pi * 2.44e9 * 1.2e-9 / 20
+M1_CURRENT = "v(xfe.xls.mid)"
+PIN = "v(low_gain_src)"
+BIAS_CASCODE = "v(xfe.xcore.bias_cascode)"
+
+NETS = {
+    "vdd": "v(vdd)",
+    "low_gain": "v(low_gain)",
+    "gate": "v(xfe.gate)",
+    "g1": "v(xfe.xcore.xlna.g1)",
+    "source": "v(xfe.source)",
+    "cascode": "v(xfe.cascode)",
+    "notch": "v(xfe.notch)",
+    "lna_out": "v(xfe.lna_out)",
+    "mixer_gate": "v(xfe.xmixer.gate)",
+    "cascode_gate": "v(xfe.xcore.cascode_gate)",
+    "bias_gate": "v(xfe.xcore.bias_gate)",
+    "bias_cascode": BIAS_CASCODE,
+    "high_gain": "v(xfe.xcore.xmode.high_gain)",
+    "m3_gate": "v(xfe.xcore.xmode.m3_gate)",
+    "switch_drive": "v(xfe.xcore.xmode.switch_drive)",
+    "switch_feed": "v(xfe.xcore.xmode.switch_feed)",
+    "pref": "v(xfe.xcore.xbias.pref)",
+    "replica_b": "v(xfe.xcore.xbias.replica_b)",
+    "cascode_diode": "v(xfe.xcore.xbias.cascode_diode)",
+}
+
+# Every pair of terminals of these devices is checked. Left out are the
+# reference mirror and the mixer, lo and buffer branches of the bias cell, the
+# mixer behind its input capacitor and the if buffer, because their nets do not
+# follow the gain mode. The coils, wire resistors and wire and pad capacitors
+# are ideal elements, not kit devices.
+DEVICES = {
+    "lna.xm1": ("cascode", "g1", "source", "vss"),
+    "lna.xm2": ("lna_out", "cascode_gate", "cascode", "vss"),
+    "lna.xcdc": ("gate", "g1"),
+    "lna.xrb": ("bias_gate", "g1", "vss"),
+    "lna.xcgs": ("g1", "source"),
+    "lna.xcb": ("cascode", "vss"),
+    "lna.xc3": ("notch", "vdd"),
+    "lna.xcl": ("lna_out", "vdd"),
+    "lna.xclg": ("cascode", "lna_out"),
+    "mode.xmpd": ("low_gain", "vdd", "vss", "vss"),
+    "mode.xmi1p": ("high_gain", "low_gain", "vdd", "vdd"),
+    "mode.xmi1n": ("high_gain", "low_gain", "vss", "vss"),
+    "mode.xrg": ("high_gain", "m3_gate", "vss"),
+    "mode.xcg": ("m3_gate", "vss"),
+    "mode.xm3": ("notch", "m3_gate", "vdd", "vdd"),
+    "mode.xmi2p": ("switch_drive", "high_gain", "vdd", "vdd"),
+    "mode.xmi2n": ("switch_drive", "high_gain", "vss", "vss"),
+    "mode.xrsw": ("bias_cascode", "switch_feed", "vss"),
+    "mode.xmswp": ("cascode_gate", "switch_drive", "switch_feed", "vdd"),
+    "mode.xmswn": ("cascode_gate", "switch_drive", "vss", "vss"),
+    "mode.xcbyp": ("cascode_gate", "vss"),
+    "bias.xmpr": ("bias_gate", "pref", "vdd", "vdd"),
+    "bias.xm2r": ("bias_gate", "bias_cascode", "replica_b", "vss"),
+    "bias.xm1r": ("replica_b", "bias_gate", "vss", "vss"),
+    "bias.xcbg": ("bias_gate", "vss"),
+    "bias.xmpc": ("bias_cascode", "pref", "vdd", "vdd"),
+    "bias.xrc": ("bias_cascode", "cascode_diode", "vss"),
+    "bias.xcbc": ("bias_cascode", "vss"),
+    "bias.xm5": ("cascode_diode", "cascode_diode", "vss", "vss"),
+    "mixer.xcin": ("lna_out", "mixer_gate"),
+}
+
+
+def emit(name, value, digits=4):
+    if not math.isfinite(value):
+        raise MeasurementError(f"{name} is not a finite number ({value})")
+    print(f"{name} = {value:.{digits}f}")
+
+
+def edge_starts(t, pin):
+    """Start times of the pin source's edges, as (time, rising) pairs."""
+    low, high = float(np.min(pin)), float(np.max(pin))
+    swing = high - low
+    if swing <= 0:
+        raise MeasurementError("the low_gain pin source never moves")
+    above = pin > low + swing / 2
+    edges = []
+    for index in np.flatnonzero(above[1:] != above[:-1]) + 1:
+        rising = bool(above[index])
+        old = low if rising else high
+        still = np.flatnonzero(np.abs(pin[:index] - old) <= 0.01 * swing)
+        start = t[still[-1]] if still.size else t[index - 1]
+        edges.append((float(start), rising))
+    return edges
+
+
+def window_mean(t, v, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def window_starts(edge, stop):
+    count = int(math.floor((stop - edge - WINDOW) / STRIDE + 1e-6)) + 1
+    if count < 1:
+        raise MeasurementError(
+            f"only {(stop - edge) * 1e9:.1f} ns after the edge at {edge * 1e9:.1f} ns, "
+            f"at least one {WINDOW * 1e9:.0f} ns window is needed"
+        )
+    return edge + STRIDE * np.arange(count)
+
+
+def settling_time(t, v_if, i_m1, edge, stop):
+    """Time from edge until the if tone and m1's mean current stay within
+    TOLERANCE_DB of their values in the last window before stop."""
+    starts = window_starts(edge, stop)
+    ends = np.minimum(starts + WINDOW, stop)
+    tone = np.array([tone_amplitude(t, v_if, F_IF, a, b) for a, b in zip(starts, ends)])
+    current = np.array([window_mean(t, i_m1, a, b) for a, b in zip(starts, ends)])
+
+    inside = np.ones(starts.size, dtype=bool)
+    for name, values in (("if amplitude", tone), ("m1 current", current)):
+        if np.any(values <= 0):
+            raise MeasurementError(f"{name} is not positive after the edge at {edge * 1e9:.1f} ns")
+        inside &= np.abs(20 * np.log10(values / values[-1])) <= TOLERANCE_DB
+
+    # the last window is the reference, so it is always inside
+    outside = np.flatnonzero(~inside)
+    first = outside[-1] + 1 if outside.size else 0
+    return float(ends[first] - edge)
+
+
+def peak_device_voltage(data):
+    """Largest voltage across any terminal pair of DEVICES, as (volts, device, pair)."""
+    t = need(data, "time")
+    waves = {"vss": np.zeros_like(t)}
+    for net, vector in NETS.items():
+        waves[net] = need(data, vector)
+    peak = (-1.0, "", ("", ""))
+    for device, terminals in DEVICES.items():
+        for first, second in itertools.combinations(sorted(set(terminals)), 2):
+            value = float(np.max(np.abs(waves[first] - waves[second])))
+            if value > peak[0]:
+                peak = (value, device, (first, second))
+    return peak
+
+
+def droop(t, v, edges, stop):
+    """Largest drop of v below its mean over BASELINE before each edge."""
+    bounds = [edge for edge, _ in edges] + [stop]
+    worst = -math.inf
+    for edge, after in zip(bounds[:-1], bounds[1:]):
+        if edge - BASELINE < t[0]:
+            raise MeasurementError(f"no baseline before the edge at {edge * 1e9:.1f} ns")
+        level = window_mean(t, v, edge - BASELINE, edge)
+        span = (t >= edge) & (t <= after)
+        worst = max(worst, level - float(np.min(v[span])))
+    return worst
+
+
+def mode_switch(folder):
+    data = read_wrdata(folder / "mode_switch.txt")
+    t = need(data, "time")
+    v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
+    i_m1 = need(data, M1_CURRENT) / R_SOURCE_COIL
+    edges = edge_starts(t, need(data, PIN))
+    if [rising for _, rising in edges] != [True, False]:
+        raise MeasurementError(
+            f"expected one rising and one falling pin edge, found {len(edges)} edges"
+        )
+    (to_low, _), (to_high, _) = edges
+    settle_low = settling_time(t, v_if, i_m1, to_low, to_high)
+    settle_high = settling_time(t, v_if, i_m1, to_high, float(t[-1]))
+    peak, _, _ = peak_device_voltage(data)
+    sag = droop(t, need(data, BIAS_CASCODE), edges, float(t[-1]))
+
+    sweep = read_wrdata(folder / "mode_switch_dc.txt")
+    pin = need(sweep, "v(low_gain)")
+    current = need(sweep, M1_CURRENT) / R_SOURCE_COIL
+    if current.size < 2:
+        raise MeasurementError(f"{sweep.path}: the pin sweep has {current.size} points")
+    high_gain = current[np.argmin(pin)]
+    if high_gain <= 0:
+        raise MeasurementError(f"{sweep.path}: m1 carries no current in high gain")
+
+    emit("settle_to_low_ns", settle_low * 1e9)
+    emit("settle_to_high_ns", settle_high * 1e9)
+    emit("peak_device_v", peak)
+    emit("bias_cascode_droop_mv", sag * 1e3)
+    emit("m1_current_min_ma", float(np.min(current)) * 1e3)
+    emit("m1_current_max_ma", float(np.max(current)) * 1e3)
+    emit("m1_current_ratio_min", float(np.min(current)) / high_gain)
