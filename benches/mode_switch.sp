@@ -53,6 +53,5 @@ wrdata mode_switch.txt v(low_gain_src) v(if_p) v(if_n) v(xfe.xls.mid) v(vdd) v(l
 + v(xfe.xcore.bias_cascode) v(xfe.xcore.xmode.high_gain) v(xfe.xcore.xmode.m3_gate)
 + v(xfe.xcore.xmode.switch_drive) v(xfe.xcore.xmode.switch_feed)
 + v(xfe.xcore.xbias.pref) v(xfe.xcore.xbias.replica_b) v(xfe.xcore.xbias.cascode_diode)
-rusage totcputime
 .endc
 .end

@@ -1,0 +1,38 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CONFIG := signoff/frontend.toml
+BENCH ?= conversion
+CORNER ?= tt
+export PATH := $(CURDIR)/$(BIN):$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all setup sim test pytest signoff pending clean
+
+all: sim
+
+$(BIN)/python: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+setup: $(BIN)/python
+
+# one bench at one corner, printing its figures
+sim: setup
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+pytest: setup
+	$(BIN)/python -m pytest -q
+
+signoff: setup
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

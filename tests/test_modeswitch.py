@@ -1,0 +1,249 @@
+import math
+
+import numpy as np
+import pytest
+
+from rfmeas import MeasurementError
+from rfmeas.modeswitch import (
+    DEVICES,
+    NETS,
+    R_SOURCE_COIL,
+    STRIDE,
+    TOLERANCE_DB,
+    WINDOW,
+    droop,
+    edge_starts,
+    mode_switch,
+    peak_device_voltage,
+    settling_time,
+)
+
+F_IF = 0.30e9
+STEP = 50e-12
+TO_LOW = 20e-9
+TO_HIGH = 420e-9
+END = 820e-9
+
+
+def crossing(tau, excess):
+    """Time for 1 + excess * exp(-t / tau) to come within the tolerance of 1."""
+    ratio = 10 ** (math.copysign(TOLERANCE_DB, excess) / 20)
+    return tau * math.log(excess / (ratio - 1))
+
+
+def decay(t, edge, tau, excess):
+    after = np.clip(t - edge, 0.0, None)
+    return 1.0 + np.where(t >= edge, excess * np.exp(-after / tau), 0.0)
+
+
+@pytest.fixture
+def time():
+    return np.arange(round(END / STEP) + 1) * STEP
+
+
+def if_tone(t, envelope, amplitude=40e-3):
+    return amplitude * envelope * np.cos(2 * np.pi * F_IF * t)
+
+
+def test_settling_of_exponential_envelope(time):
+    tau = 50e-9
+    expected = crossing(tau, 1.0)
+    v_if = if_tone(time, decay(time, TO_LOW, tau, 1.0))
+    i_m1 = np.full_like(time, 3e-3)
+    settled = settling_time(time, v_if, i_m1, TO_LOW, TO_HIGH)
+    # a window must lie wholly past the crossing, so the result trails it by up to one window
+    assert expected <= settled <= expected + WINDOW + STRIDE
+
+
+def test_settling_of_step_envelope(time):
+    # twice the final amplitude for 300 ns after the edge
+    envelope = np.where((time >= TO_LOW) & (time < TO_LOW + 300e-9), 2.0, 1.0)
+    v_if = if_tone(time, envelope)
+    i_m1 = np.full_like(time, 3e-3)
+    assert settling_time(time, v_if, i_m1, TO_LOW, TO_HIGH) == pytest.approx(350e-9, abs=1e-12)
+
+
+def test_settling_waits_for_the_slower_quantity(time):
+    slow, fast = 50e-9, 15e-9
+    v_if = if_tone(time, decay(time, TO_LOW, fast, 1.0))
+    i_m1 = 3e-3 / decay(time, TO_LOW, slow, 3.0)
+    expected = crossing(slow, 3.0)
+    settled = settling_time(time, v_if, i_m1, TO_LOW, TO_HIGH)
+    assert expected <= settled <= expected + WINDOW + STRIDE
+
+
+def test_settling_rejects_dead_current(time):
+    v_if = if_tone(time, np.ones_like(time))
+    with pytest.raises(MeasurementError, match="m1 current is not positive"):
+        settling_time(time, v_if, np.zeros_like(time), TO_LOW, TO_HIGH)
+
+
+def test_settling_needs_a_whole_window(time):
+    v_if = if_tone(time, np.ones_like(time))
+    i_m1 = np.full_like(time, 3e-3)
+    with pytest.raises(MeasurementError, match="window is needed"):
+        settling_time(time, v_if, i_m1, TO_LOW, TO_LOW + 40e-9)
+
+
+def quiet_nets(t, supply=1.8):
+    data = {"time": t}
+    for vector in NETS.values():
+        data[vector] = np.zeros_like(t)
+    data[NETS["vdd"]] = np.full_like(t, supply)
+    return data
+
+
+def test_peak_above_supply(time):
+    data = quiet_nets(time)
+    data[NETS["switch_drive"]][400] = 1.97
+    volts, device, pair = peak_device_voltage(data)
+    assert volts == pytest.approx(1.97)
+    assert device.startswith("mode.")
+    assert "switch_drive" in pair
+
+
+def test_peak_below_ground(time):
+    data = quiet_nets(time)
+    data[NETS["cascode_gate"]][1234] = -0.21
+    volts, device, pair = peak_device_voltage(data)
+    assert volts == pytest.approx(2.01)
+    assert device == "mode.xmswp"
+    assert pair == ("cascode_gate", "vdd")
+
+
+def test_peak_of_quiet_circuit_is_the_supply(time):
+    volts, _, _ = peak_device_voltage(quiet_nets(time, supply=1.7))
+    assert volts == pytest.approx(1.7)
+
+
+def test_every_device_net_is_probed():
+    for device, terminals in DEVICES.items():
+        assert set(terminals) <= set(NETS) | {"vss"}, device
+
+
+def pin_source(t, supply=1.8):
+    rise = np.clip((t - TO_LOW) / 1e-9, 0.0, 1.0)
+    fall = np.clip((t - TO_HIGH) / 1e-9, 0.0, 1.0)
+    return supply * (rise - fall)
+
+
+def test_edges_are_found_at_their_start(time):
+    edges = edge_starts(time, pin_source(time))
+    assert [rising for _, rising in edges] == [True, False]
+    assert edges[0][0] == pytest.approx(TO_LOW, abs=STEP)
+    assert edges[1][0] == pytest.approx(TO_HIGH, abs=STEP)
+
+
+def test_droop_of_known_dip(time):
+    level = 1.38
+    v = np.full_like(time, level)
+    v -= 0.015 * np.exp(-(((time - TO_LOW - 60e-9) / 20e-9) ** 2))
+    v -= 0.040 * np.exp(-(((time - TO_HIGH - 100e-9) / 30e-9) ** 2))
+    edges = [(TO_LOW, True), (TO_HIGH, False)]
+    assert droop(time, v, edges, END) == pytest.approx(0.040, abs=1e-6)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    header = " ".join(f"{name:<16}" for name in names)
+    np.savetxt(path, table, fmt="% .9e", header=header, comments=" ")
+
+
+def transient(t):
+    data = quiet_nets(t)
+    data["v(low_gain_src)"] = pin_source(t)
+    data[NETS["low_gain"]] = pin_source(t)
+    data[NETS["bias_cascode"]] = 1.38 - 0.030 * np.where(
+        t >= TO_HIGH, np.exp(-np.clip(t - TO_HIGH, 0, None) / 40e-9), 0.0
+    )
+    data[NETS["switch_drive"]] = np.where(t > TO_LOW + 1e-9, 1.8, 0.0)
+    data[NETS["switch_drive"]][round((TO_HIGH + 0.5e-9) / STEP)] = 1.93
+
+    low_gain = (t >= TO_LOW) & (t < TO_HIGH)
+    envelope = np.where(low_gain, 0.1, 1.0)
+    envelope *= np.where(low_gain, decay(t, TO_LOW, 40e-9, 1.0), decay(t, TO_HIGH, 60e-9, -0.9))
+    data["v(if_p)"] = 1.7 + if_tone(t, envelope) / 2
+    data["v(if_n)"] = 1.7 - if_tone(t, envelope) / 2
+    current = np.where(low_gain, 5.3e-3, 2.9e-3)
+    data["v(xfe.xls.mid)"] = current * R_SOURCE_COIL
+    return data
+
+
+def sweep():
+    pin = np.linspace(0.0, 1.8, 37)
+    current = 2.9e-3 + 2.4e-3 / (1 + np.exp(-(pin - 0.9) / 0.02))
+    current -= 1.6e-3 * np.exp(-(((pin - 0.85) / 0.03) ** 2))
+    return {
+        "v-sweep": pin,
+        "v(low_gain)": pin,
+        "v(xfe.xls.mid)": current * R_SOURCE_COIL,
+    }, current
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def test_figures_of_synthetic_run(tmp_path, time, capsys):
+    write_wrdata(tmp_path / "mode_switch.txt", transient(time))
+    columns, current = sweep()
+    write_wrdata(tmp_path / "mode_switch_dc.txt", columns)
+    mode_switch(tmp_path)
+    values = figures(capsys.readouterr().out)
+
+    assert list(values) == [
+        "settle_to_low_ns",
+        "settle_to_high_ns",
+        "peak_device_v",
+        "bias_cascode_droop_mv",
+        "m1_current_min_ma",
+        "m1_current_max_ma",
+        "m1_current_ratio_min",
+    ]
+    to_low = crossing(40e-9, 1.0) * 1e9
+    to_high = crossing(60e-9, -0.9) * 1e9
+    assert to_low <= values["settle_to_low_ns"] <= to_low + 60
+    assert to_high <= values["settle_to_high_ns"] <= to_high + 60
+    assert values["peak_device_v"] == pytest.approx(1.93)
+    assert values["bias_cascode_droop_mv"] == pytest.approx(30.0, abs=0.01)
+    assert values["m1_current_min_ma"] == pytest.approx(current.min() * 1e3, abs=1e-4)
+    assert values["m1_current_max_ma"] == pytest.approx(current.max() * 1e3, abs=1e-4)
+    assert values["m1_current_ratio_min"] == pytest.approx(current.min() / current[0], abs=1e-4)
+
+
+def test_missing_files(tmp_path, time):
+    with pytest.raises(MeasurementError, match=r"mode_switch\.txt: file not found"):
+        mode_switch(tmp_path)
+    write_wrdata(tmp_path / "mode_switch.txt", transient(time))
+    with pytest.raises(MeasurementError, match=r"mode_switch_dc\.txt: file not found"):
+        mode_switch(tmp_path)
+
+
+def test_garbled_transient(tmp_path):
+    (tmp_path / "mode_switch.txt").write_text(
+        " time v(if_p)\n 0.0 1.7\n 1e-12 Transient\n"
+    )
+    with pytest.raises(MeasurementError, match="non-numeric value 'Transient'"):
+        mode_switch(tmp_path)
+
+
+def test_missing_vector(tmp_path, time):
+    data = transient(time)
+    del data[NETS["m3_gate"]]
+    write_wrdata(tmp_path / "mode_switch.txt", data)
+    write_wrdata(tmp_path / "mode_switch_dc.txt", sweep()[0])
+    with pytest.raises(MeasurementError, match=r"no vector 'v\(xfe\.xcore\.xmode\.m3_gate\)'"):
+        mode_switch(tmp_path)
+
+
+def test_single_edge_is_refused(tmp_path, time):
+    data = transient(time)
+    data["v(low_gain_src)"] = np.where(time > TO_LOW, 1.8, 0.0)
+    write_wrdata(tmp_path / "mode_switch.txt", data)
+    with pytest.raises(MeasurementError, match="one rising and one falling"):
+        mode_switch(tmp_path)
