@@ -1,0 +1,56 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the front end, with its cause and
+the fix that is now in the circuit.
+
+Cascode replica above the supply
+--------------------------------
+
+The first bias stacked two diode-connected replicas of M1 and M2, so that
+bias_cascode sat at two gate-source voltages. With nfet_01v8 at 0.15 um and
+the LNA's current density, one Vgs is 0.85 V at tt and 0.90 V at ss_cold, and
+the stack needed 1.73 V at tt and 1.86 V at ss_cold, above the 1.7 V supply.
+
+Fix: the replica is a cascoded diode. M1r takes its gate from M2r's drain, and
+M2r's gate is bias_cascode, which a separate leg sets with a diode and an IR
+drop. Node B then sits at about 0.55 V and M1r sees the same drain voltage as
+M1, so the mirror ratio still holds at every corner.
+
+Three-finger replica rejected by the model
+------------------------------------------
+
+A replica of 3 fingers (w=6, nf=3) stops ngspice with "u0 at current
+temperature is not positive". Devices of 1 and 2 fingers do run, but carry
+10 to 20 % less current per micron than the 96-finger M1 at the same bias.
+
+Fix: the replicas have 4 fingers of 2 um, which carry the same current density
+as M1, and the ratio is 24.
+
+Notch zero above the image
+--------------------------
+
+In the first cut the series zero of L2 and C_eq fell at 1.92 GHz instead of
+1.84 GHz, because M3's drain and the notch wiring were smaller than estimated.
+The parallel pole then sat off 2.44 GHz, a third of M1's current was lost in
+the tank, the LNA gave 15.8 dB and the noise figure at tt was 4.1 dB, with the
+notch coil's loss alone costing 0.6 dB.
+
+Fix: L2 is 2.7 nH (x = 1.48) and C3 and C_B were sized in the full front end,
+with the zero placed at 1.78 GHz. The LNA gives 18.5 dB and the noise figure
+at tt is 2.9 dB.
+
+Image rejection lost in low gain
+--------------------------------
+
+With M3 sized as a hard short (300 um, 11 ohm on), low gain shorted C3, so the
+zero vanished and L2 resonated with C_par near 1.7 GHz. Node B then favoured
+the image by about 5 dB, and the low-gain image rejection was 12.5 dB at tt,
+against 26 dB in high gain. The conversion bench had only measured the image in
+high gain.
+
+Fix: M3 is 60 um, about 55 ohm on, which is well above C3's reactance at
+1.84 GHz, so the notch survives in low gain while M3 still carries M1's whole
+current with a drop of about 0.2 V. The conversion bench now measures the
+image in both modes and reports the lower rejection. Low-gain rejection is
+23.7 dB at tt.
