@@ -14,11 +14,13 @@ xm2r bias_gate bias_cascode replica_b vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=
 xm1r replica_b bias_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xcbg bias_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* cascode level, a diode plus an ir drop puts node b near 0.45 V
-xmpc bias_cascode pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=11.6 ps=23.2
-xrc bias_cascode cascode_diode vss sky130_fd_pr__res_high_po w=0.35 l=14
-xm5 cascode_diode cascode_diode vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.45 ps=22.9
-xcbc bias_cascode vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* cascode level, a diode plus an ir drop puts node b near 0.55 V. 100 uA keeps
+* the node near 7 kohm, so recharging m2's gate after low gain droops it little
+xmpc bias_cascode pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=22.9 ps=34.4
+xrc bias_cascode cascode_diode vss sky130_fd_pr__res_high_po w=0.7 l=14
+xm5 cascode_diode cascode_diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35
+* 5 pF holds the level while m2's gate recharges
+xcbc bias_cascode vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * mixer gm reference
 xmpm bias_mixer pref vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=11.6 ps=23.2

@@ -34,24 +34,30 @@ run that covers it. Cases C1 to C3 come from the second review.
      - Switching M2's gate from the replica node drops M1's current, and a
        mid-rail pin could turn both M2 and M3 off.
      - serious
-     - One pin inverter drives M3 and the switch. The switch stage after it
-       trips near 0.6 V, below the level at which M3 conducts. The switch has
-       an 80 kohm series resistor, and low_gain has a weak pull-down.
-     - mode_switch bench: bias_cascode droop, settling, and a DC sweep of
-       low_gain with M1's least current
+     - One pin inverter sets the mode. An interlock after it releases M3 only
+       once M2's gate is back up and pulls M2's gate down only once M3's gate
+       is low, so M1 always has M2 or M3 in series. The switch is a
+       transmission gate behind a 60 kohm resistor (23 uA, under a third of
+       the replica's 125 uA), and low_gain has a weak pull-down.
+     - mode_switch bench at every corner: rows mode_bias_droop,
+       mode_current_dip (M1's least current during both changes) and
+       mode_pin_sweep (a DC sweep of low_gain from vss to vdd). The
+       conversion gain at each step of the sweep is not run.
    * - R4
      - A 20 ns mode change cannot be met, because M1's gate settles through
        R_b.
      - serious
      - The target is 1 us in both directions, measured.
-     - mode_switch bench: settle_to_low_ns and settle_to_high_ns
+     - mode_switch bench at every corner: rows mode_settling_to_low and
+       mode_settling_to_high
    * - R5
      - A fast edge at the notch node rings L2 and C_par and overshoots node B
        to 2.0 to 2.2 V across M1.
      - serious
-     - M3's gate is driven through 10 kohm into its gate and a MIM, about
-       5 ns.
-     - mode_switch bench: peak_device_v at or below 1.95 V
+     - M3's gate is driven through 50 kohm into a 0.8 pF MIM and its own
+       gate, about 45 ns.
+     - mode_switch bench at every corner: row mode_device_voltage
+       (peak_device_v at or below 1.95 V)
    * - R6
      - In low gain the only path to lna_out is parasitic coupling, so the step
        is 50 to 64 dB and moves with each fF of extraction.

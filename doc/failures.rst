@@ -54,3 +54,53 @@ Fix: M3 is 60 um, about 55 ohm on, which is well above C3's reactance at
 current with a drop of about 0.2 V. The conversion bench now measures the
 image in both modes and reports the lower rejection. Low-gain rejection is
 23.7 dB at tt.
+
+M1 without current on the return to high gain
+---------------------------------------------
+
+The first mode branch drove M3 and the cascode-gate switch from the pin
+inverter alone. On the return to high gain M3 turned off within about 10 ns,
+while M2's gate took 350 ns to recharge through its series resistor. Neither
+device conducted, node B fell to 0 V, and M1 carried no current for about
+300 ns at tt and 450 ns at ss_cold. The DC sweep of the pin could not show it.
+
+Fix: an interlock. M3 is released only when high gain is asked for and M2's
+gate has come back up (a NAND of high_gain and cascode_gate), and M2's gate is
+pulled down only once M3's gate is low (a NOR of high_gain and m3_gate). M3's
+gate now moves with a 45 ns time constant, so node B does not ring below M1's
+saturation when M3 lets go, and M2's gate bypass is 1 pF fed through 60 kohm.
+The mode_switch bench reports the least 10 ns mean of M1's current during both
+changes as a share of its high-gain value.
+
+Switch starved by its pass device
+---------------------------------
+
+The switch fed M2's gate through a pfet alone. A pfet cannot pull its drain
+much below its threshold, so while M2's gate was low the pfet held 0.7 V and
+only 6 uA reached the 2 pF bypass instead of 16 uA. Recovery then took most of
+the 1 us budget.
+
+Fix: a transmission gate. The nfet carries the recharge from 0 V and the pfet,
+in its own n-well tied to its source, takes the gate up to bias_cascode.
+
+Logic nodes kicked above the supply
+-----------------------------------
+
+The pin inverter's 0.4 ns edge coupled through gate-drain overlap into nodes
+that are held weakly, and the fast pull-down of M2's gate kicked the NAND's
+inner node below ground. The worst device saw 2.05 V at ff_cold against the
+1.95 V limit.
+
+Fix: the pin inverter has 0.5 um channels and a 0.14 pF MIM on its output, the
+NOR output has a 50 fF MIM, and the NAND's cascode_gate device sits on top of
+its stack. The worst device now sees 1.94 V at ff_cold, which is the 1.9 V
+supply and the pin's own overshoot.
+
+bias_cascode droop on recharge
+------------------------------
+
+Recharging M2's gate draws about 16 uA from bias_cascode, whose leg of 50 uA
+had about 14 kohm of impedance, so the level sagged by 150 mV.
+
+Fix: the leg runs at 100 uA with half the resistor and twice the diode, and its
+bypass is 5 pF.

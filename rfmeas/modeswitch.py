@@ -1,5 +1,6 @@
 import itertools
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -14,9 +15,10 @@ STRIDE = 10e-9
 TOLERANCE_DB = 0.5
 BASELINE = 5e-9
 
-# series resistance of the degeneration bond wire, 1.2 nH at q = 20
+# m1's current is read across the series resistance of the degeneration bond
+# wire, 1.2 nH at q = 20
+SOURCE_COIL_MID = "v(xfe.xls.mid)"
 R_SOURCE_COIL = 2 * math.pi * 2.44e9 * 1.2e-9 / 20
-M1_CURRENT = "v(xfe.xls.mid)"
 PIN = "v(low_gain_src)"
 BIAS_CASCODE = "v(xfe.xcore.bias_cascode)"
 
@@ -36,17 +38,22 @@ NETS = {
     "high_gain": "v(xfe.xcore.xmode.high_gain)",
     "m3_gate": "v(xfe.xcore.xmode.m3_gate)",
     "switch_drive": "v(xfe.xcore.xmode.switch_drive)",
+    "nand_out": "v(xfe.xcore.xmode.nand_out)",
+    "nand_mid": "v(xfe.xcore.xmode.nand_mid)",
+    "m3_drive": "v(xfe.xcore.xmode.m3_drive)",
+    "nor_mid": "v(xfe.xcore.xmode.nor_mid)",
+    "switch_drive_b": "v(xfe.xcore.xmode.switch_drive_b)",
     "switch_feed": "v(xfe.xcore.xmode.switch_feed)",
     "pref": "v(xfe.xcore.xbias.pref)",
     "replica_b": "v(xfe.xcore.xbias.replica_b)",
     "cascode_diode": "v(xfe.xcore.xbias.cascode_diode)",
 }
 
-# Every pair of terminals of these devices is checked. Left out are the
-# reference mirror and the mixer, lo and buffer branches of the bias cell, the
-# mixer behind its input capacitor and the if buffer, because their nets do not
-# follow the gain mode. The coils, wire resistors and wire and pad capacitors
-# are ideal elements, not kit devices.
+# every pair of terminals is checked, bulk included. the reference mirror, the
+# mixer, lo and buffer legs of the bias cell, the mixer behind its input
+# capacitor and the if buffer are left out, because their nets hold still when
+# the mode changes. coils, wire resistors and wire and pad capacitors are ideal
+# elements, not kit devices
 DEVICES = {
     "lna.xm1": ("cascode", "g1", "source", "vss"),
     "lna.xm2": ("lna_out", "cascode_gate", "cascode", "vss"),
@@ -60,13 +67,26 @@ DEVICES = {
     "mode.xmpd": ("low_gain", "vdd", "vss", "vss"),
     "mode.xmi1p": ("high_gain", "low_gain", "vdd", "vdd"),
     "mode.xmi1n": ("high_gain", "low_gain", "vss", "vss"),
-    "mode.xrg": ("high_gain", "m3_gate", "vss"),
+    "mode.xchg": ("high_gain", "vss"),
+    "mode.xmnap": ("nand_out", "high_gain", "vdd", "vdd"),
+    "mode.xmnbp": ("nand_out", "cascode_gate", "vdd", "vdd"),
+    "mode.xmnbn": ("nand_out", "cascode_gate", "nand_mid", "vss"),
+    "mode.xmnan": ("nand_mid", "high_gain", "vss", "vss"),
+    "mode.xmdp": ("m3_drive", "nand_out", "vdd", "vdd"),
+    "mode.xmdn": ("m3_drive", "nand_out", "vss", "vss"),
+    "mode.xrg": ("m3_drive", "m3_gate", "vss"),
     "mode.xcg": ("m3_gate", "vss"),
     "mode.xm3": ("notch", "m3_gate", "vdd", "vdd"),
-    "mode.xmi2p": ("switch_drive", "high_gain", "vdd", "vdd"),
-    "mode.xmi2n": ("switch_drive", "high_gain", "vss", "vss"),
+    "mode.xmo1p": ("nor_mid", "high_gain", "vdd", "vdd"),
+    "mode.xmo2p": ("switch_drive", "m3_gate", "nor_mid", "vdd"),
+    "mode.xmo1n": ("switch_drive", "high_gain", "vss", "vss"),
+    "mode.xmo2n": ("switch_drive", "m3_gate", "vss", "vss"),
+    "mode.xcsd": ("switch_drive", "vss"),
     "mode.xrsw": ("bias_cascode", "switch_feed", "vss"),
-    "mode.xmswp": ("cascode_gate", "switch_drive", "switch_feed", "vdd"),
+    "mode.xmsip": ("switch_drive_b", "switch_drive", "vdd", "vdd"),
+    "mode.xmsin": ("switch_drive_b", "switch_drive", "vss", "vss"),
+    "mode.xmswp": ("cascode_gate", "switch_drive", "switch_feed", "switch_feed"),
+    "mode.xmswt": ("switch_feed", "switch_drive_b", "cascode_gate", "vss"),
     "mode.xmswn": ("cascode_gate", "switch_drive", "vss", "vss"),
     "mode.xcbyp": ("cascode_gate", "vss"),
     "bias.xmpr": ("bias_gate", "pref", "vdd", "vdd"),
@@ -129,11 +149,15 @@ def settling_time(t, v_if, i_m1, edge, stop):
     tone = np.array([tone_amplitude(t, v_if, F_IF, a, b) for a, b in zip(starts, ends)])
     current = np.array([window_mean(t, i_m1, a, b) for a, b in zip(starts, ends)])
 
+    band = 10 ** (TOLERANCE_DB / 20)
     inside = np.ones(starts.size, dtype=bool)
     for name, values in (("if amplitude", tone), ("m1 current", current)):
-        if np.any(values <= 0):
-            raise MeasurementError(f"{name} is not positive after the edge at {edge * 1e9:.1f} ns")
-        inside &= np.abs(20 * np.log10(values / values[-1])) <= TOLERANCE_DB
+        if values[-1] <= 0:
+            raise MeasurementError(
+                f"{name} is not positive in the last window after the edge at {edge * 1e9:.1f} ns"
+            )
+        ratio = values / values[-1]
+        inside &= (ratio >= 1 / band) & (ratio <= band)
 
     # the last window is the reference, so it is always inside
     outside = np.flatnonzero(~inside)
@@ -169,11 +193,26 @@ def droop(t, v, edges, stop):
     return worst
 
 
-def mode_switch(folder):
+def least_current_ratio(t, i_m1, edges, stop, span=10e-9):
+    """Least mean of m1's current over any span after the first edge, as a
+    share of its mean over the span before that edge."""
+    first = edges[0][0]
+    if first - span < t[0]:
+        raise MeasurementError(f"no high-gain span before the edge at {first * 1e9:.1f} ns")
+    before = window_mean(t, i_m1, first - span, first)
+    if before <= 0:
+        raise MeasurementError("m1 carries no current before the first edge")
+    starts = np.arange(first, stop - span, span / 2)
+    least = min(window_mean(t, i_m1, start, start + span) for start in starts)
+    return least / before
+
+
+def mode_switch(folder: Path) -> None:
+    folder = Path(folder)
     data = read_wrdata(folder / "mode_switch.txt")
     t = need(data, "time")
     v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
-    i_m1 = need(data, M1_CURRENT) / R_SOURCE_COIL
+    i_m1 = need(data, SOURCE_COIL_MID) / R_SOURCE_COIL
     edges = edge_starts(t, need(data, PIN))
     if [rising for _, rising in edges] != [True, False]:
         raise MeasurementError(
@@ -184,10 +223,11 @@ def mode_switch(folder):
     settle_high = settling_time(t, v_if, i_m1, to_high, float(t[-1]))
     peak, _, _ = peak_device_voltage(data)
     sag = droop(t, need(data, BIAS_CASCODE), edges, float(t[-1]))
+    dip = least_current_ratio(t, i_m1, edges, float(t[-1]))
 
     sweep = read_wrdata(folder / "mode_switch_dc.txt")
     pin = need(sweep, "v(low_gain)")
-    current = need(sweep, M1_CURRENT) / R_SOURCE_COIL
+    current = need(sweep, SOURCE_COIL_MID) / R_SOURCE_COIL
     if current.size < 2:
         raise MeasurementError(f"{sweep.path}: the pin sweep has {current.size} points")
     high_gain = current[np.argmin(pin)]
@@ -201,3 +241,4 @@ def mode_switch(folder):
     emit("m1_current_min_ma", float(np.min(current)) * 1e3)
     emit("m1_current_max_ma", float(np.max(current)) * 1e3)
     emit("m1_current_ratio_min", float(np.min(current)) / high_gain)
+    emit("m1_current_dip_ratio", dip)

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from rfmeas.errors import MeasurementError
+from rfmeas.modeswitch import mode_switch
 from rfmeas.rf import noise_figure_db, value_at, worst_s11_db
 from rfmeas.stability import mu_min, s_from_y
 from rfmeas.tone import tone_amplitude
@@ -136,6 +137,7 @@ BENCHES = {
     "match": match,
     "noise": noise,
     "stability": stability,
+    "mode_switch": mode_switch,
 }
 
 

@@ -13,6 +13,7 @@ from rfmeas.modeswitch import (
     WINDOW,
     droop,
     edge_starts,
+    least_current_ratio,
     mode_switch,
     peak_device_voltage,
     settling_time,
@@ -72,9 +73,17 @@ def test_settling_waits_for_the_slower_quantity(time):
     assert expected <= settled <= expected + WINDOW + STRIDE
 
 
-def test_settling_rejects_dead_current(time):
+def test_settling_through_a_dead_current(time):
+    # m1 off, with a small reverse current, for 200 ns after the edge
     v_if = if_tone(time, np.ones_like(time))
-    with pytest.raises(MeasurementError, match="m1 current is not positive"):
+    dead = (time >= TO_LOW) & (time < TO_LOW + 200e-9)
+    i_m1 = np.where(dead, -1e-6, 3e-3)
+    assert settling_time(time, v_if, i_m1, TO_LOW, TO_HIGH) == pytest.approx(250e-9, abs=1e-12)
+
+
+def test_settling_rejects_dead_final_current(time):
+    v_if = if_tone(time, np.ones_like(time))
+    with pytest.raises(MeasurementError, match="m1 current is not positive in the last window"):
         settling_time(time, v_if, np.zeros_like(time), TO_LOW, TO_HIGH)
 
 
@@ -107,8 +116,8 @@ def test_peak_below_ground(time):
     data[NETS["cascode_gate"]][1234] = -0.21
     volts, device, pair = peak_device_voltage(data)
     assert volts == pytest.approx(2.01)
-    assert device == "mode.xmswp"
     assert pair == ("cascode_gate", "vdd")
+    assert {"cascode_gate", "vdd"} <= set(DEVICES[device])
 
 
 def test_peak_of_quiet_circuit_is_the_supply(time):
@@ -141,6 +150,21 @@ def test_droop_of_known_dip(time):
     v -= 0.040 * np.exp(-(((time - TO_HIGH - 100e-9) / 30e-9) ** 2))
     edges = [(TO_LOW, True), (TO_HIGH, False)]
     assert droop(time, v, edges, END) == pytest.approx(0.040, abs=1e-6)
+
+
+def test_least_current_of_known_dip(time):
+    # 3 mA before the edge, 40 % of it for 30 ns after the second edge
+    current = np.full_like(time, 3e-3)
+    current[(time > TO_HIGH + 100e-9) & (time < TO_HIGH + 130e-9)] = 1.2e-3
+    current[(time > TO_LOW) & (time < TO_HIGH)] = 4.5e-3
+    edges = [(TO_LOW, True), (TO_HIGH, False)]
+    assert least_current_ratio(time, current, edges, END) == pytest.approx(0.4, abs=0.01)
+
+
+def test_least_current_needs_current_before_the_edge(time):
+    current = np.where(time < TO_LOW + 1e-9, 0.0, 3e-3)
+    with pytest.raises(MeasurementError, match="no current before"):
+        least_current_ratio(time, current, [(TO_LOW, True), (TO_HIGH, False)], END)
 
 
 def write_wrdata(path, columns):
@@ -204,6 +228,7 @@ def test_figures_of_synthetic_run(tmp_path, time, capsys):
         "m1_current_min_ma",
         "m1_current_max_ma",
         "m1_current_ratio_min",
+        "m1_current_dip_ratio",
     ]
     to_low = crossing(40e-9, 1.0) * 1e9
     to_high = crossing(60e-9, -0.9) * 1e9
