@@ -7,7 +7,7 @@ CORNER ?= tt
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup sim test pytest signoff pending clean
+.PHONY: all setup sim test pytest signoff pending results clean
 
 all: sim
 
@@ -28,8 +28,16 @@ pytest: setup
 signoff: setup
 	signoff run $(CONFIG)
 
+# README's results table, from the last signoff run
+results:
+	$(PYTHON) doc/results.py
+
 pending:
-	@echo "signoff/pending:"
+	@echo "signoff/# README's results table, from the last signoff run
+results:
+	$(PYTHON) doc/results.py
+
+pending:"
 	@cat signoff/pending
 
 test: pytest signoff pending
