@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from rfmeas.errors import MeasurementError
+from rfmeas.report import emit
 from rfmeas.tone import tone_amplitude
 from rfmeas.wrdata import need, read_wrdata
 
@@ -99,12 +100,6 @@ DEVICES = {
     "bias.xm5": ("cascode_diode", "cascode_diode", "vss", "vss"),
     "mixer.xcin": ("lna_out", "mixer_gate"),
 }
-
-
-def emit(name, value, digits=4):
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} is not a finite number ({value})")
-    print(f"{name} = {value:.{digits}f}")
 
 
 def edge_starts(t, pin):

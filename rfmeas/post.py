@@ -13,9 +13,10 @@ from pathlib import Path
 import numpy as np
 
 from rfmeas.errors import MeasurementError
+from rfmeas.report import emit
 from rfmeas.modeswitch import mode_switch
-from rfmeas.rf import noise_figure_db, value_at, worst_s11_db
-from rfmeas.stability import mu_min, s_from_y
+from rfmeas.rf import noise_figure_db, worst_s11_db
+from rfmeas.stability import mu_min
 from rfmeas.tone import tone_amplitude
 from rfmeas.wrdata import need, read_wrdata
 
@@ -38,12 +39,6 @@ LATE_WINDOW = (50e-9, 100e-9)
 
 def db(x):
     return 20.0 * math.log10(x)
-
-
-def emit(name, value, digits=4):
-    if not math.isfinite(value):
-        raise MeasurementError(f"{name} is not a finite number ({value})")
-    print(f"{name} = {value:.{digits}f}")
 
 
 def if_gain_db(folder, run, window=WINDOW):
@@ -123,11 +118,11 @@ def stability(folder):
         s[:, 0, 1] = need(drives[1], "v(rf_in)")
         s[:, 1, 1] = need(drives[1], "v(port2)") - 1.0
         value, at = mu_min(freq, s)
-        print(f"mu_min_{mode} = {value:.6f}")
+        emit(f"mu_min_{mode}", value, digits=6)
         emit(f"mu_min_{mode}_ghz", at / 1e9)
         if lowest is None or value < lowest[0]:
             lowest = (value, at)
-    print(f"mu_min = {lowest[0]:.6f}")
+    emit("mu_min", lowest[0], digits=6)
     emit("mu_min_ghz", lowest[1] / 1e9)
 
 
