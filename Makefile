@@ -33,11 +33,7 @@ results:
 	$(PYTHON) doc/results.py
 
 pending:
-	@echo "signoff/# README's results table, from the last signoff run
-results:
-	$(PYTHON) doc/results.py
-
-pending:"
+	@echo "signoff/pending:"
 	@cat signoff/pending
 
 test: pytest signoff pending
