@@ -31,6 +31,7 @@ signoff: setup
 # README's results table, from the last signoff run
 results:
 	$(PYTHON) doc/results.py
+	$(BIN)/python doc/plots.py
 
 pending:
 	@echo "signoff/pending:"

@@ -15,7 +15,7 @@ import numpy as np
 from rfmeas.errors import MeasurementError
 from rfmeas.report import emit
 from rfmeas.modeswitch import mode_switch
-from rfmeas.rf import noise_figure_db, worst_s11_db
+from rfmeas.rf import noise_figure_db, value_at, worst_s11_db
 from rfmeas.stability import mu_min
 from rfmeas.tone import tone_amplitude
 from rfmeas.wrdata import need, read_wrdata
@@ -126,6 +126,23 @@ def stability(folder):
     emit("mu_min_ghz", lowest[1] / 1e9)
 
 
+def response(folder):
+    for mode in ("hg", "lg"):
+        data = read_wrdata(folder / f"response_{mode}.txt")
+        freq = need(data, "frequency")
+        gain = np.abs(need(data, "gain"))
+        emit(f"lna_gain_{mode}_db", db(value_at(freq, gain, F_WANTED)))
+        emit(f"lna_rejection_{mode}_db", db(value_at(freq, gain, F_WANTED) / value_at(freq, gain, F_IMAGE)))
+
+    # the series zero, looked for between 1.5 GHz and the lo, in high gain only
+    # since in low gain the response still falls towards 1.5 GHz
+    data = read_wrdata(folder / "response_hg.txt")
+    freq = need(data, "frequency")
+    gain = np.abs(need(data, "gain"))
+    span = (freq >= 1.5e9) & (freq <= F_LO)
+    emit("notch_hg_ghz", freq[span][np.argmin(gain[span])] / 1e9)
+
+
 BENCHES = {
     "conversion": conversion,
     "conversion_mismatch": conversion_mismatch,
@@ -133,6 +150,7 @@ BENCHES = {
     "noise": noise,
     "stability": stability,
     "mode_switch": mode_switch,
+    "response": response,
 }
 
 

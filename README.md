@@ -68,6 +68,12 @@ rows are not measured, since the model is not written yet.
 Image rejection is the lower of the two modes. In high gain alone it is 26.3 dB
 at tt (the conversion bench's image_rejection_hg_db).
 
+![LNA response](doc/response.png)
+
+The response bench gives the LNA's gain from the available RF to lna_out
+(18.1 dB at 2.44 GHz at tt) and the series zero of the notch in high gain
+(1.79 GHz at tt). doc/plots.py draws the figure from that bench's run at tt.
+
 The noise figure of the clocked part of the chain is not simulated, since ngspice
 has no periodic noise analysis. nf_db is the LNA's, from .noise at lna_out with
 the mixer's input loading it.
@@ -106,4 +112,4 @@ signoff/pending the verdict is SIGNOFF OPEN.
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) run after each deck |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures, and the scripts that write the results table and the plot |
