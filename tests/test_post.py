@@ -1,0 +1,125 @@
+import math
+
+import numpy as np
+import pytest
+
+from rfmeas.post import AVAILABLE, F_IF, F_LO, conversion, main, match, response
+
+
+def write_wrdata(path, columns):
+    names = []
+    table = []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            table += [values.real, values.imag]
+        else:
+            names.append(name)
+            table.append(values)
+    header = " ".join(f"{name:<16}" for name in names)
+    np.savetxt(path, np.column_stack(table), fmt="% .9e", header=header, comments=" ")
+
+
+def figures(text):
+    values = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def uneven_time(stop=100e-9, step=4e-12):
+    # a step that wanders between 0.5 and 1.5 times its mean
+    rng = np.random.default_rng(7)
+    steps = step * rng.uniform(0.5, 1.5, size=int(1.2 * stop / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(t[t < stop], stop)
+
+
+def write_run(folder, run, gain_db, lo_mv=0.0):
+    t = uneven_time()
+    amplitude = AVAILABLE[run] * 10 ** (gain_db / 20)
+    v_if = amplitude * np.cos(2 * np.pi * F_IF * t)
+    columns = {"time": t, "v(if_p)": 0.9 + v_if / 2, "v(if_n)": 0.9 - v_if / 2}
+    if run == "hg_wanted":
+        lo = lo_mv * 1e-3 * np.sin(2 * np.pi * F_LO * t)
+        columns["v(xfe.mix_p)"] = 1.4 + lo / 2
+        columns["v(xfe.mix_n)"] = 1.4 - lo / 2
+        columns["i(vdd)"] = np.full_like(t, -5e-3)
+        columns["v(vdd)"] = np.full_like(t, 1.8)
+    write_wrdata(folder / f"{run}.txt", columns)
+
+
+def test_conversion_figures(tmp_path, capsys):
+    gains = {"hg_wanted": 25.0, "hg_image": 1.0, "hg_strong": 24.9, "lg_wanted": 3.0, "lg_image": -15.0}
+    for run, gain in gains.items():
+        write_run(tmp_path, run, gain, lo_mv=40.0)
+    conversion(tmp_path)
+    values = figures(capsys.readouterr().out)
+
+    assert values["cg_hg_db"] == pytest.approx(25.0, abs=0.01)
+    assert values["cg_lg_db"] == pytest.approx(3.0, abs=0.01)
+    assert values["image_rejection_hg_db"] == pytest.approx(24.0, abs=0.02)
+    assert values["image_rejection_lg_db"] == pytest.approx(18.0, abs=0.02)
+    # the row takes the lower of the two modes
+    assert values["image_rejection_db"] == pytest.approx(18.0, abs=0.02)
+    assert values["gain_step_db"] == pytest.approx(22.0, abs=0.02)
+    assert values["power_mw"] == pytest.approx(9.0, rel=1e-3)
+    assert values["cg_compression_db"] == pytest.approx(0.1, abs=0.01)
+    assert values["lo_residue_mv"] == pytest.approx(40.0, rel=2e-3)
+
+
+def test_conversion_lower_rejection_in_high_gain(tmp_path, capsys):
+    gains = {"hg_wanted": 25.0, "hg_image": 10.0, "hg_strong": 25.0, "lg_wanted": 3.0, "lg_image": -20.0}
+    for run, gain in gains.items():
+        write_run(tmp_path, run, gain)
+    conversion(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["image_rejection_db"] == pytest.approx(15.0, abs=0.02)
+
+
+def test_match_worst_over_the_band(tmp_path, capsys):
+    freq = np.linspace(2.40e9, 2.48e9, 9)
+    # 100 ohm at the band's top edge of high gain, 50 ohm elsewhere
+    z_hg = np.full(freq.size, 50.0 + 0j)
+    z_hg[-1] = 100.0
+    z_lg = np.full(freq.size, 50.0 + 0j)
+    z_lg[0] = 25.0
+    write_wrdata(tmp_path / "match_hg.txt", {"frequency": freq, "zin": z_hg})
+    write_wrdata(tmp_path / "match_lg.txt", {"frequency": freq, "zin": z_lg})
+    match(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["s11_hg_db"] == pytest.approx(-9.54, abs=0.01)
+    assert values["s11_hg_worst_ghz"] == pytest.approx(2.48)
+    assert values["s11_lg_db"] == pytest.approx(-9.54, abs=0.01)
+    assert values["s11_lg_worst_ghz"] == pytest.approx(2.40)
+
+
+def test_response_notch_and_rejection(tmp_path, capsys):
+    freq = np.linspace(1e9, 4e9, 301)
+    # a resonance at 2.44 GHz times a zero at 1.80 GHz
+    peak = 1 / (1 + 1j * 5 * (freq / 2.44e9 - 2.44e9 / freq))
+    zero = 0.05 + 1j * (freq / 1.8e9 - 1.8e9 / freq)
+    gain = 8 * peak * zero
+    write_wrdata(tmp_path / "response_hg.txt", {"frequency": freq, "gain": gain})
+    write_wrdata(tmp_path / "response_lg.txt", {"frequency": freq, "gain": gain / 100})
+    response(tmp_path)
+    values = figures(capsys.readouterr().out)
+
+    def expected(f):
+        return 20 * math.log10(abs(8 / (1 + 5j * (f / 2.44e9 - 2.44e9 / f)) * (0.05 + 1j * (f / 1.8e9 - 1.8e9 / f))))
+
+    assert values["notch_hg_ghz"] == pytest.approx(1.80, abs=0.01)
+    assert values["lna_gain_hg_db"] == pytest.approx(expected(2.44e9), abs=0.01)
+    assert values["lna_gain_lg_db"] == pytest.approx(expected(2.44e9) - 40, abs=0.01)
+    assert values["lna_rejection_hg_db"] == pytest.approx(expected(2.44e9) - expected(1.84e9), abs=0.05)
+
+
+def test_missing_run_fails(tmp_path, capsys):
+    assert main(["post", "conversion", str(tmp_path)]) == 1
+    assert "file not found" in capsys.readouterr().err
+
+
+def test_unknown_bench_fails():
+    assert main(["post", "nobench"]) == 2
