@@ -28,9 +28,10 @@ pytest: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-# README's results table, from the last signoff run
-results:
+# README's results table from the last signoff run, and the response plot
+results: setup
 	$(PYTHON) doc/results.py
+	signoff sim $(CONFIG) response --corner tt
 	$(BIN)/python doc/plots.py
 
 pending:

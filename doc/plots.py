@@ -1,4 +1,4 @@
-"""Draw doc/response.png from the response bench of a signoff run at tt."""
+"""Draw doc/response.png from `signoff sim signoff/frontend.toml response --corner tt`."""
 
 import sys
 from pathlib import Path
@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from rfmeas.wrdata import need, read_wrdata  # noqa: E402
 
-RUN = ROOT / "build/signoff/frontend/spec/response/tt"
+RUN = ROOT / "build/signoff/frontend.sim.response/spec/response/tt"
 
 
 def main():

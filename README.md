@@ -70,9 +70,10 @@ at tt (the conversion bench's image_rejection_hg_db).
 
 ![LNA response](doc/response.png)
 
-The response bench gives the LNA's gain from the available RF to lna_out
-(18.1 dB at 2.44 GHz at tt) and the series zero of the notch in high gain
-(1.79 GHz at tt). doc/plots.py draws the figure from that bench's run at tt.
+The response bench (`signoff sim signoff/frontend.toml response --corner tt`)
+gives the LNA's gain from the available RF to lna_out, 18.1 dB at 2.44 GHz,
+and the series zero of the notch in high gain, at 1.79 GHz. No row uses it, so
+`signoff run` does not run it. doc/plots.py draws the figure from that run.
 
 The noise figure of the clocked part of the chain is not simulated, since ngspice
 has no periodic noise analysis. nf_db is the LNA's, from .noise at lna_out with
@@ -95,6 +96,7 @@ Two commands do the whole set-up on a fresh machine of this project's kind:
 
     make          # Python environment, then the conversion bench at tt
     make test     # pytest, signoff run on signoff/frontend.toml, then the pending list
+    make results  # README's results table and the response plot, after make test
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
 
