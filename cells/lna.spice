@@ -6,7 +6,7 @@
 xcdc gate g1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * gate bias, 56 kohm keeps its noise under 0.05 dB
 xrb bias_gate g1 vss sky130_fd_pr__res_high_po w=0.35 l=60
-* extra gate-source capacitance, keeps lg near 10 nH and ls near 0.6 nH
+* extra gate-source capacitance, 0.25 pF, sets the match with lg of 8 nH and ls of 1.2 nH
 xcgs g1 source sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * gain device, 3 mA, 2 um fingers to keep the gate resistance near 2 ohm
@@ -18,7 +18,7 @@ xm2 lna_out cascode_gate cascode vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 
 * notch capacitors
 * c_b, 2.9 pF, tunes node b's pole to 2.44 GHz with l2 and the device capacitance
 xcb cascode vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-* c3, 2.7 pF, with m3's drain puts the series zero at 1.78 GHz, a little below
+* c3, 2.7 pF, with m3's drain puts the series zero at 1.79 GHz, a little below
 * the image, which keeps the noise of the tank lower at 2.44 GHz
 xc3 notch vdd sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 

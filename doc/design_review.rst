@@ -3,7 +3,11 @@ Design review
 
 The plan was reviewed before design, and a second review of the plan followed.
 The table keeps each finding that held, its severity, the fix, and the test or
-run that covers it. Cases C1 to C3 come from the second review.
+run that covers it. Cases C1 to C3 come from the second review. Figures of the
+present circuit are those of `signoff run signoff/frontend.toml` on the
+schematic, and of `signoff sim signoff/frontend.toml response --corner tt` for
+the LNA alone. Figures of earlier circuits come from `signoff sim` runs of the
+bench named.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +22,7 @@ run that covers it. Cases C1 to C3 come from the second review.
      - An LNA loaded only by device capacitance gives 38 to 41 dB, which
        drives the mixer's gm device into compression at -40 dBm.
      - serious
-     - Load tank of Ld 1.32 nH with the 2.9 pF MIM C_L. The LNA gives 18.5 dB
+     - Load tank of Ld 1.32 nH with the 2.9 pF MIM C_L. The LNA gives 18.1 dB
        at tt and its gain is not cut by a resistor.
      - conversion bench: cg_compression_db (-44 against -50 dBm) at every
        corner, row small_signal
@@ -62,7 +66,7 @@ run that covers it. Cases C1 to C3 come from the second review.
      - In low gain the only path to lna_out is parasitic coupling, so the step
        is 50 to 64 dB and moves with each fF of extraction.
      - serious
-     - The low-gain feed C_lg, a 70 fF MIM, sets the step. It is 22.5 dB at
+     - The low-gain feed C_lg, a 70 fF MIM, sets the step. It is 21.9 dB at
        tt. The Colpitts loop gain gm2 R_L C_lg / (C_lg + C_par) is about 0.14
        by hand, with R_L the load coil's parallel loss.
      - gain_step row at every corner, stability row in both modes
@@ -70,7 +74,7 @@ run that covers it. Cases C1 to C3 come from the second review.
      - The single-balanced mixer puts 60 to 350 mV of LO on the buffer pair.
      - serious
      - A two-pole RC filter between the switching pair and the buffer. The
-       residue is 46 mV at tt.
+       residue is 47 mV at tt.
      - conversion bench: lo_residue_mv at every corner, row lo_residue
    * - R8
      - An instance temperature on the source resistor makes its noise 317 K,
@@ -87,7 +91,7 @@ run that covers it. Cases C1 to C3 come from the second review.
      - serious
      - M3 is sized at about 55 ohm so that C3 keeps its zero in low gain. The
        conversion bench measures the image in both modes and reports the
-       lower rejection as image_rejection_db. Low gain gives 23.7 dB at tt.
+       lower rejection as image_rejection_db. Low gain gives 23.9 dB at tt.
      - image_rejection row, and the project's row image_rejection_low_gain,
        at every corner
    * - C2

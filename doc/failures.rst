@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while designing the front end, with its cause and
-the fix that is now in the circuit.
+the fix that is now in the circuit. Figures of a failure come from `signoff sim`
+runs of the bench named, on the circuit as it then was. Figures after a fix are
+those of `signoff run signoff/frontend.toml` on the schematic, and of the
+response bench at tt for the LNA alone.
 
 Cascode replica above the supply
 --------------------------------
@@ -37,8 +40,8 @@ the tank, the LNA gave 15.8 dB and the noise figure at tt was 4.1 dB, with the
 notch coil's loss alone costing 0.6 dB.
 
 Fix: L2 is 2.7 nH (x = 1.48) and C3 and C_B were sized in the full front end,
-with the zero placed at 1.78 GHz. The LNA gives 18.5 dB and the noise figure
-at tt is 2.9 dB.
+with the zero placed just below the image. The response bench puts it at
+1.79 GHz, the LNA gives 18.1 dB, and the noise figure at tt is 3.0 dB.
 
 Image rejection lost in low gain
 --------------------------------
@@ -53,7 +56,7 @@ Fix: M3 is 60 um, about 55 ohm on, which is well above C3's reactance at
 1.84 GHz, so the notch survives in low gain while M3 still carries M1's whole
 current with a drop of about 0.2 V. The conversion bench now measures the
 image in both modes and reports the lower rejection. Low-gain rejection is
-23.7 dB at tt.
+23.9 dB at tt.
 
 M1 without current on the return to high gain
 ---------------------------------------------

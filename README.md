@@ -38,31 +38,31 @@ rows are not measured, since the model is not written yet.
 <!-- results: written by doc/results.py from the values of `signoff run signoff/frontend.toml` -->
 | Row | Unit | Limit | tt | ss_hot | ff_cold | ss_cold | Netlist |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, high gain, 2.44 GHz to 300 MHz, typical (transistors) | dB | at least 12 | 24.98 |  |  |  | schematic |
-| Conversion gain, high gain, 2.44 GHz to 300 MHz (transistors) | dB | at least 12 | 24.98 | 20.01 | 23.44 | 23.42 | schematic |
-| Conversion gain, high gain, over mismatch samples (transistors) | dB | at least 12 | 24.42 to 25.82 over 10 samples |  |  |  | schematic |
-| LNA noise figure at 2.44 GHz, high gain, from .noise (transistors) | dB | at most 5 | 3.002 | 3.916 | 2.85 | 2.674 | schematic |
-| Image rejection, high gain, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 23.86 | 19.09 | 21.45 | 19.22 | schematic |
-| Gain step between modes at 2.44 GHz (transistors) | dB | at least 15 | 21.88 | 21.71 | 22.04 | 21.58 | schematic |
-| S11, worst over 2.40 to 2.48 GHz, high gain (transistors) | dB | at most -6 | -17.27 | -14.56 | -14.49 | -16.98 | schematic |
-| S11, worst over 2.40 to 2.48 GHz, low gain (transistors) | dB | at most -6 | -21.98 | -18.11 | -14.96 | -17.84 | schematic |
+| Conversion gain, high gain, 2.44 GHz to 300 MHz, typical (transistors) | dB | at least 12 | 25.16 |  |  |  | schematic |
+| Conversion gain, high gain, 2.44 GHz to 300 MHz (transistors) | dB | at least 12 | 25.16 | 20.23 | 23.59 | 23.56 | schematic |
+| Conversion gain, high gain, over mismatch samples (transistors) | dB | at least 12 | 24.59 to 25.95 over 10 samples |  |  |  | schematic |
+| LNA noise figure at 2.44 GHz, high gain, from .noise (transistors) | dB | at most 5 | 2.985 | 3.888 | 2.834 | 2.662 | schematic |
+| Image rejection, high gain, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 23.89 | 19.12 | 21.47 | 19.2 | schematic |
+| Gain step between modes at 2.44 GHz (transistors) | dB | at least 15 | 21.91 | 21.75 | 22.08 | 21.59 | schematic |
+| S11, worst over 2.40 to 2.48 GHz, high gain (transistors) | dB | at most -6 | -17.39 | -14.72 | -14.49 | -17.12 | schematic |
+| S11, worst over 2.40 to 2.48 GHz, low gain (transistors) | dB | at most -6 | -21.92 | -18.12 | -14.93 | -17.81 | schematic |
 | Low-gain input P1dB above high-gain input P1dB (model) | dB | at least 12 |  |  |  |  | not measured |
-| Power from the supply, high gain, typical (transistors) | mW | at most 11 | 9.32 |  |  |  | schematic |
-| LNA stability factor mu, least over 0.1 to 20 GHz and both modes (transistors) |  | at least 1 | 1.000627 | 1.000549 | 1.000700 | 1.000554 | schematic |
+| Power from the supply, high gain, typical (transistors) | mW | at most 11 | 9.427 |  |  |  | schematic |
+| LNA stability factor mu, least over 0.1 to 20 GHz and both modes (transistors) |  | at least 1 | 1.000628 | 1.000550 | 1.000701 | 1.000555 | schematic |
 | Model against transistors, high-gain conversion gain, absolute difference (model) | dB | at most 1 |  |  |  |  | not measured |
-| LNA noise figure at 2.44 GHz, typical (transistors) | dB | at most 3.5 (stretch) | 3.002 |  |  |  | schematic |
-| S11 across the band, high gain, typical (transistors) | dB | at most -10 (stretch) | -17.27 |  |  |  | schematic |
-| S11 across the band, low gain, typical (transistors) | dB | at most -10 (stretch) | -21.98 |  |  |  | schematic |
-| Image rejection in low gain, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 23.86 | 19.09 | 21.45 | 20.3 | schematic |
-| High-gain conversion gain at -44 dBm against -50 dBm, absolute difference (transistors) | dB | at most 0.2 | 0.0762 | 0.0211 | 0.0739 | 0.0471 | schematic |
+| LNA noise figure at 2.44 GHz, typical (transistors) | dB | at most 3.5 (stretch) | 2.985 |  |  |  | schematic |
+| S11 across the band, high gain, typical (transistors) | dB | at most -10 (stretch) | -17.39 |  |  |  | schematic |
+| S11 across the band, low gain, typical (transistors) | dB | at most -10 (stretch) | -21.92 |  |  |  | schematic |
+| Image rejection in low gain, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 23.89 | 19.12 | 21.47 | 20.34 | schematic |
+| High-gain conversion gain at -44 dBm against -50 dBm, absolute difference (transistors) | dB | at most 0.2 | 0.0775 | 0.0216 | 0.075 | 0.0477 | schematic |
 | High-gain conversion gain from a DFT window 20 ns later, absolute difference (transistors) | dB | at most 0.1 | 0.0008 | 0.0014 | 0.0003 | 0.0014 | schematic |
-| 2.14 GHz amplitude at the IF buffer input, differential, high gain (transistors) | mV | at most 70 | 46.14 | 34.83 | 61.02 | 34.39 | schematic |
+| 2.14 GHz amplitude at the IF buffer input, differential, high gain (transistors) | mV | at most 70 | 46.7 | 35.36 | 61.67 | 34.75 | schematic |
 | Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, high to low gain (transistors) | ns | at most 1000 | 230 | 240 | 240 | 270 | schematic |
-| Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, low to high gain (transistors) | ns | at most 1000 | 360 | 380 | 380 | 360 | schematic |
+| Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, low to high gain (transistors) | ns | at most 1000 | 360 | 370 | 380 | 360 | schematic |
 | Largest voltage across any pair of device terminals during both mode changes (transistors) | V | at most 1.95 | 1.822 | 1.717 | 1.921 | 1.746 | schematic |
-| Droop of bias_cascode on either mode change (transistors) | mV | at most 100 | 73.75 | 73.34 | 68.01 | 74.91 | schematic |
+| Droop of bias_cascode on either mode change (transistors) | mV | at most 100 | 73.53 | 75.32 | 67.51 | 75.49 | schematic |
 | Least M1 current over a DC sweep of low_gain from vss to vdd, as a share of its high-gain value (transistors) |  | at least 0.5 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | schematic |
-| Least 10 ns mean of M1's current during both mode changes, as a share of its high-gain value (transistors) |  | at least 0.5 | 0.724200 | 0.763500 | 0.729800 | 0.606500 | schematic |
+| Least 10 ns mean of M1's current during both mode changes, as a share of its high-gain value (transistors) |  | at least 0.5 | 0.724500 | 0.762200 | 0.729500 | 0.606700 | schematic |
 <!-- end of results -->
 
 Image rejection is the lower of the two modes. In high gain alone it is 26.3 dB
