@@ -19,6 +19,8 @@ from rfmeas.modeswitch import (
     settling_time,
 )
 
+from support import figures, write_wrdata
+
 F_IF = 0.30e9
 STEP = 50e-12
 TO_LOW = 20e-9
@@ -167,13 +169,6 @@ def test_least_current_needs_current_before_the_edge(time):
         least_current_ratio(time, current, [(TO_LOW, True), (TO_HIGH, False)], END)
 
 
-def write_wrdata(path, columns):
-    names = list(columns)
-    table = np.column_stack([columns[name] for name in names])
-    header = " ".join(f"{name:<16}" for name in names)
-    np.savetxt(path, table, fmt="% .9e", header=header, comments=" ")
-
-
 def transient(t):
     data = quiet_nets(t)
     data["v(low_gain_src)"] = pin_source(t)
@@ -203,14 +198,6 @@ def sweep():
         "v(low_gain)": pin,
         "v(xfe.xls.mid)": current * R_SOURCE_COIL,
     }, current
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
 
 
 def test_figures_of_synthetic_run(tmp_path, time, capsys):

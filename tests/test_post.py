@@ -5,28 +5,7 @@ import pytest
 
 from rfmeas.post import AVAILABLE, F_IF, F_LO, conversion, main, match, response
 
-
-def write_wrdata(path, columns):
-    names = []
-    table = []
-    for name, values in columns.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            table += [values.real, values.imag]
-        else:
-            names.append(name)
-            table.append(values)
-    header = " ".join(f"{name:<16}" for name in names)
-    np.savetxt(path, np.column_stack(table), fmt="% .9e", header=header, comments=" ")
-
-
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
+from support import figures, write_wrdata
 
 
 def uneven_time(stop=100e-9, step=4e-12):
