@@ -5,8 +5,8 @@
 xmpd low_gain vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pin inverter, the one threshold seen from the pin
-* long channels slow its edge, which would otherwise kick the weakly held
-* nodes below above the supply
+* long channels and the mim slow its edge, which would otherwise kick the
+* weakly held nodes that follow past the supply
 xmi1p high_gain low_gain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi1n high_gain low_gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xchg high_gain vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -14,7 +14,7 @@ xchg high_gain vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * m3 release interlock
 * m3 turns off only when high gain is asked for and m2's gate is back up, so
 * m1 always has m2 or m3 to carry its current. the weak cascode_gate nfet puts
-* that input's threshold near 1.1 V
+* that input's threshold near 1.0 V
 xmnap nand_out high_gain vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnbp nand_out cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnbn nand_out cascode_gate nand_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -35,7 +35,7 @@ xm3 notch m3_gate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10
 
 * switch drive
 * nor of high_gain and m3_gate, so m2's gate is pulled down only once m3
-* conducts. the weak pull-up puts the m3_gate threshold near 0.6 V
+* conducts. the weak pull-up puts the m3_gate threshold near 0.65 V
 xmo1p nor_mid high_gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmo2p switch_drive m3_gate nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmo1n switch_drive high_gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
