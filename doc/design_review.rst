@@ -23,7 +23,9 @@ bench named.
        drives the mixer's gm device into compression at -40 dBm.
      - serious
      - Load tank of Ld 1.32 nH with the 2.9 pF MIM C_L. The LNA gives 18.1 dB
-       at tt and its gain is not cut by a resistor.
+       at tt and its gain is not cut by a resistor. Nothing but the coil
+       loads lna_out much (the mixer presents about 6 kohm), so the loaded Q
+       is near the coil's 10 by hand, not the 5 of the plan.
      - conversion bench: cg_compression_db (-44 against -50 dBm) at every
        corner, row small_signal
    * - R2
