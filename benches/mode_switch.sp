@@ -21,23 +21,17 @@ alter @vrf[sin] = [ 0 6.325m 2.44e9 ]
 alter @vlg[pulse] = [ 0 $supply 200n 1n 1n 1.499u 10u ]
 
 * nets that move with the mode, and the supply
-save v(low_gain_src) v(if_p) v(if_n) v(xfe.xls.mid) v(vdd) v(low_gain)
+set probes = ( v(low_gain_src) v(if_p) v(if_n) v(xfe.xls.mid) v(vdd) v(low_gain)
 + v(xfe.gate) v(xfe.xcore.xlna.g1) v(xfe.source) v(xfe.cascode) v(xfe.notch)
 + v(xfe.lna_out) v(xfe.xmixer.gate) v(xfe.xcore.cascode_gate) v(xfe.xcore.bias_gate)
 + v(xfe.xcore.bias_cascode) v(xfe.xcore.xmode.high_gain) v(xfe.xcore.xmode.m3_gate)
 + v(xfe.xcore.xmode.switch_drive) v(xfe.xcore.xmode.switch_feed) v(xfe.xcore.xmode.nand_out)
 + v(xfe.xcore.xmode.nand_mid) v(xfe.xcore.xmode.m3_drive) v(xfe.xcore.xmode.nor_mid)
 + v(xfe.xcore.xmode.switch_drive_b)
-+ v(xfe.xcore.xbias.pref) v(xfe.xcore.xbias.replica_b) v(xfe.xcore.xbias.cascode_diode)
++ v(xfe.xcore.xbias.pref) v(xfe.xcore.xbias.replica_b) v(xfe.xcore.xbias.cascode_diode) )
+save $probes
 
 tran 10p 3.2u 0 10p
-wrdata mode_switch.txt v(low_gain_src) v(if_p) v(if_n) v(xfe.xls.mid) v(vdd) v(low_gain)
-+ v(xfe.gate) v(xfe.xcore.xlna.g1) v(xfe.source) v(xfe.cascode) v(xfe.notch)
-+ v(xfe.lna_out) v(xfe.xmixer.gate) v(xfe.xcore.cascode_gate) v(xfe.xcore.bias_gate)
-+ v(xfe.xcore.bias_cascode) v(xfe.xcore.xmode.high_gain) v(xfe.xcore.xmode.m3_gate)
-+ v(xfe.xcore.xmode.switch_drive) v(xfe.xcore.xmode.switch_feed) v(xfe.xcore.xmode.nand_out)
-+ v(xfe.xcore.xmode.nand_mid) v(xfe.xcore.xmode.m3_drive) v(xfe.xcore.xmode.nor_mid)
-+ v(xfe.xcore.xmode.switch_drive_b)
-+ v(xfe.xcore.xbias.pref) v(xfe.xcore.xbias.replica_b) v(xfe.xcore.xbias.cascode_diode)
+wrdata mode_switch.txt $probes
 .endc
 .end

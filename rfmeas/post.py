@@ -13,8 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from rfmeas.errors import MeasurementError
-from rfmeas.report import emit
 from rfmeas.modeswitch import mode_switch
+from rfmeas.report import emit
 from rfmeas.rf import noise_figure_db, value_at, worst_s11_db
 from rfmeas.stability import mu_min
 from rfmeas.tone import tone_amplitude
@@ -134,13 +134,12 @@ def response(folder):
         emit(f"lna_gain_{mode}_db", db(value_at(freq, gain, F_WANTED)))
         emit(f"lna_rejection_{mode}_db", db(value_at(freq, gain, F_WANTED) / value_at(freq, gain, F_IMAGE)))
 
-    # the series zero, looked for between 1.5 GHz and the lo, in high gain only
-    # since in low gain the response still falls towards 1.5 GHz
-    data = read_wrdata(folder / "response_hg.txt")
-    freq = need(data, "frequency")
-    gain = np.abs(need(data, "gain"))
-    span = (freq >= 1.5e9) & (freq <= F_LO)
-    emit("notch_hg_ghz", freq[span][np.argmin(gain[span])] / 1e9)
+        # the series zero, between 1.5 GHz and the lo, in high gain only,
+        # since in low gain the response still falls towards 1.5 GHz
+        if mode == "hg":
+            span = (freq >= 1.5e9) & (freq <= F_LO)
+            notch = freq[span][np.argmin(gain[span])]
+    emit("notch_hg_ghz", notch / 1e9)
 
 
 BENCHES = {
