@@ -11,6 +11,7 @@ ctee port2 xfe.lna_out 1u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 op
 let supply_now = v(vdd)
 set supply = $&supply_now

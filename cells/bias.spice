@@ -18,10 +18,12 @@ xcbg bias_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * cascode level, a diode plus an ir drop puts node b near 0.55 V. 100 uA keeps
 * the node near 7 kohm, so recharging m2's gate after low gain droops it little
 xmpc bias_cascode pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-xrc bias_cascode cascode_diode vss sky130_fd_pr__res_high_po w=0.7 l=14
+xrc bias_cascode cascode_diode vss sky130_fd_pr__res_high_po w=0.69 l=13.8
 xm5 cascode_diode cascode_diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35
 * 5 pF holds the level while m2's gate recharges
-xcbc bias_cascode vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcbc1 bias_cascode vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+xcbc2 bias_cascode vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
+xcbc3 bias_cascode vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 
 * mixer gm reference
 xmpm bias_mixer pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5

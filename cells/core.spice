@@ -7,6 +7,4 @@
 xlna gate source cascode notch lna_out cascode_gate bias_gate vdd vss lna
 xmode notch cascode_gate low_gain bias_cascode vdd vss mode
 xbias iref bias_gate bias_cascode bias_mixer bias_lo bias_buffer vdd vss bias
-cw_cascode_gate cascode_gate vss 15f
-cw_bias_gate bias_gate vss 20f
 .ends core

@@ -3,7 +3,8 @@
 
 * input
 * dc block, about 6x the gate-source total so its corner barely moves the match
-xcdc gate g1 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcdc1 gate g1 sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75
+xcdc2 gate g1 sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75
 * gate bias, 56 kohm keeps its noise under 0.05 dB
 xrb bias_gate g1 vss sky130_fd_pr__res_high_po w=0.35 l=60
 * extra gate-source capacitance, 0.25 pF, sets the match with lg of 8 nH and ls of 1.2 nH
@@ -17,19 +18,18 @@ xm2 lna_out cascode_gate cascode vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 
 
 * notch capacitors
 * c_b, 2.9 pF, tunes node b's pole to 2.44 GHz with l2 and the device capacitance
-xcb cascode vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcb1 cascode vss sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
+xcb2 cascode vss sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
 * c3, 2.7 pF, with m3's drain puts the series zero at 1.79 GHz, a little below
 * the image, which keeps the noise of the tank lower at 2.44 GHz
-xc3 notch vdd sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
+xc3a notch vdd sky130_fd_pr__cap_mim_m3_1 w=25.81 l=25.81
+xc3b notch vdd sky130_fd_pr__cap_mim_m3_1 w=25.81 l=25.81
 
 * load
 * tank mim, 2.9 pF, with ld of 1.32 nH and the mixer input
-xcl lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xcl1 lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
+xcl2 lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
 * low-gain feed, sets the step by passives
 xclg cascode lna_out sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
 
-* wire loads
-cw_cascode cascode vss 20f
-cw_notch notch vss 15f
-cw_lna_out lna_out vss 20f
 .ends lna

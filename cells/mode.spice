@@ -57,5 +57,4 @@ xmswn cascode_gate switch_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 
 * m2 gate bypass, 1 pF, 5x m2's gate
 xcbyp cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-cw_m3_gate m3_gate vss 10f
 .ends mode
