@@ -4,10 +4,11 @@ BIN := $(VENV)/bin
 CONFIG := signoff/frontend.toml
 BENCH ?= conversion
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup sim test pytest signoff pending results clean
+.PHONY: all setup sim test pytest signoff pending results layout clean
 
 all: sim
 
@@ -33,6 +34,13 @@ results: setup
 	$(PYTHON) doc/results.py
 	signoff sim $(CONFIG) response --corner tt
 	$(BIN)/python doc/plots.py
+
+# the core's layout, drawn by Magic from the kit's device generators
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
 
 pending:
 	@echo "signoff/pending:"

@@ -1,0 +1,648 @@
+snap internal
+units microns
+drc off
+load core -force
+box 0 0 0 0
+
+# drawing primitives, all in um
+proc grid {v} {expr {round($v * 200.0) / 200.0}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc wire {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+set metals {li m1 m2 m3 m4}
+array set cut {li mcon m1 via1 m2 via2 m3 via3}
+array set cutsize {li 0.17 m1 0.26 m2 0.28 m3 0.32}
+array set padsize {li 0.17 m1 0.32 m2 0.37 m3 0.38 m4 0.38}
+
+# a via stack; orient h or v narrows the metal1 and metal2 pads across that direction
+proc via {x y from to {orient ""}} {
+    global metals cut cutsize padsize
+    set low [lsearch $metals $from]
+    set high [lsearch $metals $to]
+    for {set i $low} {$i <= $high} {incr i} {
+        set layer [lindex $metals $i]
+        if {$layer eq "li"} continue
+        set hx [expr {$padsize($layer) / 2.0}]
+        set hy $hx
+        if {$orient ne "" && ($layer eq "m1" || $layer eq "m2")} {
+            set across [expr {$cutsize($layer) / 2.0}]
+            if {$orient eq "h"} {set hy $across} else {set hx $across}
+        }
+        rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+    }
+    for {set i $low} {$i < $high} {incr i} {
+        set layer [lindex $metals $i]
+        set h [expr {$cutsize($layer) / 2.0}]
+        rect $cut($layer) [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+proc pin {name layer x y} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    label $name c $layer
+}
+
+# kit devices
+# each new cell starts off to one side, since magic refuses an exact copy on top of another
+proc place {name device args} {
+    global dev
+    set spot [expr {-100.0 * [array size dev]}]
+    box values $spot -1000 $spot -1000
+    magic::gencell sky130::$device $name {*}$args
+    select cell $name
+    set dev($name,box) [box values]
+    select clear
+}
+
+proc put {name cx cy} {
+    global dev
+    select cell $name
+    set b [box values]
+    set hw [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}]
+    set hh [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]
+    move to [grid [expr {$cx - $hw}]]um [grid [expr {$cy - $hh}]]um
+    set b [box values]
+    select clear
+    set dev($name,box) $b
+    set dev($name,cx) [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+    set dev($name,cy) [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}]
+    # guard ring centre lines
+    set dev($name,ring) [list [expr {[lindex $b 0] + 0.265}] [expr {[lindex $b 1] + 0.265}] \
+        [expr {[lindex $b 2] - 0.265}] [expr {[lindex $b 3] - 0.265}]]
+}
+
+proc width {name} {
+    global dev
+    set b $dev($name,box)
+    expr {[lindex $b 2] - [lindex $b 0]}
+}
+
+proc height {name} {
+    global dev
+    set b $dev($name,box)
+    expr {[lindex $b 3] - [lindex $b 1]}
+}
+
+proc edge {name side} {
+    global dev
+    lindex $dev($name,box) [lsearch {w s e n} $side]
+}
+
+proc ring {name side} {
+    global dev
+    lindex $dev($name,ring) [lsearch {w s e n} $side]
+}
+
+proc mos {name kind w l nf} {
+    global dev
+    if {$kind eq "n"} {
+        place $name sky130_fd_pr__nfet_01v8 w $w l $l nf $nf viagt 100 viagb 100
+        set dev($name,polygap) 0.275
+    } else {
+        place $name sky130_fd_pr__pfet_01v8 w $w l $l nf $nf viagt 100 viagb 100
+        set dev($name,polygap) 0.32
+    }
+    # fingers below 0.26 um take their gate contacts at alternate ends
+    set half $l
+    if {$nf > 1 && $half < 0.185} {set half 0.185}
+    set half [expr {ceil($half * 100.0 - 1e-6) / 200.0}]
+    set dev($name,pitch) [expr {2.0 * ($half + 0.145)}]
+    set dev($name,w) $w
+    set dev($name,l) $l
+    set dev($name,nf) $nf
+    set dev($name,alternate) [expr {$nf > 1 && $l < 0.26}]
+}
+
+proc resistor {name w l count} {
+    global dev
+    set size [string map {. p} [format %.2f $w]]
+    place $name sky130_fd_pr__res_high_po_$size w $w l $l nx $count viagt 100 viagb 100
+    set dev($name,w) $w
+    set dev($name,l) $l
+    set dev($name,nf) $count
+    set dev($name,pitch) [expr {$w + 0.48}]
+}
+
+proc mim {name side} {
+    global dev
+    place $name sky130_fd_pr__cap_mim_m3_1 w $side l $side
+    set dev($name,side) $side
+}
+
+# a mim's top plate (metal4) and the metal4 contact strip of its bottom plate, on its east side
+proc plate {name} {
+    global dev
+    lassign $dev($name,box) x1 y1 x2 y2
+    list [expr {$x1 + 0.395}] [expr {$y1 + 0.4}] [expr {$x2 - 1.855}] [expr {$y2 - 0.4}]
+}
+
+proc bottom_strip {name} {
+    global dev
+    lassign $dev($name,box) x1 y1 x2 y2
+    list [expr {$x2 - 0.5}] [expr {$y1 + 0.06}] [expr {$x2 - 0.02}] [expr {$y2 - 0.06}]
+}
+
+# two mim units stacked, plates joined across the gap between them
+proc mim_pair {lower upper cx y} {
+    global dev
+    put $lower $cx [expr {$y + [height $lower] / 2.0}]
+    set y2 [expr {[edge $lower n] + 1.5}]
+    put $upper $cx [expr {$y2 + [height $upper] / 2.0}]
+    lassign [plate $lower] px1 py1 px2 py2
+    rect m4 $px1 $py2 [expr {$px1 + 6.0}] [lindex [plate $upper] 1]
+    rect m3 [edge $lower w] [edge $lower n] [edge $lower e] [edge $upper s]
+}
+
+# source and drain strip k, gate finger i, resistor body k
+proc strip {name k} {
+    global dev
+    expr {$dev($name,cx) + ($k - $dev($name,nf) / 2.0) * $dev($name,pitch)}
+}
+
+proc finger {name i} {
+    global dev
+    expr {$dev($name,cx) + ($i - ($dev($name,nf) - 1) / 2.0) * $dev($name,pitch)}
+}
+
+proc gate_y {name side} {
+    global dev
+    set offset [expr {$dev($name,w) / 2.0 + $dev($name,polygap)}]
+    if {$side eq "n"} {
+        return [expr {$dev($name,cy) + $offset}]
+    }
+    expr {$dev($name,cy) - $offset}
+}
+
+proc end_y {name side} {
+    global dev
+    set offset [expr {($dev($name,l) - 0.16) / 2.0 + 1.08}]
+    if {$side eq "n"} {
+        return [expr {$dev($name,cy) + $offset}]
+    }
+    expr {$dev($name,cy) - $offset}
+}
+
+# devices of one height in a row, guard rings side by side and their contact bars joined
+proc row {names x y} {
+    foreach name $names {
+        put $name [expr {$x + [width $name] / 2.0}] $y
+        set x [expr {$x + [width $name]}]
+    }
+    foreach left [lrange $names 0 end-1] right [lrange $names 1 end] {
+        foreach side {s n} {
+            set yb [ring $left $side]
+            rect m1 [expr {[ring $left e] - 0.1}] [expr {$yb - 0.115}] \
+                [expr {[ring $right w] + 0.1}] [expr {$yb + 0.115}]
+        }
+    }
+}
+
+# via1 on every strip of one parity (0 even, 1 odd, 2 all) at height y
+proc taps {name parity y} {
+    global dev
+    for {set k 0} {$k <= $dev($name,nf)} {incr k} {
+        if {$parity != 2 && $k % 2 != $parity} continue
+        set x [strip $name $k]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+}
+
+# m2 rail over the strips of one parity, from x1 to x2
+proc rail {name parity y x1 x2} {
+    taps $name $parity $y
+    wire m2 0.26 $x1 $y $x2 $y
+}
+
+# gate straps across the contact rows, from x1 to x2 (default: the fingers)
+proc straps {name {x1 ""} {x2 ""}} {
+    global dev
+    if {$x1 eq ""} {set x1 [expr {[finger $name 0] - 0.25}]}
+    if {$x2 eq ""} {set x2 [expr {[finger $name [expr {$dev($name,nf) - 1}]] + 0.25}]}
+    foreach side {s n} {
+        set y [gate_y $name $side]
+        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    }
+}
+
+# a dummy: one sheet of metal1 shorts gate, source, drain and ring
+proc dummy {name} {
+    global dev
+    rect m1 [expr {[strip $name 0] - 0.115}] [ring $name s] \
+        [expr {[strip $name $dev($name,nf)] + 0.115}] [ring $name n]
+}
+
+# m3 from (x, y1) to (x, y2), with a via stack from layer1 at y1 and from layer2 at y2
+proc drop {x y1 layer1 y2 layer2} {
+    via $x $y1 $layer1 m3 [expr {$layer1 eq "m1" ? "h" : ""}]
+    via $x $y2 $layer2 m3 [expr {$layer2 eq "m1" ? "h" : ""}]
+    wire m3 0.3 $x $y1 $x $y2
+}
+
+# channel tracks: one m2 line a net, spanning every m3 that lands on it
+proc to_track {x y layer net} {
+    global tracks span
+    drop $x $y $layer $tracks($net) m2
+    lappend span($net) $x
+}
+
+proc tracks {nets {west ""}} {
+    global tracks span
+    foreach net $nets {
+        set xs [lsort -real $span($net)]
+        if {$west ne ""} {set xs [linsert $xs 0 $west]}
+        wire m2 0.3 [lindex $xs 0] $tracks($net) [lindex $xs end] $tracks($net)
+    }
+}
+
+# bias: pmos mirror row over a routing channel, reference and diode devices below
+proc draw_bias {x0 y0} {
+    global dev tracks bias
+
+    # devices
+    mos mn0 n 4 1 2
+    mos mn1 n 4 1 2
+    mos m5 n 5 0.15 4
+    mos mm n 5 0.25 1
+    mos mb n 4 0.5 1
+    mos ml n 2 0.15 1
+    # each bias resistor as two halves in series, so that both ends come out at the top
+    resistor rlo 0.35 5 4
+    resistor rcas 0.69 6.9 4
+
+    # nmos row, centres on one line
+    set gap 3.0
+    set high 0
+    foreach name {mn0 m5 mm mb ml} {set high [expr {max($high, [height $name])}]}
+    set yn [expr {$y0 + 1.6 + $high / 2.0}]
+    set x [expr {$x0 + $gap}]
+    row {mn0 mn1} $x $yn
+    set x [expr {[edge mn1 e] + $gap}]
+    foreach name {m5 mm mb ml} {
+        put $name [expr {$x + [width $name] / 2.0}] $yn
+        set x [expr {[edge $name e] + $gap}]
+    }
+
+    # resistor array on the same floor
+    set floor [expr {$yn - $high / 2.0}]
+    put rlo [expr {$x + [width rlo] / 2.0}] [expr {$floor + [height rlo] / 2.0}]
+    set x [edge rlo e]
+    put rcas [expr {$x + [width rcas] / 2.0}] [expr {$floor + [height rcas] / 2.0}]
+    set bias(east) [edge rcas e]
+    set top [expr {max($yn + $high / 2.0, [edge rlo n], [edge rcas n])}]
+
+    # channel
+    set nets {iref pref cascode_diode lo_diode bias_mixer bias_buffer bias_lo bias_cascode bias_gate}
+    set y [expr {$top + 1.2}]
+    foreach net $nets {
+        set tracks($net) $y
+        set y [expr {$y + 0.6}]
+    }
+    set channel_top [expr {$y + 0.6}]
+
+    # reference pair
+    set west [expr {$x0 + 1.0}]
+    set sources [expr {$yn - 1.0}]
+    rail mn0 0 $sources $west [strip mn1 2]
+    rail mn1 0 $sources $west [strip mn1 2]
+    taps mn0 1 [expr {$yn + 1.0}]
+    taps mn1 1 [expr {$yn + 1.0}]
+    straps mn0 [expr {[finger mn0 0] - 0.25}] [expr {[finger mn1 1] + 0.25}]
+    to_track [strip mn0 1] [expr {$yn + 1.0}] m2 iref
+    via [strip mn0 1] [gate_y mn0 n] m1 m3 h
+    to_track [strip mn1 1] [expr {$yn + 1.0}] m2 pref
+    set vss_taps [list [list $west $sources]]
+
+    # diode devices
+    foreach {name net} {m5 cascode_diode mm bias_mixer mb bias_buffer ml lo_diode} {
+        set quarter [expr {$dev($name,w) / 4.0}]
+        set x [expr {[edge $name w] - 1.0}]
+        rail $name 0 [expr {$yn - $quarter}] $x [strip $name 0]
+        lappend vss_taps [list $x [expr {$yn - $quarter}]]
+        set nf $dev($name,nf)
+        rail $name 1 [expr {$yn + $quarter}] [strip $name 1] [strip $name [expr {$nf - ($nf % 2 == 0)}]]
+        straps $name [expr {[finger $name 0] - 0.25}] [expr {max([finger $name [expr {$nf - 1}]] + 0.25, [strip $name 1] + 0.2)}]
+        to_track [strip $name 1] [expr {$yn + $quarter}] m2 $net
+        via [strip $name 1] [gate_y $name n] m1 m3 h
+        if {$dev($name,alternate)} {
+            drop [strip $name 3] [gate_y $name s] m1 [expr {$yn + $quarter}] m2
+        }
+    }
+
+    # resistor halves, joined at the foot; the outer bodies are dummies
+    foreach {name net1 net2} {rlo bias_lo lo_diode rcas bias_cascode cascode_diode} {
+        set pitch $dev($name,pitch)
+        set x1 [expr {$dev($name,cx) - 0.5 * $pitch}]
+        set x2 [expr {$dev($name,cx) + 0.5 * $pitch}]
+        set foot [end_y $name s]
+        set head [end_y $name n]
+        rect m1 [expr {$x1 - 0.125}] [expr {$foot - 1.05}] [expr {$x2 + 0.125}] [expr {$foot + 1.05}]
+        to_track $x1 $head m1 $net1
+        to_track $x2 $head m1 $net2
+        foreach x [list [expr {$x1 - $pitch}] [expr {$x2 + $pitch}]] {
+            rect m1 [expr {$x - 0.125}] [ring $name s] [expr {$x + 0.125}] [expr {$foot + 1.05}]
+            rect m1 [expr {$x - 0.125}] [expr {$head - 1.05}] [expr {$x + 0.125}] [ring $name n]
+        }
+    }
+
+    # ground bus under the row, rings and sources into it
+    set bus [expr {$y0 + 0.8}]
+    rect m1 [expr {$x0 + 0.5}] [expr {$bus - 0.4}] [expr {$bias(east) - 0.5}] [expr {$bus + 0.4}]
+    foreach point $vss_taps {
+        lassign $point x y
+        wire m2 0.26 $x $y $x $bus
+        via $x $bus m1 m2
+    }
+    foreach name {mn0 mn1 m5 mm mb ml rlo rcas} {
+        rect m1 [expr {$dev($name,cx) - 0.3}] $bus [expr {$dev($name,cx) + 0.3}] [ring $name s]
+    }
+    set bias(vss) $bus
+
+    # pmos mirror: every device in units of five fingers, common centroid about the middle unit
+    set order {D M A C R B R C A L R L A C R B R C A M D}
+    array set drain {A pref R bias_gate C bias_cascode M bias_mixer B bias_buffer L bias_lo}
+    set units {}
+    set i 0
+    foreach letter $order {
+        mos mp$i p 5 0.5 5
+        lappend units mp$i
+        set kind(mp$i) $letter
+        incr i
+    }
+    set yp [expr {$channel_top + [height mp0] / 2.0}]
+    row $units [expr {$x0 + $gap}] $yp
+    set first [lindex $units 0]
+    set last [lindex $units end]
+
+    # rails over the row, sources at the bottom
+    set rails {vdd pref bias_gate bias_cascode bias_mixer bias_buffer bias_lo}
+    set i 0
+    foreach net $rails {
+        set raily($net) [expr {$yp - 1.8 + 0.6 * $i}]
+        incr i
+    }
+    set xa [expr {[strip $first 0] - 0.3}]
+    set xb [expr {[strip $last 5] + 0.3}]
+    foreach net [lrange $rails 1 end] {
+        wire m2 0.26 [strip [lindex $units 1] 0] $raily($net) [strip [lindex $units end-1] 5] $raily($net)
+    }
+    set west [expr {$x0 + 1.0}]
+    set east [expr {[edge $last e] + 1.0}]
+    wire m2 0.26 $west $raily(vdd) $east $raily(vdd)
+    foreach name $units {
+        if {$kind($name) eq "D"} {
+            dummy $name
+            taps $name 2 $raily(vdd)
+        } else {
+            taps $name 0 $raily(vdd)
+            taps $name 1 $raily($drain($kind($name)))
+        }
+    }
+    straps [lindex $units 1] [expr {[finger [lindex $units 1] 0] - 0.25}] \
+        [expr {[finger [lindex $units end-1] 4] + 0.25}]
+
+    # gate ties, one carried down to the pref track
+    foreach i {2 10 18} {
+        set x [finger mp$i 2]
+        if {$i == 10} {
+            to_track $x [gate_y mp$i n] m1 pref
+        } else {
+            drop $x [gate_y mp$i n] m1 [gate_y mp$i s] m1
+        }
+        via $x [gate_y mp$i s] m1 m3 h
+        via $x $raily(pref) m2 m3
+    }
+
+    # drains down to their tracks
+    foreach {i net} {4 bias_gate 6 bias_cascode 8 bias_mixer 12 bias_buffer 14 bias_lo} {
+        to_track [finger mp$i 2] $raily($net) m2 $net
+    }
+
+    tracks {pref cascode_diode lo_diode}
+    tracks {iref bias_mixer bias_buffer bias_lo bias_cascode bias_gate} $x0
+
+    # supply: ring bars into one bus above the row, source rail up both ends
+    set bus [ring $first n]
+    rect m1 $west [expr {$bus - 0.115}] $east [expr {$bus + 1.0}]
+    foreach x [list $west $east] {
+        wire m2 0.26 $x $raily(vdd) $x [expr {$bus + 0.5}]
+        via $x [expr {$bus + 0.5}] m1 m2
+    }
+    set bias(vdd) [expr {$bus + 0.5}]
+    set bias(north) [expr {$bus + 1.0}]
+    rect m1 $west [expr {$bus - 0.115}] [expr {$west + 0.5}] [ring $first s]
+    rect m1 [expr {$east - 0.5}] [expr {$bus - 0.115}] $east [ring $first s]
+    foreach x [list $west $east] {
+        rect m1 [expr {min($x, [ring $first w])}] [expr {[ring $first s] - 0.115}] \
+            [expr {max($x, [ring $last e])}] [expr {[ring $first s] + 0.115}]
+    }
+}
+
+# lna: mim columns either side of the m1 and m2 stack, rf buses on metal4 above and below it
+proc draw_lna {x0 y0} {
+    global dev lna
+
+    # units
+    foreach name {cdc1 cdc2} {mim $name 24.75}
+    foreach name {cb1 cb2 cl1 cl2} {mim $name 26.87}
+    foreach name {c3a c3b} {mim $name 25.81}
+    mim cgs 11
+    mim clg 5.8
+    mos m1b n 2 0.15 48
+    mos m1a n 2 0.15 48
+    mos m2a n 2 0.15 48
+    mos m2b n 2 0.15 48
+    foreach name {d1 m1r d2 d3 m2r d4} {mos $name n 2 0.15 4}
+    resistor rb 0.35 15 6
+    mos m3p p 5 0.15 12
+
+    # mim columns: dc block, then node b, load and notch east of the stack
+    mim_pair cdc1 cdc2 [expr {$x0 + [width cdc1] / 2.0}] $y0
+    set xb [expr {[edge cdc1 e] + 2.0}]
+    set stack_w [expr {[width m1a] + 3 * [width m1r]}]
+    set xc [expr {$xb + 1.5 + $stack_w + 2.0 + [width clg] + 2.0}]
+    mim_pair cb1 cb2 [expr {$xc + [width cb1] / 2.0}] $y0
+    set xd [expr {[edge cb1 e] + 2.0}]
+    mim_pair cl1 cl2 [expr {$xd + [width cl1] / 2.0}] $y0
+    set xe [expr {[edge cl1 e] + 2.0}]
+    mim_pair c3a c3b [expr {$xe + [width c3a] / 2.0}] $y0
+
+    # stack: m1 in the lower two rows, m2 in the upper two, replicas beside them
+    set top [expr {$y0 + 56.5}]
+    set pitch [height m1a]
+    set xs [expr {$xb + 1.5}]
+    set cy0 [expr {$top - 3.5 * $pitch}]
+    row {m1b} $xs $cy0
+    row {m1a d1 m1r d2} $xs [expr {$cy0 + $pitch}]
+    row {m2a d3 m2r d4} $xs [expr {$cy0 + 2 * $pitch}]
+    row {m2b} $xs [expr {$cy0 + 3 * $pitch}]
+    foreach name {d1 d2 d3 d4} {dummy $name}
+    foreach {lower upper} {m1b m1a m1a m2a m2a m2b} {
+        rect m1 [ring $upper w] [expr {[ring $upper s] - 0.115}] [ring $lower e] [expr {[ring $lower n] + 0.115}]
+    }
+    rect m1 [expr {[ring m1r w] - 0.1}] [expr {[ring m1r s] - 0.115}] [ring m2r e] [expr {[ring m2r n] + 0.115}]
+
+    # rails and straps
+    foreach name {m1b m1a m2a m2b m1r m2r} {
+        set cy $dev($name,cy)
+        set nf $dev($name,nf)
+        rail $name 0 [expr {$cy - 0.5}] [strip $name 0] [strip $name $nf]
+        rail $name 1 [expr {$cy + 0.5}] [strip $name 1] [strip $name [expr {$nf - 1}]]
+        straps $name
+    }
+
+    # buses
+    set lna(cascode) [expr {$top + 1.0}]
+    set lna(lna_out) [expr {$top + 2.5}]
+    set lna(cascode_gate) [expr {$top + 4.0}]
+    set lna(source) [expr {[edge m1b s] - 1.2}]
+    set lna(g1) [expr {[edge m1b s] - 2.7}]
+
+    # metal3 columns through the stack, three nets in turn
+    set cols(cascode) {}
+    set cols(lower) {}
+    set cols(upper) {}
+    for {set j 1} {$j < 48} {incr j 3} {
+        set x [finger m1a $j]
+        switch [expr {(($j - 1) / 3) % 3}] {
+            0 {
+                foreach {name side} {m1b 1 m1a 1 m2a -1 m2b -1} {
+                    via $x [expr {$dev($name,cy) + 0.5 * $side}] m2 m3
+                }
+                wire m3 0.3 $x [expr {$dev(m1b,cy) + 0.5}] $x $lna(cascode)
+                via $x $lna(cascode) m3 m4
+                lappend cols(cascode) $x
+            }
+            1 {
+                foreach name {m1b m1a} {via $x [expr {$dev($name,cy) - 0.5}] m2 m3}
+                wire m3 0.3 $x $lna(source) $x [expr {$dev(m1a,cy) - 0.5}]
+                via $x $lna(source) m3 m4
+                foreach name {m2a m2b} {via $x [expr {$dev($name,cy) + 0.5}] m2 m3}
+                wire m3 0.3 $x [expr {$dev(m2a,cy) + 0.5}] $x $lna(lna_out)
+                via $x $lna(lna_out) m3 m4
+                lappend cols(lower) $x
+            }
+            2 {
+                foreach name {m1b m1a} {
+                    foreach side {s n} {via $x [gate_y $name $side] m1 m3 h}
+                }
+                wire m3 0.3 $x $lna(g1) $x [gate_y m1a n]
+                via $x $lna(g1) m3 m4
+                foreach name {m2a m2b} {
+                    foreach side {s n} {via $x [gate_y $name $side] m1 m3 h}
+                }
+                wire m3 0.3 $x [gate_y m2a s] $x $lna(cascode_gate)
+                via $x $lna(cascode_gate) m3 m4
+                lappend cols(upper) $x
+            }
+        }
+    }
+
+    # replicas: node between them, m1r's gate with m2r's drain, m2r's gate
+    set xr $dev(m1r,cx)
+    drop [expr {$xr - 0.72}] [expr {$dev(m1r,cy) + 0.5}] m2 [expr {$dev(m2r,cy) - 0.5}] m2
+    set lna(bias_gate_x) $xr
+    set lna(bias_cascode_x) [expr {$xr + 0.72}]
+    foreach side {s n} {
+        via $xr [gate_y m1r $side] m1 m3 h
+        via [expr {$xr + 0.72}] [gate_y m2r $side] m1 m3 h
+    }
+    via $xr [expr {$dev(m2r,cy) + 0.5}] m2 m3
+    set x [strip m1r 0]
+    wire m2 0.26 $x [expr {$dev(m1r,cy) - 0.5}] $x [ring m1r s]
+    via $x [ring m1r s] m1 m2
+
+    # m1 gate resistor, four bodies in series under the replicas
+    put rb $xr [expr {$lna(g1) - 2.0 - [height rb] / 2.0}]
+    set rpitch $dev(rb,pitch)
+    for {set k 0} {$k < 6} {incr k} {set xk($k) [expr {$dev(rb,cx) + ($k - 2.5) * $rpitch}]}
+    set head [end_y rb n]
+    set foot [end_y rb s]
+    foreach {a b y} [list 1 2 $foot 2 3 $head 3 4 $foot] {
+        rect m1 [expr {$xk($a) - 0.125}] [expr {$y - 1.05}] [expr {$xk($b) + 0.125}] [expr {$y + 1.05}]
+    }
+    foreach k {0 5} {
+        rect m1 [expr {$xk($k) - 0.125}] [ring rb s] [expr {$xk($k) + 0.125}] [expr {$foot + 1.05}]
+        rect m1 [expr {$xk($k) - 0.125}] [expr {$head - 1.05}] [expr {$xk($k) + 0.125}] [ring rb n]
+    }
+    set lna(rb_bias) [list $xk(1) $head]
+    via $xk(4) $head m1 m4
+    wire m4 0.5 $xk(4) $head $xk(4) $lna(g1)
+
+    # gate-source mim under the g1 bus
+    put cgs [expr {$xb + 1.5 + [width cgs] / 2.0}] [expr {$lna(g1) - 2.0 - [height cgs] / 2.0}]
+    lassign [plate cgs] px1 py1 px2 py2
+    rect m4 $px1 $py2 [expr {$px1 + 2.0}] [expr {$lna(g1) + 0.4}]
+    set xsrc [expr {[edge cgs e] - 3.0}]
+    wire m3 0.6 $xsrc [edge cgs n] $xsrc $lna(source)
+    via $xsrc $lna(source) m3 m4
+    set lna(source_pin) [list $xsrc [expr {[edge cgs n] + 0.5}]]
+
+    # buses on metal4
+    set xw [lindex [bottom_strip cdc2] 0]
+    wire m4 0.8 $xw $lna(g1) [expr {max([lindex $cols(upper) end], $xk(4))}] $lna(g1)
+    wire m4 0.8 $xsrc $lna(source) [lindex $cols(lower) end] $lna(source)
+    lassign [plate cb2] px1 py1 px2 py2
+    wire m4 0.8 [lindex $cols(cascode) 0] $lna(cascode) [expr {$px1 + 3.0}] $lna(cascode)
+    rect m4 [expr {$px1 + 2.0}] $py2 [expr {$px1 + 4.0}] $lna(cascode)
+    lassign [plate cl2] px1 py1 px2 py2
+    wire m4 0.8 [lindex $cols(lower) 0] $lna(lna_out) [expr {$px1 + 3.0}] $lna(lna_out)
+    rect m4 [expr {$px1 + 2.0}] $py2 [expr {$px1 + 4.0}] $lna(lna_out)
+    wire m4 0.8 [lindex $cols(upper) 0] $lna(cascode_gate) [lindex $cols(upper) end] $lna(cascode_gate)
+
+    # low-gain feed east of the stack, top plate on node b, bottom plate on lna_out
+    put clg [expr {[edge d4 e] + 2.0 + [width clg] / 2.0}] [expr {$top - [height clg] / 2.0}]
+    lassign [plate clg] px1 py1 px2 py2
+    wire m4 0.8 [edge d4 e] $lna(cascode) [expr {$px1 + 1.0}] $lna(cascode)
+    rect m4 $px1 $py2 [expr {$px1 + 2.0}] $lna(cascode)
+    set x [expr {[edge clg e] - 1.0}]
+    wire m3 0.6 $x [edge clg n] $x $lna(lna_out)
+    via $x $lna(lna_out) m3 m4
+
+    # mode device north of the notch mims, drain into their top plates
+    lassign [plate c3b] px1 py1 px2 py2
+    put m3p [expr {$px1 + [width m3p] / 2.0}] [expr {[edge c3b n] + 1.0 + [height m3p] / 2.0}]
+    set cy $dev(m3p,cy)
+    rail m3p 0 [expr {$cy - 1.25}] [strip m3p 0] [expr {[strip m3p 12] + 1.5}]
+    rail m3p 1 [expr {$cy + 1.25}] [strip m3p 1] [strip m3p 11]
+    straps m3p
+    set x [finger m3p 1]
+    via $x [expr {$cy + 1.25}] m2 m4
+    wire m4 0.8 $x [expr {$cy + 1.25}] $x $py2
+    set lna(m3_gate) [list [finger m3p 4] [gate_y m3p n]]
+    via [finger m3p 4] [gate_y m3p n] m1 m3 h
+    via [finger m3p 4] [gate_y m3p s] m1 m3 h
+    wire m3 0.3 [finger m3p 4] [gate_y m3p s] [finger m3p 4] [gate_y m3p n]
+    set lna(m3_vdd) [list [expr {[strip m3p 12] + 1.5}] [expr {$cy - 1.25}]]
+
+    set lna(east) [edge c3a e]
+    set lna(north) $lna(cascode_gate)
+    set lna(stack_west) [expr {[ring m1b w] - 0.6}]
+}
+
+proc draw_core {} {
+    global lna bias
+    draw_lna 0 0
+    draw_bias 0 [expr {$lna(north) + 2.0}]
+}
+
+# a failed step stops the batch run with a non-zero status
+if {[catch {draw_core} message]} {
+    puts stderr "core.tcl: $message"
+    exit 1
+}
+select top cell
+writeall force {*}[concat core [cellname list children core]]
+gds write core.gds
+quit -noprompt
