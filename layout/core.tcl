@@ -250,25 +250,55 @@ proc drop {x y1 layer1 y2 layer2} {
     wire m3 0.3 $x $y1 $x $y2
 }
 
-# channel tracks: one m2 line a net, spanning every m3 that lands on it
+# channel tracks: one m2 line a net and band, spanning every m3 that lands on it
 proc to_track {x y layer net} {
-    global tracks span
-    drop $x $y $layer $tracks($net) m2
-    lappend span($net) $x
+    global tracks span band columns
+    drop $x $y $layer $tracks($band,$net) m2
+    lappend span($band,$net) $x
+    lappend columns($band) $x
 }
 
 proc tracks {nets {west ""}} {
-    global tracks span
+    global tracks span band
     foreach net $nets {
-        set xs [lsort -real $span($net)]
+        set xs [lsort -real $span($band,$net)]
         if {$west ne ""} {set xs [linsert $xs 0 $west]}
-        wire m2 0.3 [lindex $xs 0] $tracks($net) [lindex $xs end] $tracks($net)
+        wire m2 0.3 [lindex $xs 0] $tracks($band,$net) [lindex $xs end] $tracks($band,$net)
     }
+}
+
+# first x from x1 towards x2 at least 1 um from every metal3 column of the bands named
+proc free_x {bands x1 x2} {
+    global columns
+    set step [expr {$x2 > $x1 ? 0.1 : -0.1}]
+    for {set x $x1} {($x2 - $x) * $step >= 0} {set x [expr {$x + $step}]} {
+        set clear 1
+        foreach where $bands {
+            foreach c $columns($where) {
+                if {abs($c - $x) < 1.0} {set clear 0}
+            }
+        }
+        if {$clear} {
+            set x [grid $x]
+            foreach where $bands {lappend columns($where) $x}
+            return $x
+        }
+    }
+    error "no free column in $bands between $x1 and $x2"
+}
+
+# a metal4 spine landing on a band's track
+proc land {where net x} {
+    global tracks span
+    via $x $tracks($where,$net) m2 m4
+    lappend span($where,$net) $x
 }
 
 # bias: pmos mirror row over a routing channel, reference and diode devices below
 proc draw_bias {x0 y0} {
-    global dev tracks bias
+    global dev tracks span columns bias band
+    set band bias
+    set columns(bias) {}
 
     # devices
     mos mn0 n 4 1 2
@@ -306,7 +336,8 @@ proc draw_bias {x0 y0} {
     set nets {iref pref cascode_diode lo_diode bias_mixer bias_buffer bias_lo bias_cascode bias_gate}
     set y [expr {$top + 1.2}]
     foreach net $nets {
-        set tracks($net) $y
+        set tracks(bias,$net) $y
+        set span(bias,$net) {}
         set y [expr {$y + 0.6}]
     }
     set channel_top [expr {$y + 0.6}]
@@ -328,7 +359,7 @@ proc draw_bias {x0 y0} {
     foreach {name net} {m5 cascode_diode mm bias_mixer mb bias_buffer ml lo_diode} {
         set quarter [expr {$dev($name,w) / 4.0}]
         set x [expr {[edge $name w] - 1.0}]
-        rail $name 0 [expr {$yn - $quarter}] $x [strip $name 0]
+        rail $name 0 [expr {$yn - $quarter}] $x [strip $name [expr {$dev($name,nf) - ($dev($name,nf) % 2)}]]
         lappend vss_taps [list $x [expr {$yn - $quarter}]]
         set nf $dev($name,nf)
         rail $name 1 [expr {$yn + $quarter}] [strip $name 1] [strip $name [expr {$nf - ($nf % 2 == 0)}]]
@@ -429,9 +460,6 @@ proc draw_bias {x0 y0} {
         to_track [finger mp$i 2] $raily($net) m2 $net
     }
 
-    tracks {pref cascode_diode lo_diode}
-    tracks {iref bias_mixer bias_buffer bias_lo bias_cascode bias_gate} $x0
-
     # supply: ring bars into one bus above the row, source rail up both ends
     set bus [ring $first n]
     rect m1 $west [expr {$bus - 0.115}] $east [expr {$bus + 1.0}]
@@ -491,7 +519,7 @@ proc draw_lna {x0 y0} {
     foreach {lower upper} {m1b m1a m1a m2a m2a m2b} {
         rect m1 [ring $upper w] [expr {[ring $upper s] - 0.115}] [ring $lower e] [expr {[ring $lower n] + 0.115}]
     }
-    rect m1 [expr {[ring m1r w] - 0.1}] [expr {[ring m1r s] - 0.115}] [ring m2r e] [expr {[ring m2r n] + 0.115}]
+    rect m1 [ring d1 w] [expr {[ring m1r n] + 0.115}] [ring d2 e] [expr {[ring m2r s] - 0.115}]
 
     # rails and straps
     foreach name {m1b m1a m2a m2b m1r m2r} {
@@ -626,15 +654,380 @@ proc draw_lna {x0 y0} {
     wire m3 0.3 [finger m3p 4] [gate_y m3p s] [finger m3p 4] [gate_y m3p n]
     set lna(m3_vdd) [list [expr {[strip m3p 12] + 1.5}] [expr {$cy - 1.25}]]
 
+    set lna(cg_west) [lindex $cols(upper) 0]
+    set lna(cg_east) [lindex $cols(upper) end]
     set lna(east) [edge c3a e]
     set lna(north) $lna(cascode_gate)
     set lna(stack_west) [expr {[ring m1b w] - 0.6}]
 }
 
+# the metal3 columns that hookup draws for a device centred at cx: source, gate, drain
+proc hookup_x {name cx} {
+    global dev
+    set nf $dev($name,nf)
+    set pitch $dev($name,pitch)
+    set xs [expr {$cx - $nf / 2.0 * $pitch - 0.7}]
+    set xg [expr {$nf == 1 ? $cx : $cx - ($nf - 1) / 2.0 * $pitch}]
+    set xd [expr {$cx + $nf / 2.0 * $pitch + 0.7}]
+    list $xs $xg $xd
+}
+
+# one device of a logic row: source, drain and gate to channel tracks, the channel to one side
+proc hookup {name s g d side} {
+    global dev
+    set cy $dev($name,cy)
+    set nf $dev($name,nf)
+    set gate_side [expr {$side eq "n" ? "n" : "s"}]
+    straps $name
+    if {$nf == 1} {
+        set ys $cy
+        set yd $cy
+    } else {
+        set ys [expr {$cy - $dev($name,w) / 4.0}]
+        set yd [expr {$cy + $dev($name,w) / 4.0}]
+    }
+    set xs [expr {[strip $name 0] - 0.7}]
+    set xd [expr {[strip $name $nf] + 0.7}]
+    rail $name 0 $ys $xs [strip $name [expr {$nf - ($nf % 2)}]]
+    rail $name 1 $yd [strip $name 1] $xd
+    to_track $xs $ys m2 $s
+    to_track $xd $yd m2 $d
+    set xg [expr {$nf == 1 ? $dev($name,cx) : [finger $name 0]}]
+    to_track $xg [gate_y $name $gate_side] m1 $g
+    if {$dev($name,alternate)} {
+        set other [expr {$gate_side eq "n" ? "s" : "n"}]
+        via $xg [gate_y $name $other] m1 m3 h
+        wire m3 0.3 $xg [gate_y $name $other] $xg [gate_y $name $gate_side]
+    }
+}
+
+# mode branch: nmos row, channel, pmos row, the two resistor arrays to the east
+proc draw_mode {x0 y0} {
+    global dev tracks span columns mode band
+    set band mode
+    set columns(mode) {}
+
+    set nmos {
+        mpd  0.42 8    1 low_gain vdd vss
+        mi1n 1    0.5  1 high_gain low_gain vss
+        mnan 1    0.15 1 nand_mid high_gain vss
+        mnbn 0.42 2    1 nand_out cascode_gate nand_mid
+        mdn  1    0.15 1 m3_drive nand_out vss
+        mo1n 1    0.15 1 switch_drive high_gain vss
+        mo2n 1    0.15 1 switch_drive m3_gate vss
+        msin 0.42 0.15 1 switch_drive_b switch_drive vss
+        mswt 2    0.15 1 switch_feed switch_drive_b cascode_gate
+        mswn 2    0.15 1 cascode_gate switch_drive vss
+    }
+    set pmos {
+        mi1p 2    0.5  1 high_gain low_gain vdd
+        mnap 1    0.15 1 nand_out high_gain vdd
+        mnbp 1    0.15 1 nand_out cascode_gate vdd
+        mdp  2    0.15 1 m3_drive nand_out vdd
+        mo1p 0.42 0.5  1 nor_mid high_gain vdd
+        mo2p 0.42 0.5  1 switch_drive m3_gate nor_mid
+        msip 1    0.15 1 switch_drive_b switch_drive vdd
+        mswp 2    0.15 2 cascode_gate switch_drive switch_feed
+    }
+    set nets {vss low_gain high_gain nand_mid nand_out m3_drive m3_gate switch_drive
+        switch_drive_b switch_feed cascode_gate nor_mid bias_cascode vdd}
+
+    foreach {name w l nf d g s} $nmos {mos $name n $w $l $nf}
+    foreach {name w l nf d g s} $pmos {mos $name p $w $l $nf}
+    resistor rg 0.35 13.5 6
+    resistor rsw 0.35 15 6
+
+    # rows
+    set gap 1.6
+    set high 0
+    foreach {name w l nf d g s} $nmos {set high [expr {max($high, [height $name])}]}
+    set yn [expr {$y0 + 1.6 + $high / 2.0}]
+    set x [expr {$x0 + 2.0}]
+    foreach {name w l nf d g s} $nmos {
+        put $name [expr {$x + [width $name] / 2.0}] $yn
+        set x [expr {[edge $name e] + $gap}]
+    }
+    set east_n $x
+    set y [expr {$yn + $high / 2.0 + 1.2}]
+    foreach net $nets {
+        set tracks(mode,$net) $y
+        set span(mode,$net) {}
+        set y [expr {$y + 0.6}]
+    }
+    set high_p 0
+    foreach {name w l nf d g s} $pmos {set high_p [expr {max($high_p, [height $name])}]}
+    set yp [expr {$y + 0.6 + $high_p / 2.0}]
+    # an nmos column rising past a pmos column that falls would short them: slide the pmos along
+    set rising {}
+    foreach {name w l nf d g s} $nmos {
+        foreach x [hookup_x $name $dev($name,cx)] net [list $s $g $d] {
+            lappend rising [list $x [lsearch $nets $net]]
+        }
+    }
+    set x [expr {$x0 + 2.0}]
+    foreach {name w l nf d g s} $pmos {
+        while 1 {
+            set cx [expr {$x + [width $name] / 2.0}]
+            set clash 0
+            foreach xp [hookup_x $name $cx] net [list $s $g $d] {
+                foreach column $rising {
+                    lassign $column xn index
+                    if {abs($xp - $xn) < 0.75 && $index > [lsearch $nets $net]} {set clash 1}
+                }
+            }
+            if {!$clash} break
+            set x [expr {$x + 0.1}]
+        }
+        put $name $cx $yp
+        set x [expr {[edge $name e] + $gap}]
+    }
+    set east [expr {max($x, $east_n)}]
+
+    # devices to the channel
+    foreach {name w l nf d g s} $nmos {hookup $name $s $g $d n}
+    foreach {name w l nf d g s} $pmos {hookup $name $s $g $d s}
+
+    # the pass pfet's own well follows its source
+    set x [strip mswp 2]
+    wire m2 0.26 $x [expr {$dev(mswp,cy) - 0.5}] $x [ring mswp s]
+    via $x [ring mswp s] m1 m2
+
+    # resistor arrays: four bodies in series, both ends at the head, dummies outside
+    set x [expr {$east + 1.0}]
+    foreach {name net1 net2} {rg m3_drive m3_gate rsw bias_cascode switch_feed} {
+        put $name [expr {$x + [width $name] / 2.0}] [expr {$y0 + 1.6 + [height $name] / 2.0}]
+        set x [edge $name e]
+        set pitch $dev($name,pitch)
+        for {set k 0} {$k < 6} {incr k} {set xk($k) [expr {$dev($name,cx) + ($k - 2.5) * $pitch}]}
+        set head [end_y $name n]
+        set foot [end_y $name s]
+        foreach {a b y} [list 1 2 $foot 2 3 $head 3 4 $foot] {
+            rect m1 [expr {$xk($a) - 0.125}] [expr {$y - 1.05}] [expr {$xk($b) + 0.125}] [expr {$y + 1.05}]
+        }
+        foreach k {0 5} {
+            rect m1 [expr {$xk($k) - 0.125}] [ring $name s] [expr {$xk($k) + 0.125}] [expr {$foot + 1.05}]
+            rect m1 [expr {$xk($k) - 0.125}] [expr {$head - 1.05}] [expr {$xk($k) + 0.125}] [ring $name n]
+        }
+        to_track $xk(1) $head m1 $net1
+        to_track $xk(4) $head m1 $net2
+    }
+    set mode(east) $x
+
+    # supply buses: ground under the nmos row, supply over the pmos row
+    set bus_n [expr {$y0 + 0.8}]
+    set bus_p [expr {$yp + $high_p / 2.0 + 0.8}]
+    rect m1 [expr {$x0 + 0.5}] [expr {$bus_n - 0.4}] [expr {$mode(east) - 0.5}] [expr {$bus_n + 0.4}]
+    rect m1 [expr {$x0 + 0.5}] [expr {$bus_p - 0.4}] [expr {$east - 0.5}] [expr {$bus_p + 0.4}]
+    foreach {name w l nf d g s} $nmos {
+        rect m1 [expr {$dev($name,cx) - 0.3}] $bus_n [expr {$dev($name,cx) + 0.3}] [ring $name s]
+    }
+    foreach {name w l nf d g s} $pmos {
+        if {$name eq "mswp"} continue
+        rect m1 [expr {$dev($name,cx) - 0.3}] [ring $name n] [expr {$dev($name,cx) + 0.3}] $bus_p
+    }
+    foreach name {rg rsw} {
+        rect m1 [expr {$dev($name,cx) - 0.3}] $bus_n [expr {$dev($name,cx) + 0.3}] [ring $name s]
+    }
+    set x [expr {$x0 + 1.0}]
+    foreach {net bus} [list vss $bus_n vdd $bus_p] {
+        lappend span(mode,$net) $x
+        lappend columns(mode) $x
+        via $x $bus m1 m3
+        wire m3 0.3 $x $bus $x $tracks(mode,$net)
+        via $x $tracks(mode,$net) m2 m3
+        set x [expr {$x + 0.8}]
+    }
+    set mode(vss) $bus_n
+    set mode(vdd) $bus_p
+    set mode(north) [expr {max($bus_p + 0.4, [edge rg n], [edge rsw n])}]
+}
+
 proc draw_core {} {
-    global lna bias
+    global dev lna bias mode tracks span columns band
     draw_lna 0 0
     draw_bias 0 [expr {$lna(north) + 2.0}]
+    draw_mode 0 [expr {$bias(north) + 2.0}]
+
+    # replica gate and cascode level up into the bias channel, gate resistor onto the first
+    set band bias
+    set x $lna(bias_gate_x)
+    set y [expr {[ring m1r s] - 0.7}]
+    lassign $lna(rb_bias) xr yr
+    via $xr $yr m1 m3 h
+    wire m3 0.3 $xr $yr $xr $y
+    wire m3 0.3 $xr $y $x $y
+    wire m3 0.3 $x $y $x $tracks(bias,bias_gate)
+    via $x $tracks(bias,bias_gate) m2 m3
+    lappend span(bias,bias_gate) $x
+    set x $lna(bias_cascode_x)
+    wire m3 0.3 $x [gate_y m2r s] $x $tracks(bias,bias_cascode)
+    via $x $tracks(bias,bias_cascode) m2 m3
+    lappend span(bias,bias_cascode) $x
+    lappend columns(bias) $lna(bias_gate_x) $lna(bias_cascode_x)
+
+    # mims of the mode branch east of it, reached from the north
+    set y [expr {$bias(north) + 2.0}]
+    set x [expr {$mode(east) + 3.0}]
+    foreach {name side} {cbyp 22 cg 20 chg 8 csd 5} {
+        mim $name $side
+        put $name [expr {$x + [width $name] / 2.0}] [expr {$y + [height $name] / 2.0}]
+        set x [expr {[edge $name e] + 2.0}]
+    }
+    set lanes_y [expr {max($mode(north), [edge cbyp n]) + 1.5}]
+
+    # bias mims in a row above the lanes, reached from the south
+    set lane_nets {cascode_gate m3_gate high_gain switch_drive bias_cascode bias_gate bias_lo}
+    set y $lanes_y
+    foreach net $lane_nets {
+        set lane($net) $y
+        set y [expr {$y + 1.0}]
+    }
+    set top_row [expr {$y + 1.0}]
+    set x 0.0
+    foreach {name side} {cbc1 28.87 cbc2 28.87 cbc3 28.87 cbg 30 cbl 20} {
+        mim $name $side
+        put $name [expr {$x + [width $name] / 2.0}] [expr {$top_row + [height $name] / 2.0}]
+        set x [expr {[edge $name e] + 2.0}]
+    }
+
+    # spines on metal4 from the channels up to their lanes
+    set spine(cascode_gate) [free_x mode $lna(cg_west) $lna(cg_east)]
+    set spine(m3_gate) [free_x mode 2.0 $mode(east)]
+    set spine(high_gain) [free_x mode 2.0 $mode(east)]
+    set spine(switch_drive) [free_x mode 2.0 $mode(east)]
+    set spine(bias_cascode) [free_x {bias mode} 2.0 $mode(east)]
+    set spine(bias_gate) [free_x {bias mode} 2.0 $mode(east)]
+    set spine(bias_lo) [free_x {bias mode} 2.0 $mode(east)]
+
+    set x $spine(cascode_gate)
+    wire m4 0.6 $x $lna(cascode_gate) $x $lane(cascode_gate)
+    land mode cascode_gate $x
+    foreach net {m3_gate high_gain switch_drive} {
+        set x $spine($net)
+        wire m4 0.6 $x $tracks(mode,$net) $x $lane($net)
+        land mode $net $x
+    }
+    set x $spine(bias_cascode)
+    wire m4 0.6 $x $tracks(bias,bias_cascode) $x $lane(bias_cascode)
+    land bias bias_cascode $x
+    land mode bias_cascode $x
+    foreach net {bias_gate bias_lo} {
+        set x $spine($net)
+        wire m4 0.6 $x $tracks(bias,$net) $x $lane($net)
+        land bias $net $x
+    }
+
+    # lanes on metal3, with metal4 tabs into the mim plates
+    set taps(cascode_gate) {cbyp n}
+    set taps(m3_gate) {cg n}
+    set taps(high_gain) {chg n}
+    set taps(switch_drive) {csd n}
+    set taps(bias_cascode) {cbc1 s cbc2 s cbc3 s}
+    set taps(bias_gate) {cbg s}
+    set taps(bias_lo) {cbl s}
+    foreach net $lane_nets {
+        set xs [list $spine($net)]
+        via $spine($net) $lane($net) m3 m4
+        set k 0
+        foreach {name side} $taps($net) {
+            lassign [plate $name] px1 py1 px2 py2
+            set x [expr {$px1 + 1.0 + 1.2 * [lsearch $lane_nets $net]}]
+            set y [expr {$side eq "n" ? $py2 : $py1}]
+            via $x $lane($net) m3 m4
+            wire m4 0.6 $x $lane($net) $x $y
+            lappend xs $x
+        }
+        if {$net eq "m3_gate"} {
+            lassign $lna(m3_gate) x y
+            set y2 [expr {[edge m3p n] + 0.8}]
+            wire m3 0.3 $x $y $x $y2
+            via $x $y2 m3 m4
+            set xe [expr {[edge csd e] + 3.0}]
+            wire m4 0.6 $x $y2 $x [expr {$y2 + 1.0}]
+            wire m4 0.6 $x [expr {$y2 + 1.0}] $xe [expr {$y2 + 1.0}]
+            wire m4 0.6 $xe [expr {$y2 + 1.0}] $xe $lane($net)
+            via $xe $lane($net) m3 m4
+            lappend xs $xe
+        }
+        set xs [lsort -real $xs]
+        wire m3 0.5 [lindex $xs 0] $lane($net) [lindex $xs end] $lane($net)
+    }
+
+    # channel tracks, ports leaving to the west
+    set band bias
+    tracks {pref cascode_diode lo_diode bias_cascode bias_gate}
+    tracks {iref bias_mixer bias_buffer bias_lo} 0.0
+    set band mode
+    tracks {high_gain nand_mid nand_out m3_drive m3_gate switch_drive switch_drive_b switch_feed
+        cascode_gate nor_mid bias_cascode vdd vss}
+    tracks {low_gain} 0.0
+
+    # supply spines on the west edge, every band's buses into them
+    set north [expr {[edge cbc1 n] + 1.0}]
+    set west_vss -3.0
+    set west_vdd -5.5
+    wire m2 1.2 $west_vss -2.0 $west_vss $north
+    wire m2 1.2 $west_vdd -2.0 $west_vdd $north
+    foreach {net y} [list vss $bias(vss) vdd $bias(vdd) vss $mode(vss) vdd $mode(vdd)] {
+        set x [set west_$net]
+        wire m1 0.8 $x $y 1.0 $y
+        via $x $y m1 m2
+    }
+
+    # lna: ground line under node b's mims, supply line under the load and notch mims
+    wire m1 0.5 $west_vss 0.3 [expr {[edge cb1 e] - 1.0}] 0.3
+    via $west_vss 0.3 m1 m2
+    for {set x [expr {[edge cb1 w] + 1.0}]} {$x < [edge cb1 e] - 1.0} {set x [expr {$x + 4.0}]} {
+        via $x 0.3 m1 m3
+    }
+    wire m1 0.5 $west_vdd -1.2 [expr {[edge c3a e] - 1.0}] -1.2
+    via $west_vdd -1.2 m1 m2
+    foreach name {cl1 c3a} {
+        for {set x [expr {[edge $name w] + 1.0}]} {$x < [edge $name e] - 1.0} {set x [expr {$x + 4.0}]} {
+            wire m1 0.5 $x -1.2 $x 0.3
+            via $x 0.3 m1 m3
+        }
+    }
+    rect m3 [edge cl1 e] [edge cl1 s] [edge c3a w] [expr {[edge cl1 s] + 2.0}]
+
+    # stack rings to the ground spine, the gate resistor's ring up to the replicas'
+    set x [expr {[ring m1b w] - 0.35}]
+    rect m1 [expr {$x - 0.25}] [expr {[ring m1b s] - 0.115}] [expr {[ring m1b w] + 0.1}] [expr {[ring m2b n] + 0.115}]
+    wire m1 0.5 $west_vss [ring m1b s] $x [ring m1b s]
+    via $west_vss [ring m1b s] m1 m2
+    set x [expr {$dev(rb,cx) + 2.0}]
+    wire m1 0.5 $x [ring rb n] $x [ring m1r s]
+
+    # mode device source and ring onto the notch mims' bottom plate, the supply
+    lassign $lna(m3_vdd) x y
+    via $x $y m2 m3
+    wire m3 0.5 $x $y $x [edge c3b n]
+    set x [expr {[ring m3p e] - 0.5}]
+    via $x [ring m3p s] m1 m3 h
+    wire m3 0.5 $x [ring m3p s] $x [edge c3b n]
+
+    # bottom plates to ground: the mode mims through the mode bus, the top row to the spine
+    set y [edge cbyp s]
+    rect m3 [edge cbyp w] $y [edge csd e] [expr {$y + 2.0}]
+    wire m1 0.8 [expr {$mode(east) - 1.0}] $mode(vss) [expr {[edge cbyp w] + 1.5}] $mode(vss)
+    via [expr {[edge cbyp w] + 1.0}] $mode(vss) m1 m3
+    set y [edge cbc1 s]
+    rect m3 $west_vss $y [edge cbl e] [expr {$y + 2.0}]
+    via $west_vss [expr {$y + 1.0}] m2 m3
+
+    # ports
+    foreach {net name} {gate cdc1 cascode cb1 lna_out cl1 notch c3a} {
+        lassign [plate $name] px1 py1 px2 py2
+        rect m4 [expr {$px1 + 1.0}] [expr {$py1 + 1.0}] [expr {$px1 + 3.0}] [expr {$py1 + 3.0}]
+        pin $net m4 [expr {$px1 + 2.0}] [expr {$py1 + 2.0}]
+    }
+    pin source m3 {*}$lna(source_pin)
+    foreach net {iref bias_mixer bias_buffer bias_lo} {
+        pin $net m2 0.15 $tracks(bias,$net)
+    }
+    pin low_gain m2 0.15 $tracks(mode,low_gain)
+    pin vss m2 $west_vss [expr {$north - 1.0}]
+    pin vdd m2 $west_vdd [expr {$north - 1.0}]
 }
 
 # a failed step stops the batch run with a non-zero status
