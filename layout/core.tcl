@@ -33,6 +33,8 @@ proc via {x y from to {orient ""}} {
         set layer [lindex $metals $i]
         if {$layer eq "li"} continue
         set hx [expr {$padsize($layer) / 2.0}]
+        # metal3 passed through in a stack stands alone, so it needs its minimum area
+        if {$layer eq "m3" && $i > $low && $i < $high} {set hx 0.25}
         set hy $hx
         if {$orient ne "" && ($layer eq "m1" || $layer eq "m2")} {
             set across [expr {$cutsize($layer) / 2.0}]
@@ -214,7 +216,7 @@ proc taps {name parity y} {
         if {$parity != 2 && $k % 2 != $parity} continue
         set x [strip $name $k]
         rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-        rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
         rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 }
@@ -252,10 +254,21 @@ proc drop {x y1 layer1 y2 layer2} {
 
 # channel tracks: one m2 line a net and band, spanning every m3 that lands on it
 proc to_track {x y layer net} {
-    global tracks span band columns
+    global tracks span band columns segments
     drop $x $y $layer $tracks($band,$net) m2
     lappend span($band,$net) $x
     lappend columns($band) $x
+    lappend segments($band) [list $x [expr {min($y, $tracks($band,$net))}] [expr {max($y, $tracks($band,$net))}]]
+}
+
+# true when a column at x from y1 to y2 keeps its spacing to every column of the band
+proc clear {x y1 y2} {
+    global segments band
+    foreach segment $segments($band) {
+        lassign $segment xc low high
+        if {abs($xc - $x) < 0.75 && $y1 < $high + 0.7 && $y2 > $low - 0.7} {return 0}
+    }
+    return 1
 }
 
 proc tracks {nets {west ""}} {
@@ -290,7 +303,9 @@ proc free_x {bands x1 x2} {
 # a metal4 spine landing on a band's track
 proc land {where net x} {
     global tracks span
-    via $x $tracks($where,$net) m2 m4
+    set y $tracks($where,$net)
+    via $x $y m2 m4
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     lappend span($where,$net) $x
 }
 
@@ -299,6 +314,7 @@ proc draw_bias {x0 y0} {
     global dev tracks span columns bias band
     set band bias
     set columns(bias) {}
+    set segments(bias) {}
 
     # devices
     mos mn0 n 4 1 2
@@ -444,20 +460,31 @@ proc draw_bias {x0 y0} {
         [expr {[finger [lindex $units end-1] 4] + 0.25}]
 
     # gate ties, one carried down to the pref track
-    foreach i {2 10 18} {
-        set x [finger mp$i 2]
-        if {$i == 10} {
-            to_track $x [gate_y mp$i n] m1 pref
-        } else {
-            drop $x [gate_y mp$i n] m1 [gate_y mp$i s] m1
-        }
-        via $x [gate_y mp$i s] m1 m3 h
-        via $x $raily(pref) m2 m3
+    # ties and drops stand on strips of the other parity, clear of their own rail's vias;
+    # each drop takes the first such strip from its unit on that no column from below comes near
+    set free {}
+    for {set i 1} {$i < [llength $units] - 1} {incr i} {
+        foreach k {0 2 4} {lappend free [list $i [strip mp$i $k]]}
     }
-
-    # drains down to their tracks
-    foreach {i net} {4 bias_gate 6 bias_cascode 8 bias_mixer 12 bias_buffer 14 bias_lo} {
-        to_track [finger mp$i 2] $raily($net) m2 $net
+    foreach i {2 18} {
+        set x [strip mp$i 2]
+        drop $x [gate_y mp$i n] m1 [gate_y mp$i s] m1
+        via $x $raily(pref) m2 m3
+        lappend segments(bias) [list $x [gate_y mp$i s] [gate_y mp$i n]]
+    }
+    foreach {start net y} [list 10 pref [gate_y mp10 n] 4 bias_gate $raily(bias_gate) \
+            6 bias_cascode $raily(bias_cascode) 8 bias_mixer $raily(bias_mixer) \
+            12 bias_buffer $raily(bias_buffer) 14 bias_lo $raily(bias_lo)] {
+        foreach candidate [lrange $free [expr {3 * ($start - 1) + 1}] end] {
+            lassign $candidate i x
+            if {[clear $x $tracks(bias,$net) $y]} break
+        }
+        if {$net eq "pref"} {
+            via $x $raily(pref) m2 m3
+            via $x [gate_y mp$i s] m1 m3 h
+            set y [gate_y mp$i n]
+        }
+        to_track $x $y [expr {$net eq "pref" ? "m1" : "m2"}] $net
     }
 
     # supply: ring bars into one bus above the row, source rail up both ends
@@ -620,7 +647,7 @@ proc draw_lna {x0 y0} {
     # buses on metal4
     set xw [lindex [bottom_strip cdc2] 0]
     wire m4 0.8 $xw $lna(g1) [expr {max([lindex $cols(upper) end], $xk(4))}] $lna(g1)
-    wire m4 0.8 $xsrc $lna(source) [lindex $cols(lower) end] $lna(source)
+    wire m4 0.8 [expr {min($xsrc, [lindex $cols(lower) 0])}] $lna(source) [lindex $cols(lower) end] $lna(source)
     lassign [plate cb2] px1 py1 px2 py2
     wire m4 0.8 [lindex $cols(cascode) 0] $lna(cascode) [expr {$px1 + 3.0}] $lna(cascode)
     rect m4 [expr {$px1 + 2.0}] $py2 [expr {$px1 + 4.0}] $lna(cascode)
@@ -706,6 +733,7 @@ proc draw_mode {x0 y0} {
     global dev tracks span columns mode band
     set band mode
     set columns(mode) {}
+    set segments(mode) {}
 
     set nmos {
         mpd  0.42 8    1 low_gain vdd vss
@@ -742,7 +770,7 @@ proc draw_mode {x0 y0} {
     set high 0
     foreach {name w l nf d g s} $nmos {set high [expr {max($high, [height $name])}]}
     set yn [expr {$y0 + 1.6 + $high / 2.0}]
-    set x [expr {$x0 + 2.0}]
+    set x [expr {$x0 + 3.0}]
     foreach {name w l nf d g s} $nmos {
         put $name [expr {$x + [width $name] / 2.0}] $yn
         set x [expr {[edge $name e] + $gap}]
@@ -757,14 +785,14 @@ proc draw_mode {x0 y0} {
     set high_p 0
     foreach {name w l nf d g s} $pmos {set high_p [expr {max($high_p, [height $name])}]}
     set yp [expr {$y + 0.6 + $high_p / 2.0}]
-    # an nmos column rising past a pmos column that falls would short them: slide the pmos along
+    # an nmos column rising past or next to a pmos column that falls would short them: slide the pmos along
     set rising {}
     foreach {name w l nf d g s} $nmos {
         foreach x [hookup_x $name $dev($name,cx)] net [list $s $g $d] {
             lappend rising [list $x [lsearch $nets $net]]
         }
     }
-    set x [expr {$x0 + 2.0}]
+    set x [expr {$x0 + 3.0}]
     foreach {name w l nf d g s} $pmos {
         while 1 {
             set cx [expr {$x + [width $name] / 2.0}]
@@ -772,7 +800,7 @@ proc draw_mode {x0 y0} {
             foreach xp [hookup_x $name $cx] net [list $s $g $d] {
                 foreach column $rising {
                     lassign $column xn index
-                    if {abs($xp - $xn) < 0.75 && $index > [lsearch $nets $net]} {set clash 1}
+                    if {abs($xp - $xn) < 0.75 && $index >= [lsearch $nets $net] - 1} {set clash 1}
                 }
             }
             if {!$clash} break
@@ -974,18 +1002,16 @@ proc draw_core {} {
         via $x $y m1 m2
     }
 
-    # lna: ground line under node b's mims, supply line under the load and notch mims
-    wire m1 0.5 $west_vss 0.3 [expr {[edge cb1 e] - 1.0}] 0.3
-    via $west_vss 0.3 m1 m2
-    for {set x [expr {[edge cb1 w] + 1.0}]} {$x < [edge cb1 e] - 1.0} {set x [expr {$x + 4.0}]} {
-        via $x 0.3 m1 m3
-    }
-    wire m1 0.5 $west_vdd -1.2 [expr {[edge c3a e] - 1.0}] -1.2
-    via $west_vdd -1.2 m1 m2
-    foreach name {cl1 c3a} {
+    # lna: ground line under node b's mims, supply line under the load and notch mims;
+    # the vias stay clear of the mim layer, so metal3 tabs reach down from the bottom plates
+    wire m1 0.5 $west_vss -1.0 [expr {[edge cb1 e] - 1.0}] -1.0
+    via $west_vss -1.0 m1 m2
+    wire m1 0.5 $west_vdd -2.2 [expr {[edge c3a e] - 1.0}] -2.2
+    via $west_vdd -2.2 m1 m2
+    foreach {name y} {cb1 -1.0 cl1 -2.2 c3a -2.2} {
         for {set x [expr {[edge $name w] + 1.0}]} {$x < [edge $name e] - 1.0} {set x [expr {$x + 4.0}]} {
-            wire m1 0.5 $x -1.2 $x 0.3
-            via $x 0.3 m1 m3
+            via $x $y m1 m3
+            wire m3 0.5 $x $y $x [edge $name s]
         }
     }
     rect m3 [edge cl1 e] [edge cl1 s] [edge c3a w] [expr {[edge cl1 s] + 2.0}]
@@ -1009,8 +1035,10 @@ proc draw_core {} {
     # bottom plates to ground: the mode mims through the mode bus, the top row to the spine
     set y [edge cbyp s]
     rect m3 [edge cbyp w] $y [edge csd e] [expr {$y + 2.0}]
-    wire m1 0.8 [expr {$mode(east) - 1.0}] $mode(vss) [expr {[edge cbyp w] + 1.5}] $mode(vss)
-    via [expr {[edge cbyp w] + 1.0}] $mode(vss) m1 m3
+    set x [expr {[edge cbyp w] - 1.2}]
+    wire m1 0.8 [expr {$mode(east) - 1.0}] $mode(vss) $x $mode(vss)
+    via $x $mode(vss) m1 m3
+    wire m3 0.5 $x $mode(vss) [edge cbyp w] $mode(vss)
     set y [edge cbc1 s]
     rect m3 $west_vss $y [edge cbl e] [expr {$y + 2.0}]
     via $west_vss [expr {$y + 1.0}] m2 m3
