@@ -607,6 +607,7 @@ proc draw_lna {x0 y0} {
     # replicas: node between them, m1r's gate with m2r's drain, m2r's gate
     set xr $dev(m1r,cx)
     drop [expr {$xr - 0.72}] [expr {$dev(m1r,cy) + 0.5}] m2 [expr {$dev(m2r,cy) - 0.5}] m2
+    set lna(replica_b) [list [expr {$xr - 0.72}] [expr {($dev(m1r,cy) + $dev(m2r,cy)) / 2.0}]]
     set lna(bias_gate_x) $xr
     set lna(bias_cascode_x) [expr {$xr + 0.72}]
     foreach side {s n} {
@@ -646,6 +647,7 @@ proc draw_lna {x0 y0} {
 
     # buses on metal4
     set xw [lindex [bottom_strip cdc2] 0]
+    set lna(g1_west) $xw
     wire m4 0.8 $xw $lna(g1) [expr {max([lindex $cols(upper) end], $xk(4))}] $lna(g1)
     wire m4 0.8 [expr {min($xsrc, [lindex $cols(lower) 0])}] $lna(source) [lindex $cols(lower) end] $lna(source)
     lassign [plate cb2] px1 py1 px2 py2
@@ -1054,6 +1056,19 @@ proc draw_core {} {
         pin $net m2 0.15 $tracks(bias,$net)
     }
     pin low_gain m2 0.15 $tracks(mode,low_gain)
+
+    # inner nets that the testbenches probe, named as the flat extraction names them
+    foreach {name where net} {
+        cascode_gate mode cascode_gate  bias_gate bias bias_gate  bias_cascode bias bias_cascode
+        xbias_pref bias pref  xbias_cascode_diode bias cascode_diode
+        xmode_high_gain mode high_gain  xmode_m3_gate mode m3_gate  xmode_switch_drive mode switch_drive
+        xmode_switch_feed mode switch_feed  xmode_nand_out mode nand_out  xmode_nand_mid mode nand_mid
+        xmode_m3_drive mode m3_drive  xmode_nor_mid mode nor_mid  xmode_switch_drive_b mode switch_drive_b
+    } {
+        pin $name m2 [lindex [lsort -real $span($where,$net)] 0] $tracks($where,$net)
+    }
+    pin xlna_g1 m4 [expr {$lna(g1_west) + 1.0}] $lna(g1)
+    pin xbias_replica_b m3 {*}$lna(replica_b)
     pin vss m2 $west_vss [expr {$north - 1.0}]
     pin vdd m2 $west_vdd [expr {$north - 1.0}]
 }
