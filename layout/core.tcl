@@ -311,7 +311,7 @@ proc land {where net x} {
 
 # bias: pmos mirror row over a routing channel, reference and diode devices below
 proc draw_bias {x0 y0} {
-    global dev tracks span columns bias band
+    global dev tracks span columns segments bias band
     set band bias
     set columns(bias) {}
     set segments(bias) {}
@@ -732,7 +732,7 @@ proc hookup {name s g d side} {
 
 # mode branch: nmos row, channel, pmos row, the two resistor arrays to the east
 proc draw_mode {x0 y0} {
-    global dev tracks span columns mode band
+    global dev tracks span columns segments mode band
     set band mode
     set columns(mode) {}
     set segments(mode) {}
@@ -759,13 +759,30 @@ proc draw_mode {x0 y0} {
         msip 1    0.15 1 switch_drive_b switch_drive vdd
         mswp 2    0.15 2 cascode_gate switch_drive switch_feed
     }
-    set nets {vss low_gain high_gain nand_mid nand_out m3_drive m3_gate switch_drive
-        switch_drive_b switch_feed cascode_gate nor_mid bias_cascode vdd}
+    # resistors: total length, drawn as four bodies in series
+    set resistors {
+        rg  0.35 54 m3_drive m3_gate
+        rsw 0.35 60 bias_cascode switch_feed
+    }
+
+    # one channel track for every net, ground first and supply last
+    set nets {vss}
+    foreach {name w l nf d g s} [concat $nmos $pmos] {
+        foreach net [list $d $g $s] {
+            if {$net ni $nets && $net ne "vdd"} {lappend nets $net}
+        }
+    }
+    foreach {name w l net1 net2} $resistors {
+        foreach net [list $net1 $net2] {
+            if {$net ni $nets && $net ne "vdd"} {lappend nets $net}
+        }
+    }
+    lappend nets vdd
+    set mode(nets) $nets
 
     foreach {name w l nf d g s} $nmos {mos $name n $w $l $nf}
     foreach {name w l nf d g s} $pmos {mos $name p $w $l $nf}
-    resistor rg 0.35 13.5 6
-    resistor rsw 0.35 15 6
+    foreach {name w l net1 net2} $resistors {resistor $name $w [expr {$l / 4.0}] 6}
 
     # rows
     set gap 1.6
@@ -824,7 +841,7 @@ proc draw_mode {x0 y0} {
 
     # resistor arrays: four bodies in series, both ends at the head, dummies outside
     set x [expr {$east + 1.0}]
-    foreach {name net1 net2} {rg m3_drive m3_gate rsw bias_cascode switch_feed} {
+    foreach {name w l net1 net2} $resistors {
         put $name [expr {$x + [width $name] / 2.0}] [expr {$y0 + 1.6 + [height $name] / 2.0}]
         set x [edge $name e]
         set pitch $dev($name,pitch)
@@ -855,7 +872,7 @@ proc draw_mode {x0 y0} {
         if {$name eq "mswp"} continue
         rect m1 [expr {$dev($name,cx) - 0.3}] [ring $name n] [expr {$dev($name,cx) + 0.3}] $bus_p
     }
-    foreach name {rg rsw} {
+    foreach {name w l net1 net2} $resistors {
         rect m1 [expr {$dev($name,cx) - 0.3}] $bus_n [expr {$dev($name,cx) + 0.3}] [ring $name s]
     }
     set x [expr {$x0 + 1.0}]
@@ -869,7 +886,8 @@ proc draw_mode {x0 y0} {
     }
     set mode(vss) $bus_n
     set mode(vdd) $bus_p
-    set mode(north) [expr {max($bus_p + 0.4, [edge rg n], [edge rsw n])}]
+    set mode(north) [expr {$bus_p + 0.4}]
+    foreach {name w l net1 net2} $resistors {set mode(north) [expr {max($mode(north), [edge $name n])}]}
 }
 
 proc draw_core {} {
@@ -988,8 +1006,7 @@ proc draw_core {} {
     tracks {pref cascode_diode lo_diode bias_cascode bias_gate}
     tracks {iref bias_mixer bias_buffer bias_lo} 0.0
     set band mode
-    tracks {high_gain nand_mid nand_out m3_drive m3_gate switch_drive switch_drive_b switch_feed
-        cascode_gate nor_mid bias_cascode vdd vss}
+    tracks [lsearch -all -inline -not -exact $mode(nets) low_gain]
     tracks {low_gain} 0.0
 
     # supply spines on the west edge, every band's buses into them
