@@ -100,6 +100,10 @@ Two commands do the whole set-up on a fresh machine of this project's kind:
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
 
+`make layout` draws the core with Magic from layout/core.tcl into
+build/layout/core.gds, and `signoff run signoff/core.toml` checks it (DRC,
+LVS, extraction and the noise figure of the extracted core at every corner).
+
 The project needs the sign-off command `signoff`, which is installed on the
 machine with ngspice-45 and the SKY130 PDK under $PDK_ROOT. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in
@@ -114,4 +118,5 @@ signoff/pending the verdict is SIGNOFF OPEN.
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) run after each deck |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review table, design failures, and the scripts that write the results table and the plot |
+| layout/ | the Magic script that draws the core from the kit's device generators |
+| doc/ | design review table, design failures, the scripts that write the results table and the plots, and the core's layout plot |
