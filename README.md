@@ -103,6 +103,8 @@ Two commands do the whole set-up on a fresh machine of this project's kind:
 `make layout` draws the core with Magic from layout/core.tcl into
 build/layout/core.gds, and `signoff run signoff/core.toml` checks it (DRC,
 LVS, extraction and the noise figure of the extracted core at every corner).
+`$PYTHON_EXE doc/layout_plot.py` draws doc/core_layout.png from the GDS with
+KLayout's Python module.
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine with ngspice-45 and the SKY130 PDK under $PDK_ROOT. Its last line is
