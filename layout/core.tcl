@@ -114,7 +114,8 @@ proc mos {name kind w l nf} {
         place $name sky130_fd_pr__pfet_01v8 w $w l $l nf $nf viagt 100 viagb 100
         set dev($name,polygap) 0.32
     }
-    # fingers below 0.26 um take their gate contacts at alternate ends
+    # finger pitch as the generator draws it: short gates of several fingers are
+    # spaced as if 0.185 um long, and half the gate is rounded up to the 5 nm grid
     set half $l
     if {$nf > 1 && $half < 0.185} {set half 0.185}
     set half [expr {ceil($half * 100.0 - 1e-6) / 200.0}]
@@ -122,6 +123,7 @@ proc mos {name kind w l nf} {
     set dev($name,w) $w
     set dev($name,l) $l
     set dev($name,nf) $nf
+    # and fingers under 0.26 um long have their gate contact at alternate ends
     set dev($name,alternate) [expr {$nf > 1 && $l < 0.26}]
 }
 
