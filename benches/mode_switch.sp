@@ -27,8 +27,10 @@ set probes = ( v(low_gain_src) v(if_p) v(if_n) v(xfe.xls.mid) v(vdd) v(low_gain)
 + v(xfe.xcore.bias_cascode) v(xfe.xcore.xmode.high_gain) v(xfe.xcore.xmode.m3_gate)
 + v(xfe.xcore.xmode.switch_drive) v(xfe.xcore.xmode.switch_feed) v(xfe.xcore.xmode.nand_out)
 + v(xfe.xcore.xmode.nand_mid) v(xfe.xcore.xmode.m3_drive) v(xfe.xcore.xmode.nor_mid)
-+ v(xfe.xcore.xmode.switch_drive_b)
-+ v(xfe.xcore.xbias.pref) v(xfe.xcore.xbias.replica_b) v(xfe.xcore.xbias.cascode_diode) )
++ v(xfe.xcore.xmode.switch_drive_b) v(xfe.xcore.xmode.compare) v(xfe.xcore.xmode.compare_tail)
++ v(xfe.xcore.xmode.ready) v(xfe.xcore.xmode.m3_drain)
++ v(xfe.xcore.xlna.m2_gate) v(xfe.xcore.release_ref) v(xfe.xcore.pref) v(iref)
++ v(xfe.xcore.xbias.replica_b) v(xfe.xcore.xbias.cascode_diode) )
 save $probes
 
 tran 10p 3.2u 0 10p

@@ -1,5 +1,5 @@
 * bias from the 100 uA bench reference, replica of the lna stack
-.subckt bias iref bias_gate bias_cascode bias_mixer bias_lo bias_buffer vdd vss
+.subckt bias iref bias_gate bias_cascode release_ref pref bias_mixer bias_lo bias_buffer vdd vss
 
 * reference
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
@@ -18,7 +18,9 @@ xcbg bias_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * cascode level, a diode plus an ir drop puts node b near 0.55 V. 100 uA keeps
 * the node near 7 kohm, so recharging m2's gate after low gain droops it little
 xmpc bias_cascode pref vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-xrc bias_cascode cascode_diode vss sky130_fd_pr__res_high_po w=0.69 l=13.8
+* release_ref is about 60 mV under bias_cascode, for the mode interlock
+xrtap bias_cascode release_ref vss sky130_fd_pr__res_high_po w=2.85 l=3.6
+xrc release_ref cascode_diode vss sky130_fd_pr__res_high_po w=0.69 l=12.4
 xm5 cascode_diode cascode_diode vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=22.9 ps=34.35
 * 5 pF holds the level while m2's gate recharges
 xcbc1 bias_cascode vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87

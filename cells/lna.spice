@@ -13,8 +13,18 @@ xcgs g1 source sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * gain device, 3 mA, 2 um fingers to keep the gate resistance near 2 ohm
 xm1 cascode g1 source vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.8 ps=224.4
 
+* gate stopper, 17 ohm. m2's gate shows a few ohms of negative resistance
+* from 10 to 16 GHz, where a few hundred pH in the bypass's return resonate.
+* 8 ohm still rings for tens of ns with 2 nH at ff_cold, 17 ohm costs 0.12 dB
+xrstop1 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrstop2 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrstop3 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrstop4 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrstop5 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrstop6 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+
 * cascode, gm2 of 36 mS with l2 of 2.7 nH gives x = gm2 w l2 = 1.48
-xm2 lna_out cascode_gate cascode vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.8 ps=224.4
+xm2 lna_out m2_gate cascode vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.8 ps=224.4
 
 * notch capacitors
 * c_b, 2.9 pF, tunes node b's pole to 2.44 GHz with l2 and the device capacitance
@@ -22,14 +32,15 @@ xcb1 cascode vss sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
 xcb2 cascode vss sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
 * c3, 2.7 pF, with m3's drain puts the series zero at 1.79 GHz, a little below
 * the image, which keeps the noise of the tank lower at 2.44 GHz
-xc3a notch vdd sky130_fd_pr__cap_mim_m3_1 w=25.81 l=25.81
-xc3b notch vdd sky130_fd_pr__cap_mim_m3_1 w=25.81 l=25.81
+xc3a notch vss sky130_fd_pr__cap_mim_m3_1 w=25.81 l=25.81
+xc3b notch vss sky130_fd_pr__cap_mim_m3_1 w=25.81 l=25.81
 
 * load
 * tank mim, 2.9 pF, with ld of 1.32 nH and the mixer input
 xcl1 lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
 xcl2 lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
-* low-gain feed, sets the step by passives
-xclg cascode lna_out sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
+* low-gain feed, 18 fF, sets the step by passives. larger, it lets lna_out
+* swing past 1.95 V at 0 dBm in low gain
+xclg cascode lna_out sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ends lna

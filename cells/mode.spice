@@ -1,5 +1,5 @@
 * gain-mode branch: m3 at the notch node, cascode-gate switch
-.subckt mode notch cascode_gate low_gain bias_cascode vdd vss
+.subckt mode notch cascode cascode_gate low_gain bias_cascode release_ref iref pref vdd vss
 
 * open pin reads as high gain, about 2 uA
 xmpd low_gain vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -12,12 +12,25 @@ xmi1n high_gain low_gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 
 xchg high_gain vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * m3 release interlock
-* m3 turns off only when high gain is asked for and m2's gate is back up, so
-* m1 always has m2 or m3 to carry its current. the weak cascode_gate nfet puts
-* that input's threshold near 1.0 V
+* m3 turns off only when high gain is asked for and m2's gate is back within
+* about 50 mV of bias_cascode (release_ref), so m1 always has m2 or m3 to carry
+* its current and node b lands near its settled level instead of below it
+* comparator, a 10 uA tail mirrored from the reference diode and a 4 uA pmos
+* source on the cascode_gate side, so compare falls once that side takes 40 %
+* of the tail. the inputs sit near 1.4 V, which leaves no room for a pmos
+* mirror, and the pair is long so that compare falls to about 0.35 V, well
+* under the inverter's threshold
+xmct compare_tail iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xmca compare cascode_gate compare_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcb vdd release_ref compare_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcl compare pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrp ready compare vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn ready compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* nand of high_gain and ready
 xmnap nand_out high_gain vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnbp nand_out cascode_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnbn nand_out cascode_gate nand_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnbp nand_out ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnbn nand_out ready nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnan nand_mid high_gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * m3 gate drive
@@ -31,7 +44,16 @@ xcg m3_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * mode device, carries m1's whole current in low gain. about 55 ohm on, which
 * stays well above c3's reactance at 1.84 GHz, so the notch survives in low gain
-xm3 notch m3_gate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=123.5 ps=143.5
+xm3 m3_drain m3_gate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=123.5 ps=143.5
+* 200 ohm below m3. the drop follows m1's current and holds node b near
+* 0.8 V in low gain instead of 1.5 V, which keeps drain-induced barrier
+* lowering from raising m1's current by 65 %. node b must not sit lower,
+* because at 0 dBm m1's current peaks pull it down to ground each cycle.
+* four units keep the current density near 0.16 mA/um
+xrdrop1 m3_drain notch vss sky130_fd_pr__res_high_po w=5.73 l=13
+xrdrop2 m3_drain notch vss sky130_fd_pr__res_high_po w=5.73 l=13
+xrdrop3 m3_drain notch vss sky130_fd_pr__res_high_po w=5.73 l=13
+xrdrop4 m3_drain notch vss sky130_fd_pr__res_high_po w=5.73 l=13
 
 * switch drive
 * nor of high_gain and m3_gate, so m2's gate is pulled down only once m3

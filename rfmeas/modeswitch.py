@@ -34,8 +34,12 @@ NETS = {
     "lna_out": "v(xfe.lna_out)",
     "mixer_gate": "v(xfe.xmixer.gate)",
     "cascode_gate": "v(xfe.xcore.cascode_gate)",
+    "m2_gate": "v(xfe.xcore.xlna.m2_gate)",
     "bias_gate": "v(xfe.xcore.bias_gate)",
     "bias_cascode": BIAS_CASCODE,
+    "release_ref": "v(xfe.xcore.release_ref)",
+    "pref": "v(xfe.xcore.pref)",
+    "iref": "v(iref)",
     "high_gain": "v(xfe.xcore.xmode.high_gain)",
     "m3_gate": "v(xfe.xcore.xmode.m3_gate)",
     "switch_drive": "v(xfe.xcore.xmode.switch_drive)",
@@ -45,7 +49,10 @@ NETS = {
     "nor_mid": "v(xfe.xcore.xmode.nor_mid)",
     "switch_drive_b": "v(xfe.xcore.xmode.switch_drive_b)",
     "switch_feed": "v(xfe.xcore.xmode.switch_feed)",
-    "pref": "v(xfe.xcore.xbias.pref)",
+    "compare": "v(xfe.xcore.xmode.compare)",
+    "compare_tail": "v(xfe.xcore.xmode.compare_tail)",
+    "ready": "v(xfe.xcore.xmode.ready)",
+    "m3_drain": "v(xfe.xcore.xmode.m3_drain)",
     "replica_b": "v(xfe.xcore.xbias.replica_b)",
     "cascode_diode": "v(xfe.xcore.xbias.cascode_diode)",
 }
@@ -57,27 +64,44 @@ NETS = {
 # elements, not kit devices
 DEVICES = {
     "lna.xm1": ("cascode", "g1", "source", "vss"),
-    "lna.xm2": ("lna_out", "cascode_gate", "cascode", "vss"),
-    "lna.xcdc": ("gate", "g1"),
+    "lna.xrstop1": ("cascode_gate", "m2_gate", "vss"),
+    "lna.xrstop2": ("cascode_gate", "m2_gate", "vss"),
+    "lna.xrstop3": ("cascode_gate", "m2_gate", "vss"),
+    "lna.xm2": ("lna_out", "m2_gate", "cascode", "vss"),
+    "lna.xcdc1": ("gate", "g1"),
+    "lna.xcdc2": ("gate", "g1"),
     "lna.xrb": ("bias_gate", "g1", "vss"),
     "lna.xcgs": ("g1", "source"),
-    "lna.xcb": ("cascode", "vss"),
-    "lna.xc3": ("notch", "vdd"),
-    "lna.xcl": ("lna_out", "vdd"),
+    "lna.xcb1": ("cascode", "vss"),
+    "lna.xcb2": ("cascode", "vss"),
+    "lna.xc3a": ("notch", "vss"),
+    "lna.xc3b": ("notch", "vss"),
+    "lna.xcl1": ("lna_out", "vdd"),
+    "lna.xcl2": ("lna_out", "vdd"),
     "lna.xclg": ("cascode", "lna_out"),
     "mode.xmpd": ("low_gain", "vdd", "vss", "vss"),
     "mode.xmi1p": ("high_gain", "low_gain", "vdd", "vdd"),
     "mode.xmi1n": ("high_gain", "low_gain", "vss", "vss"),
     "mode.xchg": ("high_gain", "vss"),
+    "mode.xmct": ("compare_tail", "iref", "vss", "vss"),
+    "mode.xmca": ("compare", "cascode_gate", "compare_tail", "vss"),
+    "mode.xmcb": ("vdd", "release_ref", "compare_tail", "vss"),
+    "mode.xmcl": ("compare", "pref", "vdd", "vdd"),
+    "mode.xmrp": ("ready", "compare", "vdd", "vdd"),
+    "mode.xmrn": ("ready", "compare", "vss", "vss"),
     "mode.xmnap": ("nand_out", "high_gain", "vdd", "vdd"),
-    "mode.xmnbp": ("nand_out", "cascode_gate", "vdd", "vdd"),
-    "mode.xmnbn": ("nand_out", "cascode_gate", "nand_mid", "vss"),
+    "mode.xmnbp": ("nand_out", "ready", "vdd", "vdd"),
+    "mode.xmnbn": ("nand_out", "ready", "nand_mid", "vss"),
     "mode.xmnan": ("nand_mid", "high_gain", "vss", "vss"),
     "mode.xmdp": ("m3_drive", "nand_out", "vdd", "vdd"),
     "mode.xmdn": ("m3_drive", "nand_out", "vss", "vss"),
     "mode.xrg": ("m3_drive", "m3_gate", "vss"),
     "mode.xcg": ("m3_gate", "vss"),
-    "mode.xm3": ("notch", "m3_gate", "vdd", "vdd"),
+    "mode.xm3": ("m3_drain", "m3_gate", "vdd", "vdd"),
+    "mode.xrdrop1": ("m3_drain", "notch", "vss"),
+    "mode.xrdrop2": ("m3_drain", "notch", "vss"),
+    "mode.xrdrop3": ("m3_drain", "notch", "vss"),
+    "mode.xrdrop4": ("m3_drain", "notch", "vss"),
     "mode.xmo1p": ("nor_mid", "high_gain", "vdd", "vdd"),
     "mode.xmo2p": ("switch_drive", "m3_gate", "nor_mid", "vdd"),
     "mode.xmo1n": ("switch_drive", "high_gain", "vss", "vss"),
@@ -95,8 +119,11 @@ DEVICES = {
     "bias.xm1r": ("replica_b", "bias_gate", "vss", "vss"),
     "bias.xcbg": ("bias_gate", "vss"),
     "bias.xmpc": ("bias_cascode", "pref", "vdd", "vdd"),
-    "bias.xrc": ("bias_cascode", "cascode_diode", "vss"),
-    "bias.xcbc": ("bias_cascode", "vss"),
+    "bias.xrtap": ("bias_cascode", "release_ref", "vss"),
+    "bias.xrc": ("release_ref", "cascode_diode", "vss"),
+    "bias.xcbc1": ("bias_cascode", "vss"),
+    "bias.xcbc2": ("bias_cascode", "vss"),
+    "bias.xcbc3": ("bias_cascode", "vss"),
     "bias.xm5": ("cascode_diode", "cascode_diode", "vss", "vss"),
     "mixer.xcin": ("lna_out", "mixer_gate"),
 }
@@ -188,6 +215,26 @@ def droop(t, v, edges, stop):
     return worst
 
 
+def running_mean(t, v, span, starts):
+    """Means of v over [start, start + span], from the integral of the
+    piecewise-linear waveform."""
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    return (np.interp(starts + span, t, integral) - np.interp(starts, t, integral)) / span
+
+
+def undershoot(t, v, edge, stop, span=5 / 2.44e9):
+    """Largest fall of v below its settled level after edge. v is averaged over
+    span, five periods of the rf, and the settled level is its mean over the
+    last WINDOW before stop."""
+    if stop - edge < WINDOW + span:
+        raise MeasurementError(
+            f"only {(stop - edge) * 1e9:.1f} ns after the edge at {edge * 1e9:.1f} ns"
+        )
+    settled = window_mean(t, v, stop - WINDOW, stop)
+    starts = np.arange(edge, stop - span, span / 4)
+    return settled - float(np.min(running_mean(t, v, span, starts)))
+
+
 def least_current_ratio(t, i_m1, edges, stop, span=10e-9):
     """Least mean of m1's current over any span after the first edge, as a
     share of its mean over the span before that edge."""
@@ -219,6 +266,7 @@ def mode_switch(folder: Path) -> None:
     peak, _, _ = peak_device_voltage(data)
     sag = droop(t, need(data, BIAS_CASCODE), edges, float(t[-1]))
     dip = least_current_ratio(t, i_m1, edges, float(t[-1]))
+    node_b_undershoot = undershoot(t, need(data, NETS["cascode"]), to_high, float(t[-1]))
 
     sweep = read_wrdata(folder / "mode_switch_dc.txt")
     pin = need(sweep, "v(low_gain)")
@@ -226,6 +274,7 @@ def mode_switch(folder: Path) -> None:
     if current.size < 2:
         raise MeasurementError(f"{sweep.path}: the pin sweep has {current.size} points")
     high_gain = current[np.argmin(pin)]
+    low_gain = current[np.argmax(pin)]
     if high_gain <= 0:
         raise MeasurementError(f"{sweep.path}: m1 carries no current in high gain")
 
@@ -237,3 +286,12 @@ def mode_switch(folder: Path) -> None:
     emit("m1_current_max_ma", float(np.max(current)) * 1e3)
     emit("m1_current_ratio_min", float(np.min(current)) / high_gain)
     emit("m1_current_dip_ratio", dip)
+    emit("m1_current_ratio_lg_hg", low_gain / high_gain)
+    emit("node_b_undershoot_v", node_b_undershoot)
+
+
+def strong_input(folder: Path) -> None:
+    data = read_wrdata(Path(folder) / "strong_input.txt")
+    peak, device, pair = peak_device_voltage(data)
+    print(f"worst device: {device}, between {pair[0]} and {pair[1]}")
+    emit("peak_device_v", peak)

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from rfmeas.errors import MeasurementError
-from rfmeas.modeswitch import mode_switch
+from rfmeas.modeswitch import mode_switch, strong_input
 from rfmeas.report import emit
 from rfmeas.rf import noise_figure_db, value_at, worst_s11_db
 from rfmeas.stability import mu_min
@@ -149,6 +149,7 @@ BENCHES = {
     "noise": noise,
     "stability": stability,
     "mode_switch": mode_switch,
+    "strong_input": strong_input,
     "response": response,
 }
 
