@@ -1,4 +1,5 @@
 import math
+import numbers
 
 from rfmeas.errors import MeasurementError
 
@@ -14,8 +15,9 @@ def worst(values, kind):
     if not values:
         raise MeasurementError("no corner values")
     for corner, value in values.items():
-        if value is None or math.isnan(value):
-            raise MeasurementError(f"corner {corner} has no valid value ({value})")
+        real = isinstance(value, numbers.Real) and not isinstance(value, bool)
+        if not real or not math.isfinite(value):
+            raise MeasurementError(f"corner {corner} has no valid value ({value!r})")
     pick = min if kind == "min" else max
     corner = pick(values, key=values.get)
     return corner, values[corner]

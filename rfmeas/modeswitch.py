@@ -141,7 +141,9 @@ def settling_time(t, v_if, i_m1, edge, stop):
     TOLERANCE_DB of their values in the last window before stop."""
     starts = window_starts(edge, stop)
     ends = np.minimum(starts + WINDOW, stop)
-    tone = np.array([tone_amplitude(t, v_if, F_IF, a, b) for a, b in zip(starts, ends)])
+    tone = np.array(
+        [tone_amplitude(t, v_if, F_IF, a, b, tones=(2.44e9, 2.14e9)) for a, b in zip(starts, ends)]
+    )
     current = np.array([window_mean(t, i_m1, a, b) for a, b in zip(starts, ends)])
 
     band = 10 ** (TOLERANCE_DB / 20)

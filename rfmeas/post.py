@@ -45,7 +45,8 @@ def if_gain_db(folder, run, window=WINDOW):
     data = read_wrdata(folder / f"{run}.txt")
     t = need(data, "time")
     v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
-    return db(tone_amplitude(t, v_if, F_IF, *window) / AVAILABLE[run])
+    rf = F_IMAGE if run.endswith("image") else F_WANTED
+    return db(tone_amplitude(t, v_if, F_IF, *window, tones=(rf, F_LO)) / AVAILABLE[run])
 
 
 def conversion(folder):
@@ -59,7 +60,7 @@ def conversion(folder):
     wanted = read_wrdata(folder / "hg_wanted.txt")
     t = need(wanted, "time")
     v_mix = need(wanted, "v(xfe.mix_p)") - need(wanted, "v(xfe.mix_n)")
-    lo_residue = tone_amplitude(t, v_mix, F_LO, *WINDOW)
+    lo_residue = tone_amplitude(t, v_mix, F_LO, *WINDOW, tones=(F_WANTED, F_IF))
 
     # mean supply current over the window, iref included, lo drive excluded
     inside = (t >= WINDOW[0]) & (t <= WINDOW[1])

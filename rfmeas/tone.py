@@ -1,4 +1,5 @@
 import math
+import numbers
 
 import numpy as np
 
@@ -7,6 +8,9 @@ from rfmeas.errors import MeasurementError
 # coarser steps than this make the piecewise-linear estimate read low by more
 # than about 0.1 %
 STEPS_PER_PERIOD = 60
+
+# the window may miss a whole number of periods of any tone by this many periods
+PERIOD_TOLERANCE = 1e-6
 
 
 def _segment_weights(theta):
@@ -36,12 +40,23 @@ def _segment_weights(theta):
     return first, second
 
 
-def tone_phasor(t, v, f, t_start, t_stop):
+def _tones(f, tones):
+    tones = [f] if tones is None else [f, *np.atleast_1d(tones).tolist()]
+    for tone in tones:
+        real = isinstance(tone, numbers.Real) and not isinstance(tone, bool)
+        if not real or not math.isfinite(tone) or tone <= 0:
+            raise MeasurementError(f"tone frequency must be positive, got {tone!r} Hz")
+    return tones
+
+
+def tone_phasor(t, v, f, t_start, t_stop, tones=None):
     """Complex amplitude of the tone at f over [t_start, t_stop].
 
     The waveform is taken as piecewise linear between samples and integrated
-    exactly, so uneven simulator steps are handled. The window should hold
-    whole periods of every tone present.
+    exactly, so uneven simulator steps are handled. tones lists every tone
+    present in the signal (f by default, and f is always included). The window
+    must hold whole periods of each, and the steps must be short enough for the
+    highest.
     """
     t = np.asarray(t, dtype=float).real
     v = np.asarray(v, dtype=float)
@@ -49,8 +64,7 @@ def tone_phasor(t, v, f, t_start, t_stop):
         raise MeasurementError(f"time has shape {t.shape}, signal has shape {v.shape}")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasurementError("time or signal contains NaN or infinite values")
-    if f <= 0:
-        raise MeasurementError(f"tone frequency must be positive, got {f:g} Hz")
+    tones = _tones(f, tones)
     if not t_start < t_stop:
         raise MeasurementError(f"window start {t_start:g} s is not before stop {t_stop:g} s")
     if t.size < 2:
@@ -69,12 +83,21 @@ def tone_phasor(t, v, f, t_start, t_stop):
         ([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)])
     )
     steps = np.diff(times)
-    longest = 1.0 / (f * STEPS_PER_PERIOD)
+    highest = max(tones)
+    longest = 1.0 / (highest * STEPS_PER_PERIOD)
     if steps.max() > longest:
         raise MeasurementError(
-            f"too few points for a {f:g} Hz tone: largest step in the window is "
+            f"too few points for a {highest:g} Hz tone: largest step in the window is "
             f"{steps.max():g} s, at most {longest:g} s is needed"
         )
+
+    for tone in tones:
+        periods = (t_stop - t_start) * tone
+        if abs(periods - round(periods)) > PERIOD_TOLERANCE or round(periods) < 1:
+            raise MeasurementError(
+                f"window {t_start:g} s to {t_stop:g} s holds {periods:.6f} periods of the "
+                f"{tone:g} Hz tone, which must be a whole number of at least one"
+            )
 
     omega = 2.0 * math.pi * f
     first, second = _segment_weights(omega * steps)
@@ -83,6 +106,6 @@ def tone_phasor(t, v, f, t_start, t_stop):
     return 2.0 * integral / (t_stop - t_start)
 
 
-def tone_amplitude(t, v, f, t_start, t_stop):
-    """Peak amplitude of the tone at f over [t_start, t_stop]."""
-    return float(abs(tone_phasor(t, v, f, t_start, t_stop)))
+def tone_amplitude(t, v, f, t_start, t_stop, tones=None):
+    """Peak amplitude of the tone at f over [t_start, t_stop], with tones as in tone_phasor."""
+    return float(abs(tone_phasor(t, v, f, t_start, t_stop, tones)))

@@ -1,5 +1,7 @@
 import math
+import re
 
+import numpy as np
 import pytest
 
 from rfmeas import MeasurementError, worst
@@ -41,3 +43,22 @@ def test_bad_input():
         worst({"tt": 1.0, "ff": math.nan}, "max")
     with pytest.raises(MeasurementError, match="kind must be"):
         worst({"tt": 1.0}, "lowest")
+
+
+@pytest.mark.parametrize("kind", ["min", "max"])
+@pytest.mark.parametrize("bad", [math.inf, -math.inf, math.nan, None, "12.9", True])
+def test_non_finite_or_non_numeric_corner_is_refused(bad, kind):
+    # inf would win a max pick and -inf a min pick, so both are refused
+    message = rf"corner ss has no valid value \({re.escape(repr(bad))}\)"
+    for values in (
+        {"ss": bad, "tt": 14.2, "ff": 15.1},
+        {"tt": 14.2, "ff": 15.1, "ss": bad},
+    ):
+        with pytest.raises(MeasurementError, match=message):
+            worst(values, kind)
+
+
+def test_numpy_values_are_accepted():
+    values = {"tt": np.float64(14.2), "ss": np.float32(12.5), "ff": np.int64(15)}
+    assert worst(values, "min") == ("ss", 12.5)
+    assert worst(values, "max") == ("ff", 15)

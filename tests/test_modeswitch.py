@@ -22,7 +22,8 @@ from rfmeas.modeswitch import (
 from support import figures, write_wrdata
 
 F_IF = 0.30e9
-STEP = 50e-12
+# short enough for the 2.44 GHz rf that the if tone is measured beside
+STEP = 5e-12
 TO_LOW = 20e-9
 TO_HIGH = 420e-9
 END = 820e-9
@@ -83,6 +84,15 @@ def test_settling_through_a_dead_current(time):
     assert settling_time(time, v_if, i_m1, TO_LOW, TO_HIGH) == pytest.approx(250e-9, abs=1e-12)
 
 
+def test_settling_needs_steps_for_the_rf(time):
+    # 7 ps is short enough for the 2.14 GHz lo, not for the 2.44 GHz rf
+    coarse = np.arange(round(END / 7e-12) + 1) * 7e-12
+    v_if = if_tone(coarse, np.ones_like(coarse))
+    i_m1 = np.full_like(coarse, 3e-3)
+    with pytest.raises(MeasurementError, match=r"too few points for a 2\.44e\+09 Hz tone"):
+        settling_time(coarse, v_if, i_m1, TO_LOW, TO_HIGH)
+
+
 def test_settling_rejects_dead_final_current(time):
     v_if = if_tone(time, np.ones_like(time))
     with pytest.raises(MeasurementError, match="m1 current is not positive in the last window"):
@@ -141,8 +151,9 @@ def pin_source(t, supply=1.8):
 def test_edges_are_found_at_their_start(time):
     edges = edge_starts(time, pin_source(time))
     assert [rising for _, rising in edges] == [True, False]
-    assert edges[0][0] == pytest.approx(TO_LOW, abs=STEP)
-    assert edges[1][0] == pytest.approx(TO_HIGH, abs=STEP)
+    # the last sample within 1 % of the swing lies up to 10 ps into the 1 ns ramp
+    assert edges[0][0] == pytest.approx(TO_LOW, abs=11e-12)
+    assert edges[1][0] == pytest.approx(TO_HIGH, abs=11e-12)
 
 
 def test_droop_of_known_dip(time):
@@ -238,7 +249,9 @@ def test_missing_files(tmp_path, time):
 
 def test_garbled_transient(tmp_path):
     (tmp_path / "mode_switch.txt").write_text(
-        " time v(if_p)\n 0.0 1.7\n 1e-12 Transient\n"
+        " time            v(if_p)\n"
+        " 0.00000000e+00  1.70000000e+00 \n"
+        " 1.00000000e-12  Transient \n"
     )
     with pytest.raises(MeasurementError, match="non-numeric value 'Transient'"):
         mode_switch(tmp_path)

@@ -1,8 +1,13 @@
 import math
+import re
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from rfmeas import MeasurementError
 from rfmeas.post import AVAILABLE, F_IF, F_LO, conversion, main, match, response
 
 from support import figures, write_wrdata
@@ -16,8 +21,8 @@ def uneven_time(stop=100e-9, step=4e-12):
     return np.append(t[t < stop], stop)
 
 
-def write_run(folder, run, gain_db, lo_mv=0.0):
-    t = uneven_time()
+def write_run(folder, run, gain_db, lo_mv=0.0, t=None):
+    t = uneven_time() if t is None else t
     amplitude = AVAILABLE[run] * 10 ** (gain_db / 20)
     v_if = amplitude * np.cos(2 * np.pi * F_IF * t)
     columns = {"time": t, "v(if_p)": 0.9 + v_if / 2, "v(if_n)": 0.9 - v_if / 2}
@@ -102,3 +107,54 @@ def test_missing_run_fails(tmp_path, capsys):
 
 def test_unknown_bench_fails():
     assert main(["post", "nobench"]) == 2
+
+
+GAINS = {"hg_wanted": 25.0, "hg_image": 1.0, "hg_strong": 24.9, "lg_wanted": 3.0, "lg_image": -15.0}
+
+
+def test_image_runs_name_the_image_tone(tmp_path, capsys):
+    # 7 ps steps are short enough for the 2.14 GHz lo, not for the 2.44 GHz rf
+    coarse = np.linspace(0.0, 100e-9, round(100e-9 / 7e-12) + 1)
+    for run, gain in GAINS.items():
+        write_run(tmp_path, run, gain, t=coarse if run.endswith("image") else None)
+    conversion(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["image_rejection_hg_db"] == pytest.approx(24.0, abs=0.02)
+    assert values["image_rejection_lg_db"] == pytest.approx(18.0, abs=0.02)
+
+    write_run(tmp_path, "lg_wanted", GAINS["lg_wanted"], t=coarse)
+    with pytest.raises(MeasurementError, match=r"too few points for a 2\.44e\+09 Hz tone"):
+        conversion(tmp_path)
+
+
+def cut_last_number(path):
+    text = path.read_text()
+    path.write_text(text[: text.rstrip().rindex("e")])
+
+
+def double_the_scale(path):
+    header, body = path.read_text().split("\n", 1)
+    rows = [f" {line.split()[0]} {line}" for line in body.splitlines()]
+    path.write_text(f" time {header}\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize(
+    "spoil, message",
+    [
+        (cut_last_number, r"lg_image\.txt: line \d+ does not end in a newline"),
+        (double_the_scale, r"lg_image\.txt: vector 'time' appears more than once"),
+    ],
+)
+def test_spoiled_run_prints_no_figure(tmp_path, spoil, message):
+    for run, gain in GAINS.items():
+        write_run(tmp_path, run, gain)
+    spoil(tmp_path / "lg_image.txt")
+    result = subprocess.run(
+        [sys.executable, "-m", "rfmeas.post", "conversion", str(tmp_path)],
+        cwd=Path(__file__).parents[1],
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert re.search(message, result.stderr)

@@ -78,3 +78,108 @@ def test_bad_files_are_reported(cases, name, message):
     with pytest.raises(MeasurementError, match=message):
         read_wrdata(cases / name)
 
+
+def test_cut_inside_the_last_number(run_deck, tmp_path):
+    folder = run_deck("wrdata_format.cir")
+    text = (folder / "wrdata_tran.txt").read_text()
+    lines = text.splitlines(keepends=True)
+    whole = read_wrdata(folder / "wrdata_tran.txt")
+    assert whole["time"][-1] == pytest.approx(20e-9)
+
+    # every cut from the first digit of the last field to its trailing space
+    body = text.rstrip("\n")
+    last = body.rsplit(None, 1)[1]
+    start = body.rindex(last)
+    cut = tmp_path / "cut.txt"
+    unended = rf"cut\.txt: line {len(lines)} does not end in a newline"
+    for end in range(start + 1, len(body) + 1):
+        cut.write_text(body[:end])
+        with pytest.raises(MeasurementError, match=unended):
+            read_wrdata(cut)
+
+    # a shortened number still reads as a float, so its form must give it away
+    # once something has ended the line
+    assert np.isfinite(float(last[:6]))
+    assert last.startswith("-")
+    malformed = rf"cut\.txt: line {len(lines)} has (a non-numeric value )?'-[.0-9e-]*'"
+    for end in range(start + 1, start + len(last)):
+        cut.write_text(body[:end] + "\n")
+        with pytest.raises(MeasurementError, match=malformed):
+            read_wrdata(cut)
+
+    # a cut between lines leaves a shorter but sound file
+    cut.write_text("".join(lines[:-1]))
+    shorter = read_wrdata(cut)
+    assert shorter["time"].size == whole["time"].size - 1
+    np.testing.assert_array_equal(shorter["v(out)"], whole["v(out)"][:-1])
+
+
+def test_cut_number_from_a_small_file(cases, tmp_path):
+    with pytest.raises(MeasurementError, match=r"cut_number\.txt: line 4 does not end in a newline"):
+        read_wrdata(cases / "cut_number.txt")
+
+    ended = tmp_path / "ended.txt"
+    ended.write_text((cases / "cut_number.txt").read_text() + "\n")
+    with pytest.raises(
+        MeasurementError,
+        match=r"ended\.txt: line 4 has '1\.2345' in vector 'v\(out\)', not in wrdata's form",
+    ):
+        read_wrdata(ended)
+
+
+def test_number_form_follows_numdgt(tmp_path):
+    # 15 digits, as written with set numdgt=15
+    path = tmp_path / "fine.txt"
+    path.write_text(
+        " time                   v(out)                \n"
+        " 0.000000000000000e+00  1.000000000000000e+00 \n"
+        " 1.000000000000000e-12 -2.500000000000001e-01 \n"
+    )
+    assert read_wrdata(path)["v(out)"][1] == -0.2500000000000001
+
+    # one field with fewer digits than the rest is refused
+    path.write_text(path.read_text().replace("-2.500000000000001e-01", "-2.50000000000e-01"))
+    message = r"line 3 has '-2\.50000000000e-01' in vector 'v\(out\)'"
+    with pytest.raises(MeasurementError, match=message):
+        read_wrdata(path)
+
+
+@pytest.mark.parametrize(
+    "name, scale, columns",
+    [
+        ("tran_multiscale.txt", "time", "1 and 3"),
+        ("tran_named_scale.txt", "time", "1 and 2"),
+        ("ac_multiscale.txt", "frequency", "1 and 4"),
+        ("ac_named_scale.txt", "frequency", "1 and 2, 3"),
+    ],
+)
+def test_repeated_scale_from_ngspice(run_deck, name, scale, columns):
+    folder = run_deck("wrdata_scale.cir")
+    with pytest.raises(
+        MeasurementError,
+        match=rf"{name.replace('.', '[.]')}: vector '{scale}' appears more than once, "
+        rf"as the scale in columns {columns} ",
+    ):
+        read_wrdata(folder / name)
+
+
+def test_doubled_time_is_not_read_as_complex(cases):
+    message = (
+        r"doubled_time\.txt: vector 'time' appears more than once, "
+        r"as the scale in columns 1 and 2 "
+    )
+    with pytest.raises(MeasurementError, match=message):
+        read_wrdata(cases / "doubled_time.txt")
+
+
+def test_single_scale_keeps_complex_vectors(run_deck):
+    folder = run_deck("wrdata_scale.cir")
+    data = read_wrdata(folder / "ac_singlescale.txt")
+
+    assert list(data) == ["frequency", "v(in)", "v(out)"]
+    freq = data["frequency"]
+    assert not np.iscomplexobj(freq)
+    np.testing.assert_array_equal(data["v(in)"], np.ones(freq.size, dtype=complex))
+
+    expected = 1.0 / (1.0 + 2j * np.pi * freq * 50 * 10e-12)
+    np.testing.assert_allclose(data["v(out)"], expected, rtol=1e-6)
