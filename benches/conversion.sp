@@ -28,7 +28,7 @@ wrdata hg_strong.txt v(if_p) v(if_n)
 alter vlg dc = $supply
 alter @vrf[sin] = [ 0 20m 2.44e9 ]
 tran 2p 100n 0 5p
-wrdata lg_wanted.txt v(if_p) v(if_n)
+wrdata lg_wanted.txt v(if_p) v(if_n) i(vdd) v(vdd)
 
 * low gain, image at -30 dBm
 alter @vrf[sin] = [ 0 20m 1.84e9 ]

@@ -33,7 +33,7 @@ set probes = ( v(low_gain_src) v(if_p) v(if_n) v(xfe.xls.mid) v(vdd) v(low_gain)
 + v(xfe.xcore.xbias.replica_b) v(xfe.xcore.xbias.cascode_diode) )
 save $probes
 
-tran 10p 3.2u 0 10p
+tran 5p 3.2u 0 5p
 wrdata mode_switch.txt $probes
 .endc
 .end

@@ -49,6 +49,15 @@ def if_gain_db(folder, run, window=WINDOW):
     return db(tone_amplitude(t, v_if, F_IF, *window, tones=(rf, F_LO)) / AVAILABLE[run])
 
 
+def supply_power(data):
+    """Mean power from vdd over WINDOW, iref included, lo drive excluded."""
+    t = need(data, "time")
+    inside = (t >= WINDOW[0]) & (t <= WINDOW[1])
+    supply = -need(data, "i(vdd)")[inside]
+    volts = need(data, "v(vdd)")[inside]
+    return np.trapezoid(supply * volts, t[inside]) / (t[inside][-1] - t[inside][0])
+
+
 def conversion(folder):
     cg_hg = if_gain_db(folder, "hg_wanted")
     cg_late = if_gain_db(folder, "hg_wanted", LATE_WINDOW)
@@ -62,11 +71,8 @@ def conversion(folder):
     v_mix = need(wanted, "v(xfe.mix_p)") - need(wanted, "v(xfe.mix_n)")
     lo_residue = tone_amplitude(t, v_mix, F_LO, *WINDOW, tones=(F_WANTED, F_IF))
 
-    # mean supply current over the window, iref included, lo drive excluded
-    inside = (t >= WINDOW[0]) & (t <= WINDOW[1])
-    supply = -need(wanted, "i(vdd)")[inside]
-    volts = need(wanted, "v(vdd)")[inside]
-    power = np.trapezoid(supply * volts, t[inside]) / (t[inside][-1] - t[inside][0])
+    power = supply_power(wanted)
+    power_lg = supply_power(read_wrdata(folder / "lg_wanted.txt"))
 
     rejection_hg = cg_hg - cg_image
     rejection_lg = cg_lg - cg_lg_image
@@ -79,6 +85,7 @@ def conversion(folder):
     emit("image_rejection_db", min(rejection_hg, rejection_lg))
     emit("gain_step_db", cg_hg - cg_lg)
     emit("power_mw", power * 1e3)
+    emit("power_lg_mw", power_lg * 1e3)
     emit("cg_strong_db", cg_strong)
     emit("cg_compression_db", abs(cg_hg - cg_strong))
     emit("cg_window_shift_db", abs(cg_late - cg_hg))

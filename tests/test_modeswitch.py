@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -125,16 +126,42 @@ def test_peak_above_supply(time):
 
 def test_peak_below_ground(time):
     data = quiet_nets(time)
-    data[NETS["cascode_gate"]][1234] = -0.21
+    data[NETS["ready"]][1234] = -0.21
     volts, device, pair = peak_device_voltage(data)
     assert volts == pytest.approx(2.01)
-    assert pair == ("cascode_gate", "vdd")
-    assert {"cascode_gate", "vdd"} <= set(DEVICES[device])
+    assert pair == ("ready", "vdd")
+    assert {"ready", "vdd"} <= set(DEVICES[device])
 
 
 def test_peak_of_quiet_circuit_is_the_supply(time):
     volts, _, _ = peak_device_voltage(quiet_nets(time, supply=1.7))
     assert volts == pytest.approx(1.7)
+
+
+def kit_devices(cell):
+    """Kit devices of one cell as {name: terminal nets}, read from its netlist."""
+    counts = {"nfet": 4, "pfet": 4, "res_high_po": 3, "cap_mim": 2}
+    devices = {}
+    for line in (Path(__file__).parent.parent / "cells" / f"{cell}.spice").read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        model = next((f for f in fields if f.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        count = next(n for kind, n in counts.items() if kind in model)
+        devices[fields[0]] = tuple(fields[1 : 1 + count])
+    return devices
+
+
+@pytest.mark.parametrize("cell", ["lna", "mode", "bias"])
+def test_device_table_follows_the_netlists(cell):
+    # the bias legs that hold still when the mode changes are left out on purpose
+    still = {"xmn0", "xmn1", "xmp0", "xmpm", "xmm", "xmpb", "xmb", "xmpl", "xrl", "xml", "xcbl"}
+    drawn = kit_devices(cell)
+    listed = {name.split(".", 1)[1]: nets for name, nets in DEVICES.items() if name.startswith(cell + ".")}
+    expected = {name: nets for name, nets in drawn.items() if cell != "bias" or name not in still}
+    assert listed == expected
 
 
 def test_every_device_net_is_probed():
@@ -197,6 +224,11 @@ def transient(t):
     data["v(if_n)"] = 1.7 - if_tone(t, envelope) / 2
     current = np.where(low_gain, 5.3e-3, 2.9e-3)
     data["v(xfe.xls.mid)"] = current * R_SOURCE_COIL
+
+    # node b: 0.8 V in low gain, back to 0.5 V with a 60 mV dip 80 ns after the return
+    node_b = np.where(low_gain, 0.8, 0.5)
+    node_b -= np.where(t > TO_HIGH, 0.06 * np.exp(-(((t - TO_HIGH - 80e-9) / 20e-9) ** 2)), 0.0)
+    data[NETS["cascode"]] = node_b
     return data
 
 
@@ -227,6 +259,8 @@ def test_figures_of_synthetic_run(tmp_path, time, capsys):
         "m1_current_max_ma",
         "m1_current_ratio_min",
         "m1_current_dip_ratio",
+        "m1_current_ratio_lg_hg",
+        "node_b_undershoot_v",
     ]
     to_low = crossing(40e-9, 1.0) * 1e9
     to_high = crossing(60e-9, -0.9) * 1e9
@@ -237,6 +271,8 @@ def test_figures_of_synthetic_run(tmp_path, time, capsys):
     assert values["m1_current_min_ma"] == pytest.approx(current.min() * 1e3, abs=1e-4)
     assert values["m1_current_max_ma"] == pytest.approx(current.max() * 1e3, abs=1e-4)
     assert values["m1_current_ratio_min"] == pytest.approx(current.min() / current[0], abs=1e-4)
+    assert values["m1_current_ratio_lg_hg"] == pytest.approx(current[-1] / current[0], abs=1e-4)
+    assert values["node_b_undershoot_v"] == pytest.approx(0.06, abs=1e-3)
 
 
 def test_missing_files(tmp_path, time):

@@ -32,6 +32,9 @@ def write_run(folder, run, gain_db, lo_mv=0.0, t=None):
         columns["v(xfe.mix_n)"] = 1.4 - lo / 2
         columns["i(vdd)"] = np.full_like(t, -5e-3)
         columns["v(vdd)"] = np.full_like(t, 1.8)
+    if run == "lg_wanted":
+        columns["i(vdd)"] = np.full_like(t, -6e-3)
+        columns["v(vdd)"] = np.full_like(t, 1.7)
     write_wrdata(folder / f"{run}.txt", columns)
 
 
@@ -50,6 +53,7 @@ def test_conversion_figures(tmp_path, capsys):
     assert values["image_rejection_db"] == pytest.approx(18.0, abs=0.02)
     assert values["gain_step_db"] == pytest.approx(22.0, abs=0.02)
     assert values["power_mw"] == pytest.approx(9.0, rel=1e-3)
+    assert values["power_lg_mw"] == pytest.approx(10.2, rel=1e-3)
     assert values["cg_compression_db"] == pytest.approx(0.1, abs=0.01)
     assert values["lo_residue_mv"] == pytest.approx(40.0, rel=2e-3)
 
