@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from rfmeas.errors import MeasurementError
-from rfmeas.modeswitch import mode_switch
+from rfmeas.modeswitch import mode_switch, strong_input
 from rfmeas.report import emit
 from rfmeas.rf import noise_figure_db, value_at, worst_s11_db
 from rfmeas.stability import mu_min
@@ -45,7 +45,17 @@ def if_gain_db(folder, run, window=WINDOW):
     data = read_wrdata(folder / f"{run}.txt")
     t = need(data, "time")
     v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
-    return db(tone_amplitude(t, v_if, F_IF, *window) / AVAILABLE[run])
+    rf = F_IMAGE if run.endswith("image") else F_WANTED
+    return db(tone_amplitude(t, v_if, F_IF, *window, tones=(rf, F_LO)) / AVAILABLE[run])
+
+
+def supply_power(data):
+    """Mean power from vdd over WINDOW, iref included, lo drive excluded."""
+    t = need(data, "time")
+    inside = (t >= WINDOW[0]) & (t <= WINDOW[1])
+    supply = -need(data, "i(vdd)")[inside]
+    volts = need(data, "v(vdd)")[inside]
+    return np.trapezoid(supply * volts, t[inside]) / (t[inside][-1] - t[inside][0])
 
 
 def conversion(folder):
@@ -59,13 +69,10 @@ def conversion(folder):
     wanted = read_wrdata(folder / "hg_wanted.txt")
     t = need(wanted, "time")
     v_mix = need(wanted, "v(xfe.mix_p)") - need(wanted, "v(xfe.mix_n)")
-    lo_residue = tone_amplitude(t, v_mix, F_LO, *WINDOW)
+    lo_residue = tone_amplitude(t, v_mix, F_LO, *WINDOW, tones=(F_WANTED, F_IF))
 
-    # mean supply current over the window, iref included, lo drive excluded
-    inside = (t >= WINDOW[0]) & (t <= WINDOW[1])
-    supply = -need(wanted, "i(vdd)")[inside]
-    volts = need(wanted, "v(vdd)")[inside]
-    power = np.trapezoid(supply * volts, t[inside]) / (t[inside][-1] - t[inside][0])
+    power = supply_power(wanted)
+    power_lg = supply_power(read_wrdata(folder / "lg_wanted.txt"))
 
     rejection_hg = cg_hg - cg_image
     rejection_lg = cg_lg - cg_lg_image
@@ -78,6 +85,7 @@ def conversion(folder):
     emit("image_rejection_db", min(rejection_hg, rejection_lg))
     emit("gain_step_db", cg_hg - cg_lg)
     emit("power_mw", power * 1e3)
+    emit("power_lg_mw", power_lg * 1e3)
     emit("cg_strong_db", cg_strong)
     emit("cg_compression_db", abs(cg_hg - cg_strong))
     emit("cg_window_shift_db", abs(cg_late - cg_hg))
@@ -149,6 +157,7 @@ BENCHES = {
     "noise": noise,
     "stability": stability,
     "mode_switch": mode_switch,
+    "strong_input": strong_input,
     "response": response,
 }
 

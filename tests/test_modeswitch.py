@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -22,7 +23,8 @@ from rfmeas.modeswitch import (
 from support import figures, write_wrdata
 
 F_IF = 0.30e9
-STEP = 50e-12
+# short enough for the 2.44 GHz rf that the if tone is measured beside
+STEP = 5e-12
 TO_LOW = 20e-9
 TO_HIGH = 420e-9
 END = 820e-9
@@ -83,6 +85,15 @@ def test_settling_through_a_dead_current(time):
     assert settling_time(time, v_if, i_m1, TO_LOW, TO_HIGH) == pytest.approx(250e-9, abs=1e-12)
 
 
+def test_settling_needs_steps_for_the_rf(time):
+    # 7 ps is short enough for the 2.14 GHz lo, not for the 2.44 GHz rf
+    coarse = np.arange(round(END / 7e-12) + 1) * 7e-12
+    v_if = if_tone(coarse, np.ones_like(coarse))
+    i_m1 = np.full_like(coarse, 3e-3)
+    with pytest.raises(MeasurementError, match=r"too few points for a 2\.44e\+09 Hz tone"):
+        settling_time(coarse, v_if, i_m1, TO_LOW, TO_HIGH)
+
+
 def test_settling_rejects_dead_final_current(time):
     v_if = if_tone(time, np.ones_like(time))
     with pytest.raises(MeasurementError, match="m1 current is not positive in the last window"):
@@ -115,16 +126,42 @@ def test_peak_above_supply(time):
 
 def test_peak_below_ground(time):
     data = quiet_nets(time)
-    data[NETS["cascode_gate"]][1234] = -0.21
+    data[NETS["ready"]][1234] = -0.21
     volts, device, pair = peak_device_voltage(data)
     assert volts == pytest.approx(2.01)
-    assert pair == ("cascode_gate", "vdd")
-    assert {"cascode_gate", "vdd"} <= set(DEVICES[device])
+    assert pair == ("ready", "vdd")
+    assert {"ready", "vdd"} <= set(DEVICES[device])
 
 
 def test_peak_of_quiet_circuit_is_the_supply(time):
     volts, _, _ = peak_device_voltage(quiet_nets(time, supply=1.7))
     assert volts == pytest.approx(1.7)
+
+
+def kit_devices(cell):
+    """Kit devices of one cell as {name: terminal nets}, read from its netlist."""
+    counts = {"nfet": 4, "pfet": 4, "res_high_po": 3, "cap_mim": 2}
+    devices = {}
+    for line in (Path(__file__).parent.parent / "cells" / f"{cell}.spice").read_text().splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("x"):
+            continue
+        model = next((f for f in fields if f.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        count = next(n for kind, n in counts.items() if kind in model)
+        devices[fields[0]] = tuple(fields[1 : 1 + count])
+    return devices
+
+
+@pytest.mark.parametrize("cell", ["lna", "mode", "bias"])
+def test_device_table_follows_the_netlists(cell):
+    # the bias legs that hold still when the mode changes are left out on purpose
+    still = {"xmn0", "xmn1", "xmp0", "xmpm", "xmm", "xmpb", "xmb", "xmpl", "xrl", "xml", "xcbl"}
+    drawn = kit_devices(cell)
+    listed = {name.split(".", 1)[1]: nets for name, nets in DEVICES.items() if name.startswith(cell + ".")}
+    expected = {name: nets for name, nets in drawn.items() if cell != "bias" or name not in still}
+    assert listed == expected
 
 
 def test_every_device_net_is_probed():
@@ -141,8 +178,9 @@ def pin_source(t, supply=1.8):
 def test_edges_are_found_at_their_start(time):
     edges = edge_starts(time, pin_source(time))
     assert [rising for _, rising in edges] == [True, False]
-    assert edges[0][0] == pytest.approx(TO_LOW, abs=STEP)
-    assert edges[1][0] == pytest.approx(TO_HIGH, abs=STEP)
+    # the last sample within 1 % of the swing lies up to 10 ps into the 1 ns ramp
+    assert edges[0][0] == pytest.approx(TO_LOW, abs=11e-12)
+    assert edges[1][0] == pytest.approx(TO_HIGH, abs=11e-12)
 
 
 def test_droop_of_known_dip(time):
@@ -186,6 +224,11 @@ def transient(t):
     data["v(if_n)"] = 1.7 - if_tone(t, envelope) / 2
     current = np.where(low_gain, 5.3e-3, 2.9e-3)
     data["v(xfe.xls.mid)"] = current * R_SOURCE_COIL
+
+    # node b: 0.8 V in low gain, back to 0.5 V with a 60 mV dip 80 ns after the return
+    node_b = np.where(low_gain, 0.8, 0.5)
+    node_b -= np.where(t > TO_HIGH, 0.06 * np.exp(-(((t - TO_HIGH - 80e-9) / 20e-9) ** 2)), 0.0)
+    data[NETS["cascode"]] = node_b
     return data
 
 
@@ -216,6 +259,8 @@ def test_figures_of_synthetic_run(tmp_path, time, capsys):
         "m1_current_max_ma",
         "m1_current_ratio_min",
         "m1_current_dip_ratio",
+        "m1_current_ratio_lg_hg",
+        "node_b_undershoot_v",
     ]
     to_low = crossing(40e-9, 1.0) * 1e9
     to_high = crossing(60e-9, -0.9) * 1e9
@@ -226,6 +271,8 @@ def test_figures_of_synthetic_run(tmp_path, time, capsys):
     assert values["m1_current_min_ma"] == pytest.approx(current.min() * 1e3, abs=1e-4)
     assert values["m1_current_max_ma"] == pytest.approx(current.max() * 1e3, abs=1e-4)
     assert values["m1_current_ratio_min"] == pytest.approx(current.min() / current[0], abs=1e-4)
+    assert values["m1_current_ratio_lg_hg"] == pytest.approx(current[-1] / current[0], abs=1e-4)
+    assert values["node_b_undershoot_v"] == pytest.approx(0.06, abs=1e-3)
 
 
 def test_missing_files(tmp_path, time):
@@ -238,7 +285,9 @@ def test_missing_files(tmp_path, time):
 
 def test_garbled_transient(tmp_path):
     (tmp_path / "mode_switch.txt").write_text(
-        " time v(if_p)\n 0.0 1.7\n 1e-12 Transient\n"
+        " time            v(if_p)\n"
+        " 0.00000000e+00  1.70000000e+00 \n"
+        " 1.00000000e-12  Transient \n"
     )
     with pytest.raises(MeasurementError, match="non-numeric value 'Transient'"):
         mode_switch(tmp_path)
