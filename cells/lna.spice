@@ -16,12 +16,12 @@ xm1 cascode g1 source vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as
 * gate stopper, 17 ohm. m2's gate shows a few ohms of negative resistance
 * from 10 to 16 GHz, where a few hundred pH in the bypass's return resonate.
 * 8 ohm still rings for tens of ns with 2 nH at ff_cold, 17 ohm costs 0.12 dB
-xrstop1 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrstop2 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrstop3 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrstop4 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrstop5 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
-xrstop6 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrstop1 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrstop2 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrstop3 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrstop4 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrstop5 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrstop6 cascode_gate m2_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * cascode, gm2 of 36 mS with l2 of 2.7 nH gives x = gm2 w l2 = 1.48
 xm2 lna_out m2_gate cascode vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.8 ps=224.4
