@@ -256,10 +256,9 @@ proc drop {x y1 layer1 y2 layer2} {
 
 # channel tracks: one m2 line a net and band, spanning every m3 that lands on it
 proc to_track {x y layer net} {
-    global tracks span band columns segments
+    global tracks span band segments
     drop $x $y $layer $tracks($band,$net) m2
     lappend span($band,$net) $x
-    lappend columns($band) $x
     lappend segments($band) [list $x [expr {min($y, $tracks($band,$net))}] [expr {max($y, $tracks($band,$net))}]]
 }
 
@@ -282,24 +281,29 @@ proc tracks {nets {west ""}} {
     }
 }
 
-# first x from x1 towards x2 at least 1 um from every metal3 column of the bands named
-proc free_x {bands x1 x2} {
-    global columns
+# first x from x1 towards x2 for a metal4 spine: 1 um from every other spine, and its
+# via stacks at the landings (band and y pairs) clear of the metal3 columns there
+proc free_x {landings x1 x2} {
+    global segments spines
     set step [expr {$x2 > $x1 ? 0.1 : -0.1}]
     for {set x $x1} {($x2 - $x) * $step >= 0} {set x [expr {$x + $step}]} {
         set clear 1
-        foreach where $bands {
-            foreach c $columns($where) {
-                if {abs($c - $x) < 1.0} {set clear 0}
+        foreach other $spines {
+            if {abs($other - $x) < 1.0} {set clear 0}
+        }
+        foreach {where y} $landings {
+            foreach segment $segments($where) {
+                lassign $segment xc low high
+                if {abs($xc - $x) < 0.75 && $y > $low - 0.6 && $y < $high + 0.6} {set clear 0}
             }
         }
         if {$clear} {
             set x [grid $x]
-            foreach where $bands {lappend columns($where) $x}
+            lappend spines $x
             return $x
         }
     }
-    error "no free column in $bands between $x1 and $x2"
+    error "no free column for a spine between $x1 and $x2"
 }
 
 # a metal4 spine landing on a band's track
@@ -313,9 +317,8 @@ proc land {where net x} {
 
 # bias: pmos mirror row over a routing channel, reference and diode devices below
 proc draw_bias {x0 y0} {
-    global dev tracks span columns segments bias band
+    global dev tracks span segments bias band
     set band bias
-    set columns(bias) {}
     set segments(bias) {}
 
     # devices
@@ -326,8 +329,12 @@ proc draw_bias {x0 y0} {
     mos mb n 4 0.5 1
     mos ml n 2 0.15 1
     # each bias resistor as two halves in series, so that both ends come out at the top
-    resistor rlo 0.35 5 4
-    resistor rcas 0.69 6.9 4
+    set resistors {
+        rlo  0.35 10   bias_lo lo_diode
+        rcas 0.69 12.4 release_ref cascode_diode
+        rtap 2.85 3.6  bias_cascode release_ref
+    }
+    foreach {name w l net1 net2} $resistors {resistor $name $w [expr {$l / 2.0}] 4}
 
     # nmos row, centres on one line
     set gap 3.0
@@ -344,14 +351,16 @@ proc draw_bias {x0 y0} {
 
     # resistor array on the same floor
     set floor [expr {$yn - $high / 2.0}]
-    put rlo [expr {$x + [width rlo] / 2.0}] [expr {$floor + [height rlo] / 2.0}]
-    set x [edge rlo e]
-    put rcas [expr {$x + [width rcas] / 2.0}] [expr {$floor + [height rcas] / 2.0}]
-    set bias(east) [edge rcas e]
-    set top [expr {max($yn + $high / 2.0, [edge rlo n], [edge rcas n])}]
+    set top [expr {$yn + $high / 2.0}]
+    foreach {name w l net1 net2} $resistors {
+        put $name [expr {$x + [width $name] / 2.0}] [expr {$floor + [height $name] / 2.0}]
+        set x [edge $name e]
+        set top [expr {max($top, [edge $name n])}]
+    }
+    set bias(east) $x
 
     # channel
-    set nets {iref pref cascode_diode lo_diode bias_mixer bias_buffer bias_lo bias_cascode bias_gate}
+    set nets {iref pref cascode_diode lo_diode release_ref bias_mixer bias_buffer bias_lo bias_cascode bias_gate}
     set y [expr {$top + 1.2}]
     foreach net $nets {
         set tracks(bias,$net) $y
@@ -390,7 +399,7 @@ proc draw_bias {x0 y0} {
     }
 
     # resistor halves, joined at the foot; the outer bodies are dummies
-    foreach {name net1 net2} {rlo bias_lo lo_diode rcas bias_cascode cascode_diode} {
+    foreach {name w l net1 net2} $resistors {
         set pitch $dev($name,pitch)
         set x1 [expr {$dev($name,cx) - 0.5 * $pitch}]
         set x2 [expr {$dev($name,cx) + 0.5 * $pitch}]
@@ -413,7 +422,7 @@ proc draw_bias {x0 y0} {
         wire m2 0.26 $x $y $x $bus
         via $x $bus m1 m2
     }
-    foreach name {mn0 mn1 m5 mm mb ml rlo rcas} {
+    foreach name {mn0 mn1 m5 mm mb ml rlo rcas rtap} {
         rect m1 [expr {$dev($name,cx) - 0.3}] $bus [expr {$dev($name,cx) + 0.3}] [ring $name s]
     }
     set bias(vss) $bus
@@ -515,13 +524,15 @@ proc draw_lna {x0 y0} {
     foreach name {cb1 cb2 cl1 cl2} {mim $name 26.87}
     foreach name {c3a c3b} {mim $name 25.81}
     mim cgs 11
-    mim clg 5.8
+    mim clg 3
     mos m1b n 2 0.15 48
     mos m1a n 2 0.15 48
     mos m2a n 2 0.15 48
     mos m2b n 2 0.15 48
     foreach name {d1 m1r d2 d3 m2r d4} {mos $name n 2 0.15 4}
     resistor rb 0.35 15 6
+    resistor rstop 5.73 0.51 6
+    resistor rdrop 5.73 13 4
     mos m3p p 5 0.15 12
 
     # mim columns: dc block, then node b, load and notch east of the stack
@@ -562,7 +573,7 @@ proc draw_lna {x0 y0} {
     # buses
     set lna(cascode) [expr {$top + 1.0}]
     set lna(lna_out) [expr {$top + 2.5}]
-    set lna(cascode_gate) [expr {$top + 4.0}]
+    set lna(m2_gate) [expr {$top + 4.0}]
     set lna(source) [expr {[edge m1b s] - 1.2}]
     set lna(g1) [expr {[edge m1b s] - 2.7}]
 
@@ -599,8 +610,8 @@ proc draw_lna {x0 y0} {
                 foreach name {m2a m2b} {
                     foreach side {s n} {via $x [gate_y $name $side] m1 m3 h}
                 }
-                wire m3 0.3 $x [gate_y m2a s] $x $lna(cascode_gate)
-                via $x $lna(cascode_gate) m3 m4
+                wire m3 0.3 $x [gate_y m2a s] $x $lna(m2_gate)
+                via $x $lna(m2_gate) m3 m4
                 lappend cols(upper) $x
             }
         }
@@ -658,7 +669,24 @@ proc draw_lna {x0 y0} {
     lassign [plate cl2] px1 py1 px2 py2
     wire m4 0.8 [lindex $cols(lower) 0] $lna(lna_out) [expr {$px1 + 3.0}] $lna(lna_out)
     rect m4 [expr {$px1 + 2.0}] $py2 [expr {$px1 + 4.0}] $lna(lna_out)
-    wire m4 0.8 [lindex $cols(upper) 0] $lna(cascode_gate) [lindex $cols(upper) end] $lna(cascode_gate)
+    # gate stopper over the m2 gate bus: six short wide bodies in parallel, feet on the bus
+    set x2 [expr {min(($lna(bias_gate_x) - 1.5), ([lindex $cols(upper) 0] + [lindex $cols(upper) end] + [width rstop]) / 2.0)}]
+    put rstop [expr {$x2 - [width rstop] / 2.0}] [expr {$lna(m2_gate) + 1.0 + [height rstop] / 2.0}]
+    set lna(cascode_gate) [expr {[edge rstop n] + 0.8}]
+    set feet {}
+    for {set k 0} {$k < 6} {incr k} {
+        set x [expr {$dev(rstop,cx) + ($k - 2.5) * $dev(rstop,pitch)}]
+        via $x [end_y rstop s] m1 m4
+        wire m4 0.6 $x [end_y rstop s] $x $lna(m2_gate)
+        via $x [end_y rstop n] m1 m4
+        wire m4 0.6 $x [end_y rstop n] $x $lna(cascode_gate)
+        lappend feet $x
+    }
+    set xs1 [expr {min([lindex $cols(upper) 0], [lindex $feet 0])}]
+    set xs2 [expr {max([lindex $cols(upper) end], [lindex $feet end])}]
+    wire m4 0.8 $xs1 $lna(m2_gate) $xs2 $lna(m2_gate)
+    wire m4 0.8 [lindex $feet 0] $lna(cascode_gate) [lindex $feet end] $lna(cascode_gate)
+    set lna(rstop_ring) [list [ring rstop w] [ring rstop s]]
 
     # low-gain feed east of the stack, top plate on node b, bottom plate on lna_out
     put clg [expr {[edge d4 e] + 2.0 + [width clg] / 2.0}] [expr {$top - [height clg] / 2.0}]
@@ -669,26 +697,52 @@ proc draw_lna {x0 y0} {
     wire m3 0.6 $x [edge clg n] $x $lna(lna_out)
     via $x $lna(lna_out) m3 m4
 
-    # mode device north of the notch mims, drain into their top plates
+    # mode device and its drop resistors north of the notch mims: feet on the notch
+    # plates, heads on m3_drain, the mode device's source west to the load mims' plate
     lassign [plate c3b] px1 py1 px2 py2
-    put m3p [expr {$px1 + [width m3p] / 2.0}] [expr {[edge c3b n] + 1.0 + [height m3p] / 2.0}]
+    set cx [expr {($px1 + $px2) / 2.0}]
+    put rdrop $cx [expr {[edge c3b n] + 1.0 + [height rdrop] / 2.0}]
+    set lna(m3_drain) [expr {[edge rdrop n] + 0.8}]
+    set heads {}
+    for {set k 0} {$k < 4} {incr k} {
+        set x [expr {$dev(rdrop,cx) + ($k - 1.5) * $dev(rdrop,pitch)}]
+        via $x [end_y rdrop s] m1 m4
+        wire m4 0.6 $x [end_y rdrop s] $x $py2
+        via $x [end_y rdrop n] m1 m3
+        wire m3 0.5 $x [end_y rdrop n] $x $lna(m3_drain)
+        lappend heads $x
+    }
+    set x [expr {[ring rdrop e] - 0.4}]
+    via $x [ring rdrop s] m1 m3 h
+    wire m3 0.5 $x [ring rdrop s] $x [edge c3b n]
+
+    put m3p $cx [expr {$lna(m3_drain) + 1.5 + [height m3p] / 2.0}]
     set cy $dev(m3p,cy)
-    rail m3p 0 [expr {$cy - 1.25}] [strip m3p 0] [expr {[strip m3p 12] + 1.5}]
+    set xv [expr {[edge cl2 e] + 1.0}]
+    rail m3p 0 [expr {$cy - 1.25}] $xv [strip m3p 12]
     rail m3p 1 [expr {$cy + 1.25}] [strip m3p 1] [strip m3p 11]
     straps m3p
     set x [finger m3p 1]
-    via $x [expr {$cy + 1.25}] m2 m4
-    wire m4 0.8 $x [expr {$cy + 1.25}] $x $py2
+    via $x [expr {$cy + 1.25}] m2 m3
+    wire m3 0.5 $x [expr {$cy + 1.25}] $x $lna(m3_drain)
+    wire m3 0.5 [lindex $heads 0] $lna(m3_drain) [expr {max($x, [lindex $heads end])}] $lna(m3_drain)
     set lna(m3_gate) [list [finger m3p 4] [gate_y m3p n]]
     via [finger m3p 4] [gate_y m3p n] m1 m3 h
     via [finger m3p 4] [gate_y m3p s] m1 m3 h
     wire m3 0.3 [finger m3p 4] [gate_y m3p s] [finger m3p 4] [gate_y m3p n]
-    set lna(m3_vdd) [list [expr {[strip m3p 12] + 1.5}] [expr {$cy - 1.25}]]
+    via $xv [expr {$cy - 1.25}] m2 m3
+    wire m3 0.5 $xv [expr {$cy - 1.25}] $xv [expr {[edge cl2 n] - 1.0}]
+    wire m3 0.5 $xv [expr {[edge cl2 n] - 1.0}] [expr {[edge cl2 e] - 1.0}] [expr {[edge cl2 n] - 1.0}]
+    set x [expr {[ring m3p w] + 0.3}]
+    via $x [ring m3p s] m1 m3 h
+    wire m3 0.5 $x [ring m3p s] $xv [ring m3p s]
+    set lna(m3_drain_x) [lindex $heads 0]
 
-    set lna(cg_west) [lindex $cols(upper) 0]
-    set lna(cg_east) [lindex $cols(upper) end]
+    set lna(cg_west) [lindex $feet 0]
+    set lna(cg_east) [lindex $feet end]
     set lna(east) [edge c3a e]
     set lna(north) $lna(cascode_gate)
+    set lna(m3_north) [edge m3p n]
     set lna(stack_west) [expr {[ring m1b w] - 0.6}]
 }
 
@@ -734,16 +788,19 @@ proc hookup {name s g d side} {
 
 # mode branch: nmos row, channel, pmos row, the two resistor arrays to the east
 proc draw_mode {x0 y0} {
-    global dev tracks span columns segments mode band
+    global dev tracks span segments mode band
     set band mode
-    set columns(mode) {}
     set segments(mode) {}
 
     set nmos {
         mpd  0.42 8    1 low_gain vdd vss
         mi1n 1    0.5  1 high_gain low_gain vss
+        mct  0.8  1    1 compare_tail iref vss
+        mca  1    2    1 compare cascode_gate compare_tail
+        mcb  1    2    1 vdd release_ref compare_tail
+        mrn  0.42 1    1 ready compare vss
         mnan 1    0.15 1 nand_mid high_gain vss
-        mnbn 0.42 2    1 nand_out cascode_gate nand_mid
+        mnbn 1    0.15 1 nand_out ready nand_mid
         mdn  1    0.15 1 m3_drive nand_out vss
         mo1n 1    0.15 1 switch_drive high_gain vss
         mo2n 1    0.15 1 switch_drive m3_gate vss
@@ -753,14 +810,17 @@ proc draw_mode {x0 y0} {
     }
     set pmos {
         mi1p 2    0.5  1 high_gain low_gain vdd
+        mcl  4    0.5  1 compare pref vdd
+        mrp  1    0.15 1 ready compare vdd
         mnap 1    0.15 1 nand_out high_gain vdd
-        mnbp 1    0.15 1 nand_out cascode_gate vdd
+        mnbp 1    0.15 1 nand_out ready vdd
         mdp  2    0.15 1 m3_drive nand_out vdd
         mo1p 0.42 0.5  1 nor_mid high_gain vdd
         mo2p 0.42 0.5  1 switch_drive m3_gate nor_mid
         msip 1    0.15 1 switch_drive_b switch_drive vdd
         mswp 2    0.15 2 cascode_gate switch_drive switch_feed
     }
+
     # resistors: total length, drawn as four bodies in series
     set resistors {
         rg  0.35 54 m3_drive m3_gate
@@ -880,7 +940,7 @@ proc draw_mode {x0 y0} {
     set x [expr {$x0 + 1.0}]
     foreach {net bus} [list vss $bus_n vdd $bus_p] {
         lappend span(mode,$net) $x
-        lappend columns(mode) $x
+        lappend segments(mode) [list $x [expr {min($bus, $tracks(mode,$net))}] [expr {max($bus, $tracks(mode,$net))}]]
         via $x $bus m1 m3
         wire m3 0.3 $x $bus $x $tracks(mode,$net)
         via $x $tracks(mode,$net) m2 m3
@@ -893,7 +953,8 @@ proc draw_mode {x0 y0} {
 }
 
 proc draw_core {} {
-    global dev lna bias mode tracks span columns band
+    global dev lna bias mode tracks span segments spines band
+    set spines {}
     draw_lna 0 0
     draw_bias 0 [expr {$lna(north) + 2.0}]
     draw_mode 0 [expr {$bias(north) + 2.0}]
@@ -913,7 +974,8 @@ proc draw_core {} {
     wire m3 0.3 $x [gate_y m2r s] $x $tracks(bias,bias_cascode)
     via $x $tracks(bias,bias_cascode) m2 m3
     lappend span(bias,bias_cascode) $x
-    lappend columns(bias) $lna(bias_gate_x) $lna(bias_cascode_x)
+    lappend segments(bias) [list $lna(bias_gate_x) $y $tracks(bias,bias_gate)] \
+        [list $lna(bias_cascode_x) $y $tracks(bias,bias_cascode)]
 
     # mims of the mode branch east of it, reached from the north
     set y [expr {$bias(north) + 2.0}]
@@ -941,15 +1003,18 @@ proc draw_core {} {
     }
 
     # spines on metal4 from the channels up to their lanes
-    set spine(cascode_gate) [free_x mode $lna(cg_west) $lna(cg_east)]
-    set spine(m3_gate) [free_x mode 2.0 $mode(east)]
-    set spine(high_gain) [free_x mode 2.0 $mode(east)]
-    set spine(switch_drive) [free_x mode 2.0 $mode(east)]
-    set spine(bias_cascode) [free_x {bias mode} 2.0 $mode(east)]
-    set spine(bias_gate) [free_x {bias mode} 2.0 $mode(east)]
-    set spine(bias_lo) [free_x {bias mode} 2.0 $mode(east)]
+    set spine(cascode_gate) [free_x [list mode $tracks(mode,cascode_gate)] $lna(cg_west) $mode(east)]
+    foreach net {m3_gate high_gain switch_drive} {
+        set spine($net) [free_x [list mode $tracks(mode,$net)] 2.0 $mode(east)]
+    }
+    set spine(bias_cascode) [free_x [list bias $tracks(bias,bias_cascode) mode $tracks(mode,bias_cascode)] \
+        2.0 $mode(east)]
+    foreach net {bias_gate bias_lo} {
+        set spine($net) [free_x [list bias $tracks(bias,$net)] 2.0 $mode(east)]
+    }
 
     set x $spine(cascode_gate)
+    wire m4 0.8 $x $lna(cascode_gate) $lna(cg_west) $lna(cascode_gate)
     wire m4 0.6 $x $lna(cascode_gate) $x $lane(cascode_gate)
     land mode cascode_gate $x
     foreach net {m3_gate high_gain switch_drive} {
@@ -965,6 +1030,14 @@ proc draw_core {} {
         set x $spine($net)
         wire m4 0.6 $x $tracks(bias,$net) $x $lane($net)
         land bias $net $x
+    }
+
+    # the mode branch's references from the bias channel
+    foreach net {iref pref release_ref} {
+        set x [free_x [list bias $tracks(bias,$net) mode $tracks(mode,$net)] 2.0 $mode(east)]
+        wire m4 0.6 $x $tracks(bias,$net) $x $tracks(mode,$net)
+        land bias $net $x
+        land mode $net $x
     }
 
     # lanes on metal3, with metal4 tabs into the mim plates
@@ -1005,7 +1078,7 @@ proc draw_core {} {
 
     # channel tracks, ports leaving to the west
     set band bias
-    tracks {pref cascode_diode lo_diode bias_cascode bias_gate}
+    tracks {pref cascode_diode lo_diode release_ref bias_cascode bias_gate}
     tracks {iref bias_mixer bias_buffer bias_lo} 0.0
     set band mode
     tracks [lsearch -all -inline -not -exact $mode(nets) low_gain]
@@ -1023,19 +1096,18 @@ proc draw_core {} {
         via $x $y m1 m2
     }
 
-    # lna: ground line under node b's mims, supply line under the load and notch mims;
+    # lna: ground line under node b's and the notch's mims, supply line under the load mims;
     # the vias stay clear of the mim layer, so metal3 tabs reach down from the bottom plates
-    wire m1 0.5 $west_vss -1.0 [expr {[edge cb1 e] - 1.0}] -1.0
+    wire m1 0.5 $west_vss -1.0 [expr {[edge c3a e] - 1.0}] -1.0
     via $west_vss -1.0 m1 m2
-    wire m1 0.5 $west_vdd -2.2 [expr {[edge c3a e] - 1.0}] -2.2
+    wire m1 0.5 $west_vdd -2.2 [expr {[edge cl1 e] - 1.0}] -2.2
     via $west_vdd -2.2 m1 m2
-    foreach {name y} {cb1 -1.0 cl1 -2.2 c3a -2.2} {
+    foreach {name y} {cb1 -1.0 cl1 -2.2 c3a -1.0} {
         for {set x [expr {[edge $name w] + 1.0}]} {$x < [edge $name e] - 1.0} {set x [expr {$x + 4.0}]} {
             via $x $y m1 m3
             wire m3 0.5 $x $y $x [edge $name s]
         }
     }
-    rect m3 [edge cl1 e] [edge cl1 s] [edge c3a w] [expr {[edge cl1 s] + 2.0}]
 
     # stack rings to the ground spine, the gate resistor's ring up to the replicas'
     set x [expr {[ring m1b w] - 0.35}]
@@ -1044,14 +1116,10 @@ proc draw_core {} {
     via $west_vss [ring m1b s] m1 m2
     set x [expr {$dev(rb,cx) + 2.0}]
     wire m1 0.5 $x [ring rb n] $x [ring m1r s]
-
-    # mode device source and ring onto the notch mims' bottom plate, the supply
-    lassign $lna(m3_vdd) x y
-    via $x $y m2 m3
-    wire m3 0.5 $x $y $x [edge c3b n]
-    set x [expr {[ring m3p e] - 0.5}]
-    via $x [ring m3p s] m1 m3 h
-    wire m3 0.5 $x [ring m3p s] $x [edge c3b n]
+    lassign $lna(rstop_ring) xr yr
+    set x [expr {[ring m1b w] - 0.35}]
+    wire m1 0.5 $x [ring m2b n] $x $yr
+    wire m1 0.5 $x $yr [expr {$xr + 0.3}] $yr
 
     # bottom plates to ground: the mode mims through the mode bus, the top row to the spine
     set y [edge cbyp s]
@@ -1079,7 +1147,8 @@ proc draw_core {} {
     # inner nets that the testbenches probe, named as the flat extraction names them
     foreach {name where net} {
         cascode_gate mode cascode_gate  bias_gate bias bias_gate  bias_cascode bias bias_cascode
-        xbias_pref bias pref  xbias_cascode_diode bias cascode_diode
+        pref bias pref  release_ref bias release_ref  xbias_cascode_diode bias cascode_diode
+        xmode_compare mode compare  xmode_compare_tail mode compare_tail  xmode_ready mode ready
         xmode_high_gain mode high_gain  xmode_m3_gate mode m3_gate  xmode_switch_drive mode switch_drive
         xmode_switch_feed mode switch_feed  xmode_nand_out mode nand_out  xmode_nand_mid mode nand_mid
         xmode_m3_drive mode m3_drive  xmode_nor_mid mode nor_mid  xmode_switch_drive_b mode switch_drive_b
@@ -1087,6 +1156,8 @@ proc draw_core {} {
         pin $name m2 [lindex [lsort -real $span($where,$net)] 0] $tracks($where,$net)
     }
     pin xlna_g1 m4 [expr {$lna(g1_west) + 1.0}] $lna(g1)
+    pin xlna_m2_gate m4 [expr {$lna(cg_west) + 0.5}] $lna(m2_gate)
+    pin xmode_m3_drain m3 $lna(m3_drain_x) $lna(m3_drain)
     pin xbias_replica_b m3 {*}$lna(replica_b)
     pin vss m2 $west_vss [expr {$north - 1.0}]
     pin vdd m2 $west_vdd [expr {$north - 1.0}]
