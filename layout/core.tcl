@@ -140,7 +140,6 @@ proc resistor {name w l count} {
 proc mim {name side} {
     global dev
     place $name sky130_fd_pr__cap_mim_m3_1 w $side l $side
-    set dev($name,side) $side
 }
 
 # a mim's top plate (metal4) and the metal4 contact strip of its bottom plate, on its east side
@@ -498,21 +497,17 @@ proc draw_bias {x0 y0} {
         to_track $x $y [expr {$net eq "pref" ? "m1" : "m2"}] $net
     }
 
-    # supply: ring bars into one bus above the row, source rail up both ends
+    # supply: the upper ring bars widen into a bus, the lower ones and the source rail join it at both ends
     set bus [ring $first n]
     rect m1 $west [expr {$bus - 0.115}] $east [expr {$bus + 1.0}]
+    rect m1 $west [expr {[ring $first s] - 0.115}] $east [expr {[ring $first s] + 0.115}]
     foreach x [list $west $east] {
+        rect m1 [expr {$x - 0.25}] [ring $first s] [expr {$x + 0.25}] [expr {$bus + 1.0}]
         wire m2 0.26 $x $raily(vdd) $x [expr {$bus + 0.5}]
         via $x [expr {$bus + 0.5}] m1 m2
     }
     set bias(vdd) [expr {$bus + 0.5}]
     set bias(north) [expr {$bus + 1.0}]
-    rect m1 $west [expr {$bus - 0.115}] [expr {$west + 0.5}] [ring $first s]
-    rect m1 [expr {$east - 0.5}] [expr {$bus - 0.115}] $east [ring $first s]
-    foreach x [list $west $east] {
-        rect m1 [expr {min($x, [ring $first w])}] [expr {[ring $first s] - 0.115}] \
-            [expr {max($x, [ring $last e])}] [expr {[ring $first s] + 0.115}]
-    }
 }
 
 # lna: mim columns either side of the m1 and m2 stack, rf buses on metal4 above and below it
@@ -742,7 +737,6 @@ proc draw_lna {x0 y0} {
     set lna(cg_east) [lindex $feet end]
     set lna(east) [edge c3a e]
     set lna(north) $lna(cascode_gate)
-    set lna(m3_north) [edge m3p n]
     set lna(stack_west) [expr {[ring m1b w] - 0.6}]
 }
 
