@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design, and a second review of the plan followed.
 The table keeps each finding that held, its severity, the fix, and the test or
-run that covers it. Cases C1 to C3 come from the second review. Figures of the
+run that covers it. Cases C1 to C3 come from the second review, K1 to K7 from
+the review of the first cut's measured figures, and F1 to F5 from the review of
+the plan's changes after it. Figures of the
 present circuit are those of `signoff run signoff/frontend.toml` on the
 schematic, and of `signoff sim signoff/frontend.toml response --corner tt` for
 the LNA alone. Figures of earlier circuits come from `signoff sim` runs of the
@@ -115,3 +117,103 @@ bench named.
        pad, outside the core, and Lg, Ls and the gate-source MIM were sized
        with them.
      - s11_high_gain and s11_low_gain rows
+   * - K1
+     - M2's gate shows negative resistance from 0.18 to 17.8 GHz. With a
+       lossless 0.5 nH in the 1 pF bypass's return, a 2 mA, 50 ps kick into
+       cascode_gate at tt still rang at 0.245 V peak to peak 170 to 190 ns
+       later (1 nH: 0.482 V, 2 nH: 0.737 V), rerun on the first cut with the
+       kick bench.
+     - serious
+     - A 17 ohm gate stopper (six res_high_po units of 5.73 um) between the
+       bypass and M2's gate. 8 ohm still rang for tens of ns with 2 nH at
+       ff_cold, where gm2 is highest. The stopper costs 0.12 dB of noise
+       figure at tt (2.96 to 3.08 dB) and leaves 4.79 dB at ss_hot_low_rc on
+       the schematic.
+     - `make kick` (doc/kick.rst), noise_figure row at every corner
+   * - K2
+     - mu equals 1/|S22| to five digits and its minimum is the top of the
+       sweep, so rounding in the written vectors could decide a margin of
+       1e-4.
+     - minor
+     - The stability deck writes 15 digits (numdgt). The row is kept.
+     - stability row at every corner
+   * - K3
+     - In low gain node B sat at 1.45 to 1.52 V and drain-induced barrier
+       lowering raised M1's current by 65 % at tt and 100 % at ff_cold
+       (12.8 mW at tt).
+     - serious
+     - About 200 ohm of res_high_po between M3 and the notch node, a drop
+       that follows M1's current, holds node B at 0.70 to 0.92 V. No loop is
+       added. M1's current ratio between the modes is 1.07 to 1.47 over the
+       corners and the low-gain power is 10.67 mW at tt.
+     - row low_gain_power at tt; mode_switch prints m1_current_ratio_lg_hg at
+       every corner
+   * - K4
+     - The interlock released M3 at a fixed 1.0 V on cascode_gate, and node
+       B then fell 0.19 V below its settled level on the return to high gain
+       (M1's current dipped to 0.61 at ss_cold).
+     - serious
+     - A comparator releases M3 only once cascode_gate passes release_ref, a
+       tap about 60 mV under bias_cascode on the same leg, so the threshold
+       follows bias_cascode at every corner. Node B now falls 14 to 35 mV
+       and M1's least current is 0.90 of its high-gain value.
+     - rows node_b_undershoot and mode_current_dip at every corner
+   * - K5
+     - In low gain M2's gate sat at vss while lna_out swung above the supply
+       (2.00 V gate to drain at 0 dBm at ff_cold).
+     - serious
+     - M2's gate stays at vss, because node B now sits near 0.8 V in low
+       gain and falls to 0 V on each cycle at 0 dBm, so any higher park level
+       turns M2 on. lna_out's swing is cut instead: C_lg is 18 fF (gain step
+       30.2 to 34.1 dB), and C3 returns to vss. The worst pair is 1.93 V at
+       ff_cold, where the supply alone is 1.9 V.
+     - row strong_input_device_voltage at every corner (strong_input bench)
+   * - K6
+     - The measurement package could print a figure from a cut last line, a
+       doubled scale column, a non-finite corner value or a DFT window that
+       does not hold whole periods of every tone.
+     - serious
+     - Each is refused with a MeasurementError, and the time step is checked
+       against the highest tone present.
+     - pytest cases in tests/test_wrdata.py, tests/test_tone.py and
+       tests/test_corners.py
+   * - K7
+     - `signoff sim` and `signoff run` failed in the post step unless the
+       virtual environment was on PATH.
+     - minor
+     - The post lines name .venv/bin/python. pandas, which nothing imports,
+       left requirements.txt.
+     - the README's commands, run as written
+   * - F1
+     - A stacked replica cannot copy node B at 1.45 V, and a loop would need
+       its own stability and start-up rows.
+     - serious
+     - Fixed without a loop (K3). Node B's level over the corners is 0.70 to
+       0.92 V, not the 0.2 to 1.2 V feared for a fixed resistance, because
+       the drop's current is M1's own.
+     - low_gain_power row, m1_current_ratio_lg_hg
+   * - F2
+     - The IF buffer's full-scale output (0.8 mA x 200 ohm) is below what
+       -30 dBm needs at 25 dB of conversion gain.
+     - serious
+     - Not changed yet. It belongs with the model and the compression rows,
+       and stands in signoff/pending.
+     - pending
+   * - F3
+     - The claim that splitting C_L into two MIM units takes mu below 1.
+     - did not hold
+     - None. Every MIM of the core is now split into units of at most 30 um,
+       and mu_min is 1.0007 at ss_hot on the schematic.
+     - stability row at every corner
+   * - F4
+     - A row on Re(Z) at the bypass side of M2's gate cannot pass, since the
+       negative resistance is kilohms below 1 GHz.
+     - serious
+     - No Re(Z) row. The stopper is sized from the kicked runs (K1).
+     - `make kick`, noise_figure row
+   * - F5
+     - A bias that switches with the mode would dip M1's current on the
+       return.
+     - serious
+     - The bias does not switch with the mode.
+     - mode_current_dip row at every corner

@@ -107,3 +107,83 @@ had about 14 kohm of impedance, so the level sagged by 150 mV.
 
 Fix: the leg runs at 100 uA with half the resistor and twice the diode, and its
 bypass is 5 pF.
+
+Release comparator without headroom
+-----------------------------------
+
+The first comparator that referred M3's release to bias_cascode was an NMOS
+pair with a PMOS current mirror. pfet_01v8 needs about 1.2 V of gate-source
+voltage at 5 uA, so the mirror's diode node sat at 0.58 V while the pair's
+sources sat at 0.53 V. The pair ran in triode and the output read "not ready"
+in high gain at ss_hot and ss_cold, so M3 stayed on. A PMOS common-source
+second stage failed the same way, because the first stage only fell to 0.55 to
+0.77 V.
+
+Fix: the reference side of the pair drains to vdd and the cascode_gate side has
+a 4 uA PMOS current source from the bias mirror, against a 10 uA tail. The
+pair is 1 um by 2 um, so its output falls to about 0.5 V, and an inverter with
+a long pull-down squares it.
+
+Drop elements under M3
+----------------------
+
+A diode-connected PMOS above M3 left M3 only 0.65 V of gate drive, and node B
+fell to 19 mV with M1 at 0.52 mA. A 320 um NMOS diode below M3 held node B at
+0.72 V at tt, but at 0 dBm in low gain M1's rectified current raised the
+diode's drop, node B fell to -0.16 V each cycle and M2's drain-source voltage
+reached 1.96 V at tt and 1.98 V at ff_cold. Removing the drop altogether
+(node B at 1.45 V) let the notch node fall to -0.16 V and put 2.06 V across M3
+at ff_cold.
+
+Fix: four res_high_po units of 5.73 um by 13 um in parallel, about 200 ohm,
+between M3 and the notch node. Node B sits at 0.70 to 0.92 V in low gain over
+the corners, M1's current rises by 7 to 47 % instead of 65 to 100 %, and M3's
+drain stays one IR drop above the notch node's dips.
+
+M2 parked at node B's level
+---------------------------
+
+Parking M2's gate at node B's own DC level through 28 kohm kept its gate-drain
+voltage low, but at 0 dBm node B falls from 0.8 V to 0 V every cycle. M2 then
+conducted on each dip, pumped current into the load tank, and lna_out reached
+2.04 V at ff_cold.
+
+Fix: M2's gate goes to vss in low gain. With node B near 0.8 V, any park level
+above about 0.2 V turns M2 on at the dips. The gate-drain voltage is held by
+keeping lna_out's swing small (next entry).
+
+Low-gain feed too large for 0 dBm
+---------------------------------
+
+With C_lg at 67 fF, 0 dBm in low gain gave 88 mV at 2.44 GHz on lna_out, which
+sits at vdd, so M2's drain-to-bulk and gate-drain voltages passed 1.95 V at
+ff_cold.
+
+Fix: C_lg is 18 fF (3 um by 3 um). The gain step rose from 21.9 to 30.2 to
+34.1 dB, still set by the MIM rather than by parasitic coupling.
+
+Notch MIM across the supply
+---------------------------
+
+C3 ran from the notch node to vdd. In low gain at 0 dBm the notch node swings
+to -0.2 V, which put 2.02 V across C3 at ff_cold.
+
+Fix: C3 returns to vss, which is the same AC ground.
+
+Stronger M3
+-----------
+
+Doubling M3 to 120 um to lower the notch node's swing raised node B's DC level
+and its upper swing to 1.96 V, and M1's drain-source voltage reached 2.35 V at
+ff_cold.
+
+Fix: M3 stays at 60 um.
+
+mode_switch steps too long for the tone check
+---------------------------------------------
+
+Once the measurement package checked the largest time step against the highest
+tone present (the 2.44 GHz RF, 60 steps a period), the mode_switch deck's
+10 ps steps were refused and the bench gave no figures.
+
+Fix: the deck's maximum step is 5 ps. The figures at tt did not move.
