@@ -121,8 +121,8 @@ bench named.
      - M2's gate shows negative resistance from 0.18 to 17.8 GHz. With a
        lossless 0.5 nH in the 1 pF bypass's return, a 2 mA, 50 ps kick into
        cascode_gate at tt still rang at 0.245 V peak to peak 170 to 190 ns
-       later (1 nH: 0.482 V, 2 nH: 0.737 V), rerun on the first cut with the
-       kick bench.
+       later (1 nH: 0.482 V, 2 nH: 0.737 V), in a scratch kick run of the
+       repaired circuit with its stopper taken out.
      - serious
      - A 17 ohm gate stopper (six res_high_po units of 5.73 um) between the
        bypass and M2's gate. 8 ohm still rang for tens of ns with 2 nH at
