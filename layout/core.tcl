@@ -469,9 +469,8 @@ proc draw_bias {x0 y0} {
     straps [lindex $units 1] [expr {[finger [lindex $units 1] 0] - 0.25}] \
         [expr {[finger [lindex $units end-1] 4] + 0.25}]
 
-    # gate ties, one carried down to the pref track
-    # ties and drops stand on strips of the other parity, clear of their own rail's vias;
-    # each drop takes the first such strip from its unit on that no column from below comes near
+    # gate ties and drain drops stand on strips of the other parity, clear of their own rail's
+    # vias; each drop takes the first such strip from its unit on that no column from below nears
     set free {}
     for {set i 1} {$i < [llength $units] - 1} {incr i} {
         foreach k {0 2 4} {lappend free [list $i [strip mp$i $k]]}
