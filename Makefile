@@ -2,6 +2,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CONFIG := signoff/frontend.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= conversion
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
@@ -20,14 +21,15 @@ $(BIN)/python: requirements.txt
 setup: $(BIN)/python
 
 # one bench at one corner, printing its figures
-sim: setup
+sim: setup build/layout/core.gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest: setup
 	$(BIN)/python -m pytest -q
 
-signoff: setup
-	signoff run $(CONFIG)
+# every configuration, each run to its verdict before the exit status is taken
+signoff: setup layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # README's results table from the last signoff run, and the response plot
 results: setup
@@ -36,7 +38,7 @@ results: setup
 	$(BIN)/python doc/plots.py
 
 # the core's layout, drawn by Magic from the kit's device generators
-layout:
+layout build/layout/core.gds: layout/core.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole \

@@ -1,5 +1,5 @@
 * gain-mode branch: m3 at the notch node, cascode-gate switch
-.subckt mode notch cascode cascode_gate low_gain bias_cascode release_ref iref pref vdd vss
+.subckt mode notch cascode_gate low_gain bias_cascode release_ref iref pref vdd vss
 
 * open pin reads as high gain, about 2 uA
 xmpd low_gain vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -13,7 +13,7 @@ xchg high_gain vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * m3 release interlock
 * m3 turns off only when high gain is asked for and m2's gate is back within
-* about 50 mV of bias_cascode (release_ref), so m1 always has m2 or m3 to carry
+* about 60 mV of bias_cascode (release_ref), so m1 always has m2 or m3 to carry
 * its current and node b lands near its settled level instead of below it
 * comparator, a 10 uA tail mirrored from the reference diode and a 4 uA pmos
 * source on the cascode_gate side, so compare falls once that side takes 40 %
