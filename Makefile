@@ -7,7 +7,7 @@ CORNER ?= tt
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup sim test pytest signoff pending results clean
+.PHONY: all setup sim test pytest signoff pending results kick crossings clean
 
 all: sim
 
@@ -33,6 +33,14 @@ results: setup
 	$(PYTHON) doc/results.py
 	signoff sim $(CONFIG) response --corner tt
 	$(BIN)/python doc/plots.py
+
+# runs outside CI, each writing its own page in doc/
+kick: setup
+	$(BIN)/python doc/kick.py
+
+# NETLIST=extracted runs the core's extraction in place of its schematic
+crossings: setup
+	$(BIN)/python doc/crossings.py --netlist $(or $(NETLIST),schematic)
 
 pending:
 	@echo "signoff/pending:"
