@@ -59,14 +59,24 @@ def limit_text(row):
     text = " and ".join(parts)
     if row.get("unit"):
         text += f" {row['unit']}"
+    notes = []
+    if row.get("corners"):
+        notes.append(f"holds at {', '.join(row['corners'])} only")
+    if row.get("stretch"):
+        notes.append("stretch")
+    if notes:
+        text += f" ({', '.join(notes)})"
     return text
 
 
 def project_benches():
     """Benches that the project's configuration defines, with their decks."""
     config = tomllib.loads((ROOT / CONFIG).read_text())
+    includes = config.get("include", [])
+    if isinstance(includes, str):
+        includes = [includes]
     found = {}
-    for path in [config.get("include")] if isinstance(config.get("include"), str) else config.get("include", []):
+    for path in includes:
         found.update({bench["name"]: bench for bench in tomllib.loads((ROOT / path).read_text()).get("bench", [])})
     found.update({bench["name"]: bench for bench in config.get("bench", [])})
     return found
@@ -84,7 +94,7 @@ def why_not_run(name, benches):
 
 def write_config():
     lines = [
-        f"# written by doc/crossings.py: the project's configuration and the crossings",
+        "# written by doc/crossings.py: the project's configuration and the crossings",
         f'include = "{CONFIG}"',
         'name = "crossings"',
     ]
@@ -180,12 +190,7 @@ def bench_table(name, rows, results):
             if row is None:
                 label = "no row"
             else:
-                notes = []
-                if row.get("corners"):
-                    notes.append(f"holds at {', '.join(row['corners'])} only")
-                if row.get("stretch"):
-                    notes.append("stretch")
-                label = f"{row['name']}, {limit_text(row)}" + (f" ({', '.join(notes)})" if notes else "")
+                label = f"{row['name']}, {limit_text(row)}"
             lines += [f"   * - {figure}", f"     - {label}"]
             for crossing in crossings:
                 result = results[crossing]
@@ -200,7 +205,7 @@ def bench_table(name, rows, results):
     return lines
 
 
-def worst_table(rows, results):
+def worst_table(rows, results, benches):
     lines = [
         ".. list-table::",
         "   :header-rows: 1",
@@ -219,6 +224,15 @@ def worst_table(rows, results):
         ]
         seen = [item for item in seen if item[0][1] is not None]
         if not seen:
+            bench = row["figure"].partition(".")[0]
+            reason = "no verdict at any crossing" if bench in benches else f"{bench} is not run at the crossings"
+            lines += [
+                f"   * - {row['name']}",
+                f"     - {limit_text(row)}",
+                "     - not measured",
+                "     - none",
+                f"     - {reason}",
+            ]
             continue
         if "min" in row:
             (verdict, value), crossing = min(seen, key=lambda item: item[0][1])
@@ -228,7 +242,7 @@ def worst_table(rows, results):
         verdict_text = verdict if not missed else f"{verdict}, {missed} of {len(seen)} crossings not met"
         lines += [
             f"   * - {row['name']}",
-            f"     - {limit_text(row)}" + (" (stretch)" if row.get("stretch") else ""),
+            f"     - {limit_text(row)}",
             f"     - {value:.5g}",
             f"     - {crossing}",
             f"     - {verdict_text}",
@@ -252,11 +266,11 @@ def write(netlist, rows, results, commands, skipped_benches, failures):
         bench_rows += [f"   * - {name}", f"     - {block}", f"     - {'not run, ' + reason if reason else 'run'}"]
 
     used = sorted({results[crossing]["netlist"] for crossing, *_ in CROSSINGS if results[crossing]["netlist"]})
-    intro = """
-        CI runs every bench at the five corners of the specification: tt, ss_hot, ff_cold,
-        ss_cold and ss_hot_low_rc. The crossings below are the other combinations of process,
-        supply, temperature and the corners of the resistors and MIMs that the design can
-        meet. R and C are typical where none is named. Each crossing runs the shortest bench
+    corners = [corner["name"] for corner in tomllib.loads((ROOT / ROW_FILES[0]).read_text()).get("corner", [])]
+    intro = f"""
+        CI judges the rows at the corners of the specification ({", ".join(corners)}). The
+        crossings below are the other combinations of process, supply, temperature and the
+        corners of the resistors and MIMs that the design can meet. R and C are typical where none is named. Each crossing runs the shortest bench
         of each block through signoff, and each figure is marked with signoff's own verdict
         on every row of the specification and of the project that uses it. A row that holds
         at tt only is marked as well, for information."""
@@ -269,7 +283,8 @@ def write(netlist, rows, results, commands, skipped_benches, failures):
         The figures come from `signoff sim` on the generated configuration
         build/crossings/crossings.toml, which includes {CONFIG} and adds the crossings as
         corners. Each crossing is one command, with at most {CORES} simulations at once,
-        and the figures are those that signoff printed. {netlist_text}"""
+        and the figures are those that signoff printed. The script ran with --netlist
+        {netlist}. {netlist_text}"""
 
     text = [
         ".. written by doc/crossings.py from its own signoff sim runs",
@@ -304,7 +319,7 @@ def write(netlist, rows, results, commands, skipped_benches, failures):
         text.append("")
 
     text += ["Worst against each row", "----------------------", ""]
-    text += worst_table(rows, results)
+    text += worst_table(rows, results, [name for name, _ in BENCHES if name not in skipped_benches])
     text.append("")
 
     for name, _ in BENCHES:

@@ -92,8 +92,9 @@ def prepare():
     for deck in ("kick.sp", "fixture.spice"):
         shutil.copy(ROOT / "benches" / deck, BUILD / "benches" / deck)
 
-    # the deck sits next to the patched cells, because signoff keeps the deck's
-    # own copies of lna, mode and bias beside the listed cells
+    # the deck sits next to the patched cells so that its own copies of lna,
+    # mode and bias, which signoff keeps after the listed cells, carry the
+    # inductor too
     result = subprocess.run(
         ["patch", "-p1", "--forward", "--batch", "--no-backup-if-mismatch", "-r", "-", "-d", str(BUILD), "-i", str(PATCH)],
         capture_output=True,
@@ -209,7 +210,7 @@ def plot(inductances, runs):
     envelope.set_ylabel("ring peak per 0.5 ns (mV)")
     envelope.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc/kick.png")
+    figure.savefig(ROOT / "doc/kick.png", metadata={"Description": "written by doc/kick.py"})
     plt.close(figure)
 
 

@@ -100,6 +100,12 @@ Two commands do the whole set-up on a fresh machine of this project's kind:
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
 
+Two targets run outside CI and write their own pages in doc/. `make kick` kicks
+M2's gate with inductance in the return of its bypass (doc/kick.rst), and
+`make crossings` runs the shortest bench of each block at the crossings of
+process, supply, temperature and R and C that CI does not run
+(doc/crossings.rst, on the core's extraction with `NETLIST=extracted`).
+
 The project needs the sign-off command `signoff`, which is installed on the
 machine with ngspice-45 and the SKY130 PDK under $PDK_ROOT. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in
@@ -114,4 +120,4 @@ signoff/pending the verdict is SIGNOFF OPEN.
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) run after each deck |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review table, design failures, and the scripts that write the results table and the plot |
+| doc/ | design review table, design failures, the kick and crossings pages, and the scripts that write those pages, the results table and the plot |
