@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup sim test pytest signoff pending results layout clean
+.PHONY: all setup sim test pytest signoff pending results layout kick crossings clean
 
 all: sim
 
@@ -43,6 +43,14 @@ layout build/layout/core.gds: layout/core.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
+
+# runs outside CI, each writing its own page in doc/
+kick: setup
+	$(BIN)/python doc/kick.py
+
+# NETLIST=extracted runs the core's extraction in place of its schematic
+crossings: setup
+	$(BIN)/python doc/crossings.py --netlist $(or $(NETLIST),schematic)
 
 pending:
 	@echo "signoff/pending:"

@@ -106,6 +106,12 @@ LVS, extraction and the noise figure of the extracted core at every corner).
 `$PYTHON_EXE doc/layout_plot.py` draws doc/core_layout.png from the GDS with
 KLayout's Python module.
 
+Two targets run outside CI and write their own pages in doc/. `make kick` kicks
+M2's gate with inductance in the return of its bypass (doc/kick.rst), and
+`make crossings` runs the shortest bench of each block at the crossings of
+process, supply, temperature and R and C that CI does not run
+(doc/crossings.rst, on the core's extraction with `NETLIST=extracted`).
+
 The project needs the sign-off command `signoff`, which is installed on the
 machine with ngspice-45 and the SKY130 PDK under $PDK_ROOT. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. While rows or parts stand in
@@ -121,4 +127,4 @@ signoff/pending the verdict is SIGNOFF OPEN.
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the configuration and the pending list |
 | layout/ | the Magic script that draws the core from the kit's device generators |
-| doc/ | design review table, design failures, the scripts that write the results table and the plots, and the core's layout plot |
+| doc/ | design review table, design failures, the kick and crossings pages, and the scripts that write those pages, the results table and the plots |
