@@ -49,7 +49,7 @@ kick: setup
 	$(BIN)/python doc/kick.py
 
 # NETLIST=extracted runs the core's extraction in place of its schematic
-crossings: setup
+crossings: setup build/layout/core.gds
 	$(BIN)/python doc/crossings.py --netlist $(or $(NETLIST),schematic)
 
 pending:

@@ -36,20 +36,19 @@ quiet follow inside the run.
      - Ring frequency (GHz)
      - Ring-down
    * - 0.5
-     - 244.8
-     - 16.04
-     - does not ring down within the run
+     - 2.3
+     - 1.00
+     - 0.6 ns
    * - 1
-     - 481.0
-     - 11.57
-     - does not ring down within the run
+     - 2.3
+     - 11.24
+     - 0.9 ns
    * - 2
-     - 729.6
-     - 8.37
-     - does not ring down within the run
+     - 2.3
+     - 8.02
+     - 2.5 ns
 
-No case rings down within the run. The ring grows to the amplitude that the
-devices limit and holds it to the end, so the gate oscillates (lower plot).
+Every case rings down within the run.
 
 .. image:: kick.png
 
