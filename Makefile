@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup sim test pytest signoff pending results layout kick crossings clean
+.PHONY: all setup sim test pytest signoff pending results layout extract kick crossings clean
 
 all: sim
 
@@ -21,14 +21,14 @@ $(BIN)/python: requirements.txt
 setup: $(BIN)/python
 
 # one bench at one corner, printing its figures
-sim: setup build/layout/core.gds
+sim: setup build/extracted/core_merged.spice
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 pytest: setup
 	$(BIN)/python -m pytest -q
 
 # every configuration, each run to its verdict before the exit status is taken
-signoff: setup layout
+signoff: setup layout extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # README's results table from the last signoff run, and the response plot
@@ -44,12 +44,17 @@ layout build/layout/core.gds: layout/core.tcl
 	cd build/layout && magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
 
+# magic's extraction of the core, its fingers merged into multi-finger devices
+extract build/extracted/core_merged.spice: build/layout/core.gds
+	signoff extract signoff/core.toml core
+	$(BIN)/python layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+
 # runs outside CI, each writing its own page in doc/
 kick: setup
 	$(BIN)/python doc/kick.py
 
 # NETLIST=extracted runs the core's extraction in place of its schematic
-crossings: setup build/layout/core.gds
+crossings: setup build/extracted/core_merged.spice
 	$(BIN)/python doc/crossings.py --netlist $(or $(NETLIST),schematic)
 
 pending:

@@ -6,11 +6,11 @@ conversion gain, image, low gain and power
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(if_p) v(if_n) v(xfe.mix_p) v(xfe.mix_n) i(vdd) v(vdd)
+save v(if_p) v(if_n) v(mix_p) v(mix_n) i(vdd) v(vdd)
 
 * high gain, 2.44 GHz at -50 dBm
 tran 2p 100n 0 5p
-wrdata hg_wanted.txt v(if_p) v(if_n) v(xfe.mix_p) v(xfe.mix_n) i(vdd) v(vdd)
+wrdata hg_wanted.txt v(if_p) v(if_n) v(mix_p) v(mix_n) i(vdd) v(vdd)
 let supply_now = v(vdd)[0]
 set supply = $&supply_now
 

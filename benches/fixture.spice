@@ -1,7 +1,6 @@
 * standard sources and loads around the front end
 vdd vdd 0 {vdd}
 vss vss 0 0
-xfe rf_in if_p if_n lo_p lo_n iref low_gain vdd vss frontend
 
 * rf from 50 ohm, the source resistor is noiseless for the noise figure
 vrf rf_src 0 dc 0 ac 1 sin(0 2m 2.44e9)

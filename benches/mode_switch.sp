@@ -14,23 +14,23 @@ let sweep_step = supply_now / 36
 set supply = $&supply_now
 set sweep_step = $&sweep_step
 dc vlg 0 $supply $sweep_step
-wrdata mode_switch_dc.txt v(low_gain) v(xfe.xls.mid) v(xfe.cascode) v(xfe.xcore.cascode_gate)
+wrdata mode_switch_dc.txt v(low_gain) v(xls.mid) v(cascode) v(xcore.cascode_gate)
 
 * 2.44 GHz at -40 dBm available, low gain from 200 ns to 1.7 us with 1 ns edges
 alter @vrf[sin] = [ 0 6.325m 2.44e9 ]
 alter @vlg[pulse] = [ 0 $supply 200n 1n 1n 1.499u 10u ]
 
 * nets that move with the mode, and the supply
-set probes = ( v(low_gain_src) v(if_p) v(if_n) v(xfe.xls.mid) v(vdd) v(low_gain)
-+ v(xfe.gate) v(xfe.xcore.xlna.g1) v(xfe.source) v(xfe.cascode) v(xfe.notch)
-+ v(xfe.lna_out) v(xfe.xmixer.gate) v(xfe.xcore.cascode_gate) v(xfe.xcore.bias_gate)
-+ v(xfe.xcore.bias_cascode) v(xfe.xcore.xmode.high_gain) v(xfe.xcore.xmode.m3_gate)
-+ v(xfe.xcore.xmode.switch_drive) v(xfe.xcore.xmode.switch_feed) v(xfe.xcore.xmode.nand_out)
-+ v(xfe.xcore.xmode.nand_mid) v(xfe.xcore.xmode.m3_drive) v(xfe.xcore.xmode.nor_mid)
-+ v(xfe.xcore.xmode.switch_drive_b) v(xfe.xcore.xmode.compare) v(xfe.xcore.xmode.compare_tail)
-+ v(xfe.xcore.xmode.ready) v(xfe.xcore.xmode.m3_drain)
-+ v(xfe.xcore.xlna.m2_gate) v(xfe.xcore.release_ref) v(xfe.xcore.pref) v(iref)
-+ v(xfe.xcore.xbias.replica_b) v(xfe.xcore.xbias.cascode_diode) )
+set probes = ( v(low_gain_src) v(if_p) v(if_n) v(xls.mid) v(vdd) v(low_gain)
++ v(gate) v(xcore.xlna.g1) v(source) v(cascode) v(notch)
++ v(lna_out) v(xmixer.gate) v(xcore.cascode_gate) v(xcore.bias_gate)
++ v(xcore.bias_cascode) v(xcore.xmode.high_gain) v(xcore.xmode.m3_gate)
++ v(xcore.xmode.switch_drive) v(xcore.xmode.switch_feed) v(xcore.xmode.nand_out)
++ v(xcore.xmode.nand_mid) v(xcore.xmode.m3_drive) v(xcore.xmode.nor_mid)
++ v(xcore.xmode.switch_drive_b) v(xcore.xmode.compare) v(xcore.xmode.compare_tail)
++ v(xcore.xmode.ready) v(xcore.xmode.m3_drain)
++ v(xcore.xlna.m2_gate) v(xcore.release_ref) v(xcore.pref) v(iref)
++ v(xcore.xbias.replica_b) v(xcore.xbias.cascode_diode) )
 save $probes
 
 tran 5p 3.2u 0 5p

@@ -12,12 +12,12 @@ set supply = $&supply_now
 
 * gain is taken against the available voltage, half the source's 1 V
 ac lin 301 1e9 4e9
-let gain = 2 * v(xfe.lna_out)
+let gain = 2 * v(lna_out)
 wrdata response_hg.txt gain
 
 alter vlg dc = $supply
 ac lin 301 1e9 4e9
-let gain = 2 * v(xfe.lna_out)
+let gain = 2 * v(lna_out)
 wrdata response_lg.txt gain
 .endc
 .end

@@ -5,7 +5,7 @@ lna two-port from rf_in to lna_out, both modes
 * port 1 is the rf source, port 2 sits at lna_out through a bias tee, 50 ohm each
 vp2 port2_src 0 dc 0 ac 0
 rp2 port2_src port2 50
-ctee port2 xfe.lna_out 1u
+ctee port2 lna_out 1u
 
 .control
 set num_threads=1

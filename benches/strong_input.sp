@@ -16,15 +16,15 @@ alter vlg dc = $supply
 alter @vrf[sin] = [ 0 0.6325 2.44e9 ]
 
 set probes = ( v(vdd) v(low_gain) v(iref)
-+ v(xfe.gate) v(xfe.xcore.xlna.g1) v(xfe.source) v(xfe.cascode) v(xfe.notch)
-+ v(xfe.lna_out) v(xfe.xmixer.gate) v(xfe.xcore.cascode_gate) v(xfe.xcore.xlna.m2_gate)
-+ v(xfe.xcore.bias_gate) v(xfe.xcore.bias_cascode) v(xfe.xcore.release_ref) v(xfe.xcore.pref)
-+ v(xfe.xcore.xmode.high_gain) v(xfe.xcore.xmode.m3_gate) v(xfe.xcore.xmode.m3_drain)
-+ v(xfe.xcore.xmode.switch_drive) v(xfe.xcore.xmode.switch_feed) v(xfe.xcore.xmode.nand_out)
-+ v(xfe.xcore.xmode.nand_mid) v(xfe.xcore.xmode.m3_drive) v(xfe.xcore.xmode.nor_mid)
-+ v(xfe.xcore.xmode.switch_drive_b) v(xfe.xcore.xmode.compare) v(xfe.xcore.xmode.compare_tail)
-+ v(xfe.xcore.xmode.ready)
-+ v(xfe.xcore.xbias.replica_b) v(xfe.xcore.xbias.cascode_diode) )
++ v(gate) v(xcore.xlna.g1) v(source) v(cascode) v(notch)
++ v(lna_out) v(xmixer.gate) v(xcore.cascode_gate) v(xcore.xlna.m2_gate)
++ v(xcore.bias_gate) v(xcore.bias_cascode) v(xcore.release_ref) v(xcore.pref)
++ v(xcore.xmode.high_gain) v(xcore.xmode.m3_gate) v(xcore.xmode.m3_drain)
++ v(xcore.xmode.switch_drive) v(xcore.xmode.switch_feed) v(xcore.xmode.nand_out)
++ v(xcore.xmode.nand_mid) v(xcore.xmode.m3_drive) v(xcore.xmode.nor_mid)
++ v(xcore.xmode.switch_drive_b) v(xcore.xmode.compare) v(xcore.xmode.compare_tail)
++ v(xcore.xmode.ready)
++ v(xcore.xbias.replica_b) v(xcore.xbias.cascode_diode) )
 save $probes
 
 tran 2p 60n 0 5p

@@ -1,10 +1,11 @@
-* 2.44 GHz receiver front end: core, mixer, if buffer and the four coils
+* 2.44 GHz receiver front end: core, mixer, if buffer and the four coils.
+* the top level of every testbench, between rf_in, if_p, if_n, lo_p, lo_n,
+* iref, low_gain, vdd and vss. the core sits at the top so that its inner
+* nets keep one name in the schematic and in the extraction
 .include coil.spice
 .include core.spice
 .include mixer.spice
 .include if_buffer.spice
-
-.subckt frontend rf_in if_p if_n lo_p lo_n iref low_gain vdd vss
 
 * gate coil, off chip
 xlg rf_in gate_pad coil l=8n q=30
@@ -34,4 +35,3 @@ xbuffer mix_p mix_n if_p if_n bias_buffer vdd vss if_buffer
 
 cw_lo_p lo_p vss 20f
 cw_lo_n lo_n vss 20f
-.ends frontend

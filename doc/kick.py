@@ -25,7 +25,7 @@ CELLS = ("core", "mixer", "if_buffer")
 CORNER = "tt"
 INDUCTANCES_NH = (0.5, 1.0, 2.0)
 PARAMETER = "bypass_return_l"
-NET = "v(xfe.xcore.cascode_gate)"
+NET = "v(xcore.cascode_gate)"
 
 # must match ikick in benches/kick.sp
 KICK_AT = 1e-9

@@ -1,5 +1,6 @@
 import itertools
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -18,43 +19,43 @@ BASELINE = 5e-9
 
 # m1's current is read across the series resistance of the degeneration bond
 # wire, 1.2 nH at q = 20
-SOURCE_COIL_MID = "v(xfe.xls.mid)"
+SOURCE_COIL_MID = "v(xls.mid)"
 R_SOURCE_COIL = 2 * math.pi * 2.44e9 * 1.2e-9 / 20
 PIN = "v(low_gain_src)"
-BIAS_CASCODE = "v(xfe.xcore.bias_cascode)"
+BIAS_CASCODE = "v(xcore.bias_cascode)"
 
 NETS = {
     "vdd": "v(vdd)",
     "low_gain": "v(low_gain)",
-    "gate": "v(xfe.gate)",
-    "g1": "v(xfe.xcore.xlna.g1)",
-    "source": "v(xfe.source)",
-    "cascode": "v(xfe.cascode)",
-    "notch": "v(xfe.notch)",
-    "lna_out": "v(xfe.lna_out)",
-    "mixer_gate": "v(xfe.xmixer.gate)",
-    "cascode_gate": "v(xfe.xcore.cascode_gate)",
-    "m2_gate": "v(xfe.xcore.xlna.m2_gate)",
-    "bias_gate": "v(xfe.xcore.bias_gate)",
+    "gate": "v(gate)",
+    "g1": "v(xcore.xlna.g1)",
+    "source": "v(source)",
+    "cascode": "v(cascode)",
+    "notch": "v(notch)",
+    "lna_out": "v(lna_out)",
+    "mixer_gate": "v(xmixer.gate)",
+    "cascode_gate": "v(xcore.cascode_gate)",
+    "m2_gate": "v(xcore.xlna.m2_gate)",
+    "bias_gate": "v(xcore.bias_gate)",
     "bias_cascode": BIAS_CASCODE,
-    "release_ref": "v(xfe.xcore.release_ref)",
-    "pref": "v(xfe.xcore.pref)",
+    "release_ref": "v(xcore.release_ref)",
+    "pref": "v(xcore.pref)",
     "iref": "v(iref)",
-    "high_gain": "v(xfe.xcore.xmode.high_gain)",
-    "m3_gate": "v(xfe.xcore.xmode.m3_gate)",
-    "switch_drive": "v(xfe.xcore.xmode.switch_drive)",
-    "nand_out": "v(xfe.xcore.xmode.nand_out)",
-    "nand_mid": "v(xfe.xcore.xmode.nand_mid)",
-    "m3_drive": "v(xfe.xcore.xmode.m3_drive)",
-    "nor_mid": "v(xfe.xcore.xmode.nor_mid)",
-    "switch_drive_b": "v(xfe.xcore.xmode.switch_drive_b)",
-    "switch_feed": "v(xfe.xcore.xmode.switch_feed)",
-    "compare": "v(xfe.xcore.xmode.compare)",
-    "compare_tail": "v(xfe.xcore.xmode.compare_tail)",
-    "ready": "v(xfe.xcore.xmode.ready)",
-    "m3_drain": "v(xfe.xcore.xmode.m3_drain)",
-    "replica_b": "v(xfe.xcore.xbias.replica_b)",
-    "cascode_diode": "v(xfe.xcore.xbias.cascode_diode)",
+    "high_gain": "v(xcore.xmode.high_gain)",
+    "m3_gate": "v(xcore.xmode.m3_gate)",
+    "switch_drive": "v(xcore.xmode.switch_drive)",
+    "nand_out": "v(xcore.xmode.nand_out)",
+    "nand_mid": "v(xcore.xmode.nand_mid)",
+    "m3_drive": "v(xcore.xmode.m3_drive)",
+    "nor_mid": "v(xcore.xmode.nor_mid)",
+    "switch_drive_b": "v(xcore.xmode.switch_drive_b)",
+    "switch_feed": "v(xcore.xmode.switch_feed)",
+    "compare": "v(xcore.xmode.compare)",
+    "compare_tail": "v(xcore.xmode.compare_tail)",
+    "ready": "v(xcore.xmode.ready)",
+    "m3_drain": "v(xcore.xmode.m3_drain)",
+    "replica_b": "v(xcore.xbias.replica_b)",
+    "cascode_diode": "v(xcore.xbias.cascode_diode)",
 }
 
 # every pair of terminals is checked, bulk included. the reference mirror, the
@@ -192,12 +193,24 @@ def settling_time(t, v_if, i_m1, edge, stop):
     return float(ends[first] - edge)
 
 
+def probe(data, vector):
+    """A probed vector under its schematic name, or under the name it has when
+    the core is extracted: Magic's netlist is flat, so v(xcore.xmode.ready)
+    becomes v(xcore.xmode_ready)."""
+    inner = re.fullmatch(r"v\(xcore\.(\w+)\.(\w+)\)", vector)
+    if inner and vector not in data:
+        flat = f"v(xcore.{inner.group(1)}_{inner.group(2)})"
+        if flat in data:
+            return data[flat]
+    return need(data, vector)
+
+
 def peak_device_voltage(data):
     """Largest voltage across any terminal pair of DEVICES, as (volts, device, pair)."""
     t = need(data, "time")
     waves = {"vss": np.zeros_like(t)}
     for net, vector in NETS.items():
-        waves[net] = need(data, vector)
+        waves[net] = probe(data, vector)
     peak = (-1.0, "", ("", ""))
     for device, terminals in DEVICES.items():
         for first, second in itertools.combinations(sorted(set(terminals)), 2):

@@ -68,7 +68,7 @@ def conversion(folder):
 
     wanted = read_wrdata(folder / "hg_wanted.txt")
     t = need(wanted, "time")
-    v_mix = need(wanted, "v(xfe.mix_p)") - need(wanted, "v(xfe.mix_n)")
+    v_mix = need(wanted, "v(mix_p)") - need(wanted, "v(mix_n)")
     lo_residue = tone_amplitude(t, v_mix, F_LO, *WINDOW, tones=(F_WANTED, F_IF))
 
     power = supply_power(wanted)

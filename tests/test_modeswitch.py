@@ -17,6 +17,7 @@ from rfmeas.modeswitch import (
     least_current_ratio,
     mode_switch,
     peak_device_voltage,
+    probe,
     settling_time,
 )
 
@@ -223,7 +224,7 @@ def transient(t):
     data["v(if_p)"] = 1.7 + if_tone(t, envelope) / 2
     data["v(if_n)"] = 1.7 - if_tone(t, envelope) / 2
     current = np.where(low_gain, 5.3e-3, 2.9e-3)
-    data["v(xfe.xls.mid)"] = current * R_SOURCE_COIL
+    data["v(xls.mid)"] = current * R_SOURCE_COIL
 
     # node b: 0.8 V in low gain, back to 0.5 V with a 60 mV dip 80 ns after the return
     node_b = np.where(low_gain, 0.8, 0.5)
@@ -239,7 +240,7 @@ def sweep():
     return {
         "v-sweep": pin,
         "v(low_gain)": pin,
-        "v(xfe.xls.mid)": current * R_SOURCE_COIL,
+        "v(xls.mid)": current * R_SOURCE_COIL,
     }, current
 
 
@@ -298,7 +299,7 @@ def test_missing_vector(tmp_path, time):
     del data[NETS["m3_gate"]]
     write_wrdata(tmp_path / "mode_switch.txt", data)
     write_wrdata(tmp_path / "mode_switch_dc.txt", sweep()[0])
-    with pytest.raises(MeasurementError, match=r"no vector 'v\(xfe\.xcore\.xmode\.m3_gate\)'"):
+    with pytest.raises(MeasurementError, match=r"no vector 'v\(xcore\.xmode\.m3_gate\)'"):
         mode_switch(tmp_path)
 
 
@@ -308,3 +309,13 @@ def test_single_edge_is_refused(tmp_path, time):
     write_wrdata(tmp_path / "mode_switch.txt", data)
     with pytest.raises(MeasurementError, match="one rising and one falling"):
         mode_switch(tmp_path)
+
+
+def test_probe_takes_the_extracted_name():
+    wave = np.arange(3.0)
+    assert probe({"v(xcore.xmode_ready)": wave}, "v(xcore.xmode.ready)") is wave
+    assert probe({"v(xcore.xmode.ready)": wave}, "v(xcore.xmode.ready)") is wave
+    # a core-level net has one name in both netlists
+    assert probe({"v(xcore.cascode_gate)": wave}, "v(xcore.cascode_gate)") is wave
+    with pytest.raises(MeasurementError, match=r"no vector 'v\(xcore\.xmode\.ready\)'"):
+        probe({"v(xcore.xmode_nand_out)": wave}, "v(xcore.xmode.ready)")

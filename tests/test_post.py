@@ -28,8 +28,8 @@ def write_run(folder, run, gain_db, lo_mv=0.0, t=None):
     columns = {"time": t, "v(if_p)": 0.9 + v_if / 2, "v(if_n)": 0.9 - v_if / 2}
     if run == "hg_wanted":
         lo = lo_mv * 1e-3 * np.sin(2 * np.pi * F_LO * t)
-        columns["v(xfe.mix_p)"] = 1.4 + lo / 2
-        columns["v(xfe.mix_n)"] = 1.4 - lo / 2
+        columns["v(mix_p)"] = 1.4 + lo / 2
+        columns["v(mix_n)"] = 1.4 - lo / 2
         columns["i(vdd)"] = np.full_like(t, -5e-3)
         columns["v(vdd)"] = np.full_like(t, 1.8)
     if run == "lg_wanted":
