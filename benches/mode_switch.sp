@@ -28,7 +28,7 @@ set probes = ( v(low_gain_src) v(if_p) v(if_n) v(xls.mid) v(vdd) v(low_gain)
 + v(xcore.xmode.switch_drive) v(xcore.xmode.switch_feed) v(xcore.xmode.nand_out)
 + v(xcore.xmode.nand_mid) v(xcore.xmode.m3_drive) v(xcore.xmode.nor_mid)
 + v(xcore.xmode.switch_drive_b) v(xcore.xmode.compare) v(xcore.xmode.compare_tail)
-+ v(xcore.xmode.ready) v(xcore.xmode.m3_drain)
++ v(xcore.xmode.ready) v(xcore.xmode.m3_drain) v(xcore.xmode.park)
 + v(xcore.xlna.m2_gate) v(xcore.release_ref) v(xcore.pref) v(iref)
 + v(xcore.xbias.replica_b) v(xcore.xbias.cascode_diode) )
 save $probes

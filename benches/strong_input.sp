@@ -23,7 +23,7 @@ set probes = ( v(vdd) v(low_gain) v(iref)
 + v(xcore.xmode.switch_drive) v(xcore.xmode.switch_feed) v(xcore.xmode.nand_out)
 + v(xcore.xmode.nand_mid) v(xcore.xmode.m3_drive) v(xcore.xmode.nor_mid)
 + v(xcore.xmode.switch_drive_b) v(xcore.xmode.compare) v(xcore.xmode.compare_tail)
-+ v(xcore.xmode.ready)
++ v(xcore.xmode.ready) v(xcore.xmode.park)
 + v(xcore.xbias.replica_b) v(xcore.xbias.cascode_diode) )
 save $probes
 

@@ -8,7 +8,7 @@ xcdc2 gate g1 sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75
 * gate bias, 56 kohm keeps its noise under 0.05 dB
 xrb bias_gate g1 vss sky130_fd_pr__res_high_po w=0.35 l=60
 * extra gate-source capacitance, 0.25 pF, sets the match with lg of 8 nH and ls of 1.2 nH
-xcgs g1 source sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcgs g1 source sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 
 * gain device, 3 mA, 2 um fingers to keep the gate resistance near 2 ohm
 xm1 cascode g1 source vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.8 ps=224.4
@@ -28,17 +28,17 @@ xm2 lna_out m2_gate cascode vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27
 
 * notch capacitors
 * c_b, 2.9 pF, tunes node b's pole to 2.44 GHz with l2 and the device capacitance
-xcb1 cascode vss sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
-xcb2 cascode vss sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
+xcb1 cascode vss sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
+xcb2 cascode vss sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
 * c3, 2.7 pF, with m3's drain puts the series zero at 1.79 GHz, a little below
 * the image, which keeps the noise of the tank lower at 2.44 GHz
-xc3a notch vss sky130_fd_pr__cap_mim_m3_1 w=25.81 l=25.81
-xc3b notch vss sky130_fd_pr__cap_mim_m3_1 w=25.81 l=25.81
+xc3a notch vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=26.4
+xc3b notch vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=26.4
 
 * load
 * tank mim, 2.9 pF, with ld of 1.32 nH and the mixer input
-xcl1 lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
-xcl2 lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=26.87 l=26.87
+xcl1 lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=26.36 l=26.36
+xcl2 lna_out vdd sky130_fd_pr__cap_mim_m3_1 w=26.36 l=26.36
 * low-gain feed, 18 fF, sets the step by passives. larger, it lets lna_out
 * swing past 1.95 V at 0 dBm in low gain
 xclg cascode lna_out sky130_fd_pr__cap_mim_m3_1 w=3 l=3

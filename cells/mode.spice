@@ -1,5 +1,5 @@
 * gain-mode branch: m3 at the notch node, cascode-gate switch
-.subckt mode notch cascode_gate low_gain bias_cascode release_ref iref pref vdd vss
+.subckt mode notch cascode_gate lna_out low_gain bias_cascode release_ref iref pref vdd vss
 
 * open pin reads as high gain, about 2 uA
 xmpd low_gain vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -55,6 +55,11 @@ xrdrop2 m3_drain notch vss sky130_fd_pr__res_high_po w=5.73 l=13
 xrdrop3 m3_drain notch vss sky130_fd_pr__res_high_po w=5.73 l=13
 xrdrop4 m3_drain notch vss sky130_fd_pr__res_high_po w=5.73 l=13
 
+* load shunt, about 70 ohm across the load tank in low gain. it cuts lna_out's
+* swing at 0 dBm, which sits on the supply, so that m2's drain stays within
+* 1.95 V of its gate and bulk at ff_cold. it follows m3's slow gate
+xmsh lna_out m3_gate vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=12.18 pd=84.64 ps=88.87
+
 * switch drive
 * nor of high_gain and m3_gate, so m2's gate is pulled down only once m3
 * conducts. the weak pull-up puts the m3_gate threshold near 0.65 V
@@ -75,7 +80,11 @@ xmsip switch_drive_b switch_drive vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=
 xmsin switch_drive_b switch_drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmswp cascode_gate switch_drive switch_feed switch_feed sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 xmswt switch_feed switch_drive_b cascode_gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmswn cascode_gate switch_drive vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* in low gain m2's gate is parked one threshold above ground, so that m2
+* catches node b when m1's current peaks at 0 dBm pull it below ground
+xmswn cascode_gate switch_drive park vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpk park pref vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmpkd park park vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * m2 gate bypass, 1 pF, 5x m2's gate
 xcbyp cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
