@@ -162,11 +162,15 @@ bench named.
      - In low gain M2's gate sat at vss while lna_out swung above the supply
        (2.00 V gate to drain at 0 dBm at ff_cold).
      - serious
-     - M2's gate stays at vss, because node B now sits near 0.8 V in low
-       gain and falls to 0 V on each cycle at 0 dBm, so any higher park level
-       turns M2 on. lna_out's swing is cut instead: C_lg is 18 fF (gain step
-       30.2 to 34.1 dB), and C3 returns to vss. The worst pair is 1.93 V at
-       ff_cold, where the supply alone is 1.9 V.
+     - Three parts. A 80 um PMOS across the load tank, driven from M3's slow
+       gate, turns on in low gain and holds lna_out's swing at 0 dBm to a
+       few tens of mV, because lna_out sits on the supply and M2's drain may
+       swing only 50 mV above 1.9 V at ff_cold. M2's gate is parked on a
+       diode one threshold above ground, not near 0.9 V as planned, because
+       node B now sits near 0.8 V in low gain. There M2 stays off at small
+       signal and catches node B when M1's current peaks pull it below
+       ground at 0 dBm. C3 returns to vss, so that the notch node's dips do
+       not add to the supply across it.
      - row strong_input_device_voltage at every corner (strong_input bench)
    * - K6
      - The measurement package could print a figure from a cut last line, a

@@ -187,3 +187,44 @@ tone present (the 2.44 GHz RF, 60 steps a period), the mode_switch deck's
 10 ps steps were refused and the bench gave no figures.
 
 Fix: the deck's maximum step is 5 ps. The figures at tt did not move.
+
+Extraction detunes the LNA
+--------------------------
+
+Magic's extraction adds about 250 fF at node B, 130 fF at the notch node,
+200 fF at lna_out and 200 fF at M1's gate, partly as fringe capacitance of the
+MIM plates and partly as the coupling of M1's and M2's finger metal. On the
+first extracted core the match fell to -9.7 dB at the band's top edge at
+ss_hot, the image rejection to 14.2 dB at ss_cold, and the conversion gain
+lost 1.3 dB at tt. M2's drain-source metal alone couples about 46 fF from node
+B to lna_out, which tripled the low-gain feed, and lna_out then swung to
+1.98 V at 0 dBm at ff_cold.
+
+Fix: the MIMs were retuned on the extracted netlist (C_B 26.1 um, C3 26.4 um,
+C_L 26.36 um units, the gate-source MIM 8.4 um), and a PMOS across the load
+tank cuts the low-gain swing on lna_out. Shrinking the gate-source MIM raised
+the input's Q and lowered the noise figure at ss_hot from 4.8 dB to about
+3.7 dB.
+
+Node B below ground at 0 dBm
+----------------------------
+
+With the smaller gate-source MIM, M1's gate swings further at 0 dBm in low
+gain, and its current peaks pulled node B to -0.16 V at tt and -0.27 V at
+ss_cold. M2, whose gate sat at vss, then saw 1.96 V from drain to source.
+
+Fix: M2's gate is parked on a 5 uA NMOS diode, about one threshold above
+ground. M2 stays off at small signal and conducts only when node B falls
+below ground, which holds node B above about -0.15 V.
+
+Extraction too slow for the mode-change testbench
+-------------------------------------------------
+
+Magic writes each finger of a generated MOSFET as a device of its own, 369 in
+all for the core. The mode_switch testbench took over 30 minutes a corner on
+that netlist against 3 minutes on the schematic.
+
+Fix: layout/merge_fingers.py joins parallel fingers into multi-finger devices
+and keeps every capacitor, and signoff simulates that netlist after checking
+it against the schematic. It reads 0.06 dB more noise figure and 0.09 dB less
+conversion gain at tt than the finger-by-finger netlist.

@@ -1,4 +1,5 @@
-"""Write the results table of README.md from a signoff run's values.csv."""
+"""Write the results tables of README.md from the values of the last
+`signoff run` on signoff/frontend.toml and signoff/core.toml."""
 
 import csv
 import sys
@@ -6,17 +7,31 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = [ROOT / "signoff/frontend.limits.toml", ROOT / "signoff/frontend.toml"]
-VALUES = ROOT / "build/signoff/frontend/spec/values.csv"
-CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold"]
-BEGIN = "<!-- results: written by doc/results.py from the values of `signoff run signoff/frontend.toml` -->"
+CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ss_hot_low_rc"]
+CONFIGS = {
+    "frontend": {
+        "files": ["signoff/frontend.limits.toml", "signoff/frontend.toml"],
+        "netlist": "extracted core, schematic mixer and if_buffer",
+    },
+    "core": {
+        "files": ["signoff/core.limits.toml", "signoff/core.toml"],
+        "netlist": "extracted core",
+    },
+}
+MODEL_NETLIST = "model"
+
+
+def begin(name):
+    return f"<!-- results {name}: written by doc/results.py from the values of `signoff run signoff/{name}.toml` -->"
+
+
 END = "<!-- end of results -->"
 
 
-def rows():
+def rows(files):
     found = []
-    for path in CONFIGS:
-        found += tomllib.loads(path.read_text()).get("spec", [])
+    for path in files:
+        found += tomllib.loads((ROOT / path).read_text()).get("spec", [])
     return found
 
 
@@ -32,45 +47,64 @@ def limit(row):
     return text
 
 
-def table():
+def read_values(name):
+    path = ROOT / f"build/signoff/{name}/spec/values.csv"
+    if not path.exists():
+        sys.exit(f"{path} is missing: run signoff run signoff/{name}.toml first")
     values = {}
-    netlists = {}
-    with VALUES.open() as handle:
+    with path.open() as handle:
         for entry in csv.DictReader(handle):
             where = entry["where"]
             if " sample " in where:
                 values.setdefault((entry["row"], "mismatch"), []).append(float(entry["value"]))
             else:
                 values[(entry["row"], where)] = float(entry["value"])
-            netlists[entry["row"]] = entry["netlist"]
+    return values
 
+
+def table(name):
+    config = CONFIGS[name]
+    values = read_values(name)
     lines = [
         "| Row | Unit | Limit | " + " | ".join(CORNERS) + " | Netlist |",
         "|---|---|---|" + "---|" * len(CORNERS) + "---|",
     ]
-    for row in rows():
-        name = row["name"]
-        if (name, "mismatch") in values:
-            samples = values[(name, "mismatch")]
-            cells = [f"{min(samples):.4g} to {max(samples):.4g} over {len(samples)} samples"] + [""] * (len(CORNERS) - 1)
+    for row in rows(config["files"]):
+        key = row["name"]
+        if (key, "mismatch") in values:
+            samples = values[(key, "mismatch")]
+            cells = [f"{min(samples):.4g} to {max(samples):.4g} over {len(samples)} samples"]
+            cells += [""] * (len(CORNERS) - 1)
         else:
             digits = ".6f" if not row.get("unit") else ".4g"
-            cells = [f"{values[(name, c)]:{digits}}" if (name, c) in values else "" for c in CORNERS]
-        netlist = netlists.get(name, "not measured")
-        lines.append(f"| {row['about']} | {row.get('unit', '')} | {limit(row)} | " + " | ".join(cells) + f" | {netlist} |")
+            cells = [f"{values[(key, c)]:{digits}}" if (key, c) in values else "" for c in CORNERS]
+        if not any(cells):
+            netlist = "not measured"
+        elif row["figure"].startswith("model."):
+            netlist = MODEL_NETLIST
+        else:
+            netlist = config["netlist"]
+        lines.append(
+            f"| {row['about']} | {row.get('unit', '')} | {limit(row)} | "
+            + " | ".join(cells)
+            + f" | {netlist} |"
+        )
     return "\n".join(lines)
 
 
 def main():
-    if not VALUES.exists():
-        sys.exit(f"{VALUES} is missing: run signoff run signoff/frontend.toml first")
     readme = ROOT / "README.md"
     text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit("README.md has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    readme.write_text(head + BEGIN + "\n" + table() + "\n" + END + tail)
+    for name in CONFIGS:
+        start = begin(name)
+        if start not in text:
+            sys.exit(f"README.md has no results markers for {name}")
+        head, rest = text.split(start, 1)
+        if END not in rest:
+            sys.exit(f"README.md has no end marker after the {name} results")
+        _, tail = rest.split(END, 1)
+        text = head + start + "\n" + table(name) + "\n" + END + tail
+    readme.write_text(text)
 
 
 if __name__ == "__main__":
