@@ -44,9 +44,13 @@ layout build/layout/core.gds: layout/core.tcl
 	cd build/layout && magic -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
 
-# magic's extraction of the core, its fingers merged into multi-finger devices
+# magic's extraction of the core, its fingers merged into multi-finger devices.
+# signoff extract writes nothing while the configuration's merged netlist is missing
+# or stale, so it is given a copy of the configuration without that key
 extract build/extracted/core_merged.spice: build/layout/core.gds
-	signoff extract signoff/core.toml core
+	mkdir -p build/extracted
+	grep -v '^extracted' signoff/core.toml > build/extracted/core.toml
+	signoff extract build/extracted/core.toml core
 	$(BIN)/python layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 # runs outside CI, each writing its own page in doc/
