@@ -515,9 +515,10 @@ proc draw_lna {x0 y0} {
 
     # units
     foreach name {cdc1 cdc2} {mim $name 24.75}
-    foreach name {cb1 cb2 cl1 cl2} {mim $name 26.87}
-    foreach name {c3a c3b} {mim $name 25.81}
-    mim cgs 11
+    foreach name {cb1 cb2} {mim $name 26.1}
+    foreach name {cl1 cl2} {mim $name 26.36}
+    foreach name {c3a c3b} {mim $name 26.4}
+    mim cgs 8.4
     mim clg 3
     mos m1b n 2 0.15 48
     mos m1a n 2 0.15 48
@@ -528,6 +529,7 @@ proc draw_lna {x0 y0} {
     resistor rstop 5.73 0.51 6
     resistor rdrop 5.73 13 4
     mos m3p p 5 0.15 12
+    mos msh p 5 0.15 16
 
     # mim columns: dc block, then node b, load and notch east of the stack
     mim_pair cdc1 cdc2 [expr {$x0 + [width cdc1] / 2.0}] $y0
@@ -712,7 +714,9 @@ proc draw_lna {x0 y0} {
 
     put m3p $cx [expr {$lna(m3_drain) + 1.5 + [height m3p] / 2.0}]
     set cy $dev(m3p,cy)
-    set xv [expr {[edge cl2 e] + 1.0}]
+    # the supply column stands over the load mims' bottom plate, because metal3 in the
+    # gap beside it would come within 1.34 um of the notch mims (capm.11)
+    set xv [expr {[edge cl2 e] - 1.0}]
     rail m3p 0 [expr {$cy - 1.25}] $xv [strip m3p 12]
     rail m3p 1 [expr {$cy + 1.25}] [strip m3p 1] [strip m3p 11]
     straps m3p
@@ -726,11 +730,30 @@ proc draw_lna {x0 y0} {
     wire m3 0.3 [finger m3p 4] [gate_y m3p s] [finger m3p 4] [gate_y m3p n]
     via $xv [expr {$cy - 1.25}] m2 m3
     wire m3 0.5 $xv [expr {$cy - 1.25}] $xv [expr {[edge cl2 n] - 1.0}]
-    wire m3 0.5 $xv [expr {[edge cl2 n] - 1.0}] [expr {[edge cl2 e] - 1.0}] [expr {[edge cl2 n] - 1.0}]
     set x [expr {[ring m3p w] + 0.3}]
     via $x [ring m3p s] m1 m3 h
     wire m3 0.5 $x [ring m3p s] $xv [ring m3p s]
     set lna(m3_drain_x) [lindex $heads 0]
+
+    # load shunt over the load mims: drain onto their plate on metal4, source to the supply column
+    lassign [plate cl2] px1 py1 px2 py2
+    put msh [expr {($px1 + $px2) / 2.0}] [expr {[edge cl2 n] + 1.0 + [height msh] / 2.0}]
+    set cy $dev(msh,cy)
+    rail msh 1 [expr {$cy - 1.25}] [strip msh 1] [strip msh 15]
+    rail msh 0 [expr {$cy + 1.25}] [strip msh 0] $xv
+    set x [strip msh 16]
+    wire m2 0.26 $x [expr {$cy + 1.25}] $x [ring msh n]
+    via $x [ring msh n] m1 m2
+    via $xv [expr {$cy + 1.25}] m2 m3
+    straps msh
+    # strip 1 gets no stack, since its metal3 would crowd the gate column
+    for {set k 3} {$k < 16} {incr k 2} {via [strip msh $k] [expr {$cy - 1.25}] m2 m4}
+    rect m4 [expr {[strip msh 3] - 0.3}] [expr {$py2 - 1.0}] [expr {[strip msh 15] + 0.3}] [expr {$cy - 1.05}]
+    set x [finger msh 0]
+    via $x [gate_y msh s] m1 m3 h
+    via $x [gate_y msh n] m1 m4 h
+    wire m3 0.3 $x [gate_y msh s] $x [gate_y msh n]
+    set lna(shunt_gate) [list $x [gate_y msh n]]
 
     set lna(cg_west) [lindex $feet 0]
     set lna(cg_east) [lindex $feet end]
@@ -799,7 +822,8 @@ proc draw_mode {x0 y0} {
         mo2n 1    0.15 1 switch_drive m3_gate vss
         msin 0.42 0.15 1 switch_drive_b switch_drive vss
         mswt 2    0.15 1 switch_feed switch_drive_b cascode_gate
-        mswn 2    0.15 1 cascode_gate switch_drive vss
+        mswn 2    0.15 1 cascode_gate switch_drive park
+        mpkd 1    1    1 park park vss
     }
     set pmos {
         mi1p 2    0.5  1 high_gain low_gain vdd
@@ -812,6 +836,7 @@ proc draw_mode {x0 y0} {
         mo2p 0.42 0.5  1 switch_drive m3_gate nor_mid
         msip 1    0.15 1 switch_drive_b switch_drive vdd
         mswp 2    0.15 2 cascode_gate switch_drive switch_feed
+        mpk  5    0.5  1 park pref vdd
     }
 
     # resistors: total length, drawn as four bodies in series
@@ -1061,6 +1086,10 @@ proc draw_core {} {
             set xe [expr {[edge csd e] + 3.0}]
             wire m4 0.6 $x $y2 $x [expr {$y2 + 1.0}]
             wire m4 0.6 $x [expr {$y2 + 1.0}] $xe [expr {$y2 + 1.0}]
+            # load shunt's gate
+            lassign $lna(shunt_gate) xg yg
+            wire m4 0.6 $xg $yg $xg [expr {$y2 + 1.0}]
+            wire m4 0.6 $xg [expr {$y2 + 1.0}] $x [expr {$y2 + 1.0}]
             wire m4 0.6 $xe [expr {$y2 + 1.0}] $xe $lane($net)
             via $xe $lane($net) m3 m4
             lappend xs $xe
@@ -1145,6 +1174,7 @@ proc draw_core {} {
         xmode_high_gain mode high_gain  xmode_m3_gate mode m3_gate  xmode_switch_drive mode switch_drive
         xmode_switch_feed mode switch_feed  xmode_nand_out mode nand_out  xmode_nand_mid mode nand_mid
         xmode_m3_drive mode m3_drive  xmode_nor_mid mode nor_mid  xmode_switch_drive_b mode switch_drive_b
+        xmode_park mode park
     } {
         pin $name m2 [lindex [lsort -real $span($where,$net)] 0] $tracks($where,$net)
     }
