@@ -9,7 +9,7 @@ xmpd low_gain vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.12 as=0.1
 * weakly held nodes that follow past the supply
 xmi1p high_gain low_gain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmi1n high_gain low_gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xchg high_gain vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xchg high_gain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * m3 release interlock
 * m3 turns off only when high gain is asked for and m2's gate is back within
@@ -26,6 +26,9 @@ xmcb vdd release_ref compare_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.
 xmcl compare pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrp ready compare vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrn ready compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* gate capacitance that holds ready against nand_out's edge, which kicked it
+* past 1.95 V at ff_cold. a mim would need a lane beside switch_drive's
+xmcrd vss ready vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nand of high_gain and ready
 xmnap nand_out high_gain vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,7 +71,7 @@ xmo2p switch_drive m3_gate nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1
 xmo1n switch_drive high_gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmo2n switch_drive m3_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds the weakly driven node against coupling from high_gain's edge
-xcsd switch_drive vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsd switch_drive vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * cascode-gate switch
 * 60 kohm limits the recharge of the gate bypass to about 23 uA, under a third

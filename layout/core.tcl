@@ -251,6 +251,11 @@ proc drop {x y1 layer1 y2 layer2} {
     via $x $y1 $layer1 m3 [expr {$layer1 eq "m1" ? "h" : ""}]
     via $x $y2 $layer2 m3 [expr {$layer2 eq "m1" ? "h" : ""}]
     wire m3 0.3 $x $y1 $x $y2
+    # a short drop leaves one small piece of metal3, which needs its minimum area
+    if {abs($y1 - $y2) < 0.4} {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        rect m3 [expr {$x - 0.19}] [expr {$ym - 0.35}] [expr {$x + 0.19}] [expr {$ym + 0.35}]
+    }
 }
 
 # channel tracks: one m2 line a net and band, spanning every m3 that lands on it
@@ -815,6 +820,7 @@ proc draw_mode {x0 y0} {
         mca  1    2    1 compare cascode_gate compare_tail
         mcb  1    2    1 vdd release_ref compare_tail
         mrn  0.42 1    1 ready compare vss
+        mcrd 4    4    1 vss ready vss
         mnan 1    0.15 1 nand_mid high_gain vss
         mnbn 1    0.15 1 nand_out ready nand_mid
         mdn  1    0.15 1 m3_drive nand_out vss
@@ -998,7 +1004,7 @@ proc draw_core {} {
     # mims of the mode branch east of it, reached from the north
     set y [expr {$bias(north) + 2.0}]
     set x [expr {$mode(east) + 3.0}]
-    foreach {name side} {cbyp 22 cg 20 chg 8 csd 5} {
+    foreach {name side} {cbyp 22 cg 20 chg 16 csd 8} {
         mim $name $side
         put $name [expr {$x + [width $name] / 2.0}] [expr {$y + [height $name] / 2.0}]
         set x [expr {[edge $name e] + 2.0}]

@@ -94,6 +94,7 @@ DEVICES = {
     "mode.xmcl": ("compare", "pref", "vdd", "vdd"),
     "mode.xmrp": ("ready", "compare", "vdd", "vdd"),
     "mode.xmrn": ("ready", "compare", "vss", "vss"),
+    "mode.xmcrd": ("vss", "ready", "vss", "vss"),
     "mode.xmnap": ("nand_out", "high_gain", "vdd", "vdd"),
     "mode.xmnbp": ("nand_out", "ready", "vdd", "vdd"),
     "mode.xmnbn": ("nand_out", "ready", "nand_mid", "vss"),
