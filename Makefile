@@ -59,7 +59,7 @@ kick: setup
 
 # NETLIST=extracted runs the core's extraction in place of its schematic
 crossings: setup build/extracted/core_merged.spice
-	$(BIN)/python doc/crossings.py --netlist $(or $(NETLIST),schematic)
+	$(BIN)/python doc/crossings.py --netlist $(or $(NETLIST),extracted)
 
 pending:
 	@echo "signoff/pending:"

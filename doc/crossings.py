@@ -1,4 +1,5 @@
-"""Shortest bench of each block at the crossings that CI does not run: doc/crossings.rst."""
+"""Shortest bench of each block at the crossings that CI does not run: doc/crossings.rst
+with the extracted core, doc/crossings_schematic.rst with its schematic."""
 
 import argparse
 import re
@@ -92,7 +93,7 @@ def why_not_run(name, benches):
     return None
 
 
-def write_config():
+def write_config(netlist):
     lines = [
         "# written by doc/crossings.py: the project's configuration and the crossings",
         f'include = "{CONFIG}"',
@@ -102,8 +103,8 @@ def write_config():
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         if rc:
             lines += [f'res = "{rc}"', f'cap = "{rc}"']
-    BUILD.mkdir(parents=True, exist_ok=True)
-    config = BUILD / "crossings.toml"
+    (BUILD / netlist).mkdir(parents=True, exist_ok=True)
+    config = BUILD / netlist / "crossings.toml"
     config.write_text("\n".join(lines) + "\n")
     return config
 
@@ -112,7 +113,7 @@ def run_crossing(config, crossing, benches, netlist):
     command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", crossing, "-j", str(CORES)]
     if netlist == "schematic":
         command.append("--schematic")
-    command += ["--out", f"build/crossings/run/{crossing}"]
+    command += ["--out", f"build/crossings/{netlist}/{crossing}"]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
@@ -250,6 +251,10 @@ def worst_table(rows, results, benches):
     return lines
 
 
+def page(netlist):
+    return ROOT / ("doc/crossings.rst" if netlist == "extracted" else f"doc/crossings_{netlist}.rst")
+
+
 def write(netlist, rows, results, commands, skipped_benches, failures):
     crossing_rows = []
     for name, process, vdd, temp, rc in CROSSINGS:
@@ -281,7 +286,7 @@ def write(netlist, rows, results, commands, skipped_benches, failures):
     )
     run = f"""
         The figures come from `signoff sim` on the generated configuration
-        build/crossings/crossings.toml, which includes {CONFIG} and adds the crossings as
+        build/crossings/{netlist}/crossings.toml, which includes {CONFIG} and adds the crossings as
         corners. Each crossing is one command, with at most {CORES} simulations at once,
         and the figures are those that signoff printed. The script ran with --netlist
         {netlist}. {netlist_text}"""
@@ -289,8 +294,8 @@ def write(netlist, rows, results, commands, skipped_benches, failures):
     text = [
         ".. written by doc/crossings.py from its own signoff sim runs",
         "",
-        "Crossings",
-        "=========",
+        f"Crossings, {netlist} core",
+        "=" * len(f"Crossings, {netlist} core"),
         "",
         paragraph(intro),
         "",
@@ -333,7 +338,7 @@ def write(netlist, rows, results, commands, skipped_benches, failures):
     text += ["Runs", "----", "", paragraph(run)[:-1] + "::", ""]
     text += ["    " + " ".join(command) for command in commands]
     text.append("")
-    (ROOT / "doc/crossings.rst").write_text("\n".join(text))
+    page(netlist).write_text("\n".join(text))
 
 
 def main(argv):
@@ -351,7 +356,7 @@ def main(argv):
             print(f"crossings: {name} not run, {reason}", flush=True)
     benches = [name for name, _ in BENCHES if name not in skipped_benches]
 
-    config = write_config()
+    config = write_config(args.netlist)
     results = {}
     commands = []
     failures = []
@@ -378,7 +383,7 @@ def main(argv):
     write(args.netlist, rows, results, commands, skipped_benches, failures)
     if failures or skipped_benches:
         undone = len(failures) + len(skipped_benches) * len(CROSSINGS)
-        sys.exit(f"crossings: doc/crossings.rst written, with {undone} crossing runs or bench runs not made")
+        sys.exit(f"crossings: {page(args.netlist).relative_to(ROOT)} written, with {undone} crossing runs or bench runs not made")
 
 
 if __name__ == "__main__":

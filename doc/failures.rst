@@ -228,3 +228,17 @@ Fix: layout/merge_fingers.py joins parallel fingers into multi-finger devices
 and keeps every capacitor, and signoff simulates that netlist after checking
 it against the schematic. It reads 0.06 dB more noise figure and 0.09 dB less
 conversion gain at tt than the finger-by-finger netlist.
+
+Logic nodes kicked past the supply after extraction
+---------------------------------------------------
+
+On the extracted core the mode change put 1.969 V from switch_drive to ground
+at ff_cold, 2 ns after the pin's edge, and 1.963 V from ready to ground. The
+pin inverter's edge reached both through gate-drain overlap and the wiring
+that the extraction adds. A first fix gave ready a MIM, but its metal3 lane ran
+beside switch_drive's lane and pulled ready to -0.07 V when switch_drive fell.
+
+Fix: the pin inverter drives a 16 um MIM (0.5 pF), switch_drive holds an 8 um
+MIM, and ready is held by the gate of a 4 um by 4 um NMOS in the logic row, so
+no lane is needed. The largest voltage during the mode change is 1.937 V at
+ff_cold.
