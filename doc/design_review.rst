@@ -5,11 +5,10 @@ The plan was reviewed before design, and a second review of the plan followed.
 The table keeps each finding that held, its severity, the fix, and the test or
 run that covers it. Cases C1 to C3 come from the second review, K1 to K7 from
 the review of the first cut's measured figures, and F1 to F5 from the review of
-the plan's changes after it. Figures of the
-present circuit are those of `signoff run signoff/frontend.toml` on the
-schematic, and of `signoff sim signoff/frontend.toml response --corner tt` for
-the LNA alone. Figures of earlier circuits come from `signoff sim` runs of the
-bench named.
+the plan's changes after it. Figures of the present circuit are those of
+`signoff run signoff/frontend.toml` with the core's extraction, unless a row
+names another run. Figures of earlier circuits come from `signoff sim` runs of
+the bench named.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +23,11 @@ bench named.
      - An LNA loaded only by device capacitance gives 38 to 41 dB, which
        drives the mixer's gm device into compression at -40 dBm.
      - serious
-     - Load tank of Ld 1.32 nH with the 2.9 pF MIM C_L. The LNA gives 18.1 dB
-       at tt and its gain is not cut by a resistor. Nothing but the coil
-       loads lna_out much (the mixer presents about 6 kohm), so the loaded Q
-       is near the coil's 10 by hand, not the 5 of the plan.
+     - Load tank of Ld 1.32 nH with the load MIM C_L (now two 26.36 um
+       units). On the first cut the LNA gave 18.1 dB at tt, and its gain is
+       not cut by a resistor. Nothing but the coil loads lna_out much in high
+       gain (the mixer presents about 6 kohm), so the loaded Q is near the
+       coil's 10 by hand, not the 5 of the plan.
      - conversion bench: cg_compression_db (-44 against -50 dBm) at every
        corner, row small_signal
    * - R2
@@ -70,9 +70,11 @@ bench named.
      - In low gain the only path to lna_out is parasitic coupling, so the step
        is 50 to 64 dB and moves with each fF of extraction.
      - serious
-     - The low-gain feed C_lg, a 70 fF MIM, sets the step. It is 21.9 dB at
-       tt. The Colpitts loop gain gm2 R_L C_lg / (C_lg + C_par) is about 0.14
-       by hand, with R_L the load coil's parallel loss.
+     - The low-gain feed C_lg, now an 18 fF MIM beside about 46 fF of M2's
+       own drain-source wiring, and the load shunt of K5 set the step. It is
+       35.3 dB at tt and at least 31.0 dB over the corners. The Colpitts loop
+       gain gm2 R_L C_lg / (C_lg + C_par) stays under 0.14 by hand, with R_L
+       the load coil's parallel loss.
      - gain_step row at every corner, stability row in both modes
    * - R7
      - The single-balanced mixer puts 60 to 350 mV of LO on the buffer pair.
@@ -93,9 +95,11 @@ bench named.
        only in high gain. A simulation of the first cut gave 12.5 dB of
        low-gain rejection at tt.
      - serious
-     - M3 is sized at about 55 ohm so that C3 keeps its zero in low gain. The
-       conversion bench measures the image in both modes and reports the
-       lower rejection as image_rejection_db. Low gain gives 23.9 dB at tt.
+     - M3 is sized at about 55 ohm, and the 200 ohm drop of K3 adds to it, so
+       that C3 keeps its zero in low gain. The conversion bench measures the
+       image in both modes and reports the lower rejection as
+       image_rejection_db. Low gain gives 20.5 dB at tt and at least 17.1 dB
+       over the corners.
      - image_rejection row, and the project's row image_rejection_low_gain,
        at every corner
    * - C2
@@ -124,11 +128,12 @@ bench named.
        later (1 nH: 0.482 V, 2 nH: 0.737 V), in a scratch kick run of the
        repaired circuit with its stopper taken out.
      - serious
-     - A 17 ohm gate stopper (six res_high_po units of 5.73 um) between the
-       bypass and M2's gate. 8 ohm still rang for tens of ns with 2 nH at
-       ff_cold, where gm2 is highest. The stopper costs 0.12 dB of noise
-       figure at tt (2.96 to 3.08 dB) and leaves 4.79 dB at ss_hot_low_rc on
-       the schematic.
+     - A 17 ohm gate stopper (six res_high_po units of 5.73 um by 0.51 um)
+       between the bypass and M2's gate. 8 ohm still rang for tens of ns with
+       2 nH at ff_cold, where gm2 is highest. The stopper cost 0.12 dB of
+       noise figure at tt on the schematic (2.96 to 3.08 dB). On the
+       extracted and retuned core the worst noise figure is 3.71 dB, at
+       ss_hot_low_rc.
      - `make kick` (doc/kick.rst), noise_figure row at every corner
    * - K2
      - mu equals 1/|S22| to five digits and its minimum is the top of the
@@ -144,8 +149,8 @@ bench named.
      - serious
      - About 200 ohm of res_high_po between M3 and the notch node, a drop
        that follows M1's current, holds node B at 0.70 to 0.92 V. No loop is
-       added. M1's current ratio between the modes is 1.07 to 1.47 over the
-       corners and the low-gain power is 10.67 mW at tt.
+       added. M1's current ratio between the modes is 1.06 (ss_hot) to 1.44
+       (ff_cold), 1.20 at tt, and the low-gain power is 10.56 mW at tt.
      - row low_gain_power at tt; mode_switch prints m1_current_ratio_lg_hg at
        every corner
    * - K4
@@ -155,8 +160,8 @@ bench named.
      - serious
      - A comparator releases M3 only once cascode_gate passes release_ref, a
        tap about 60 mV under bias_cascode on the same leg, so the threshold
-       follows bias_cascode at every corner. Node B now falls 14 to 35 mV
-       and M1's least current is 0.90 of its high-gain value.
+       follows bias_cascode at every corner. Node B now falls 19 to 29 mV
+       and M1's least current is 0.88 of its high-gain value (ff_cold).
      - rows node_b_undershoot and mode_current_dip at every corner
    * - K5
      - In low gain M2's gate sat at vss while lna_out swung above the supply
@@ -170,7 +175,8 @@ bench named.
        node B now sits near 0.8 V in low gain. There M2 stays off at small
        signal and catches node B when M1's current peaks pull it below
        ground at 0 dBm. C3 returns to vss, so that the notch node's dips do
-       not add to the supply across it.
+       not add to the supply across it. The worst pair is 1.935 V, M2's drain
+       to bulk at ff_cold, where the supply alone is 1.9 V.
      - row strong_input_device_voltage at every corner (strong_input bench)
    * - K6
      - The measurement package could print a figure from a cut last line, a
@@ -207,7 +213,7 @@ bench named.
      - The claim that splitting C_L into two MIM units takes mu below 1.
      - did not hold
      - None. Every MIM of the core is now split into units of at most 30 um,
-       and mu_min is 1.0007 at ss_hot on the schematic.
+       and mu_min is 1.00146 at ss_hot.
      - stability row at every corner
    * - F4
      - A row on Re(Z) at the bypass side of M2's gate cannot pass, since the

@@ -42,11 +42,44 @@ rejection in low gain" on are the project's own. The two model rows are not
 measured, since the model is not written yet.
 
 <!-- results frontend: written by doc/results.py from the values of `signoff run signoff/frontend.toml` -->
+| Row | Unit | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low_rc | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Conversion gain, high gain, 2.44 GHz to 300 MHz, typical (transistors) | dB | at least 12 | 25.71 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| Conversion gain, high gain, 2.44 GHz to 300 MHz (transistors) | dB | at least 12 | 25.71 | 19.92 | 26.07 | 23.31 | 20.6 | extracted core, schematic mixer and if_buffer |
+| Conversion gain, high gain, over mismatch samples (transistors) | dB | at least 12 | 25.37 to 26 over 10 samples |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| LNA noise figure at 2.44 GHz, high gain, from .noise (transistors) | dB | at most 5 | 2.662 | 3.7 | 2.284 | 2.513 | 3.707 | extracted core, schematic mixer and if_buffer |
+| Image rejection, lower of the two modes, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 20.48 | 15.81 | 18.64 | 15.18 | 21.13 | extracted core, schematic mixer and if_buffer |
+| Gain step between modes at 2.44 GHz (transistors) | dB | at least 15 | 35.31 | 31.04 | 37.13 | 31.41 | 34.56 | extracted core, schematic mixer and if_buffer |
+| S11, worst over 2.40 to 2.48 GHz, high gain (transistors) | dB | at most -6 | -13.6 | -14.22 | -11.58 | -16.21 | -10.82 | extracted core, schematic mixer and if_buffer |
+| S11, worst over 2.40 to 2.48 GHz, low gain (transistors) | dB | at most -6 | -15.86 | -17.19 | -14.52 | -19.29 | -11.96 | extracted core, schematic mixer and if_buffer |
+| Low-gain input P1dB above high-gain input P1dB (model) | dB | at least 12 |  |  |  |  |  | not measured |
+| Power from the supply, high gain, typical (transistors) | mW | at most 11 | 9.467 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| LNA stability factor mu, least over 0.1 to 20 GHz and both modes (transistors) |  | at least 1 | 1.001744 | 1.001461 | 1.002070 | 1.001531 | 1.001988 | extracted core, schematic mixer and if_buffer |
+| Model against transistors, high-gain conversion gain, absolute difference (model) | dB | at most 1 |  |  |  |  |  | not measured |
+| LNA noise figure at 2.44 GHz, typical (transistors) | dB | at most 3.5 (stretch) | 2.662 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| S11 across the band, high gain, typical (transistors) | dB | at most -10 (stretch) | -13.6 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| S11 across the band, low gain, typical (transistors) | dB | at most -10 (stretch) | -15.86 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| Image rejection in low gain, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 20.48 | 17.39 | 18.64 | 17.12 | 21.13 | extracted core, schematic mixer and if_buffer |
+| High-gain conversion gain at -44 dBm against -50 dBm, absolute difference (transistors) | dB | at most 0.2 | 0.086 | 0.0124 | 0.1338 | 0.0448 | 0.0482 | extracted core, schematic mixer and if_buffer |
+| High-gain conversion gain from a DFT window 20 ns later, absolute difference (transistors) | dB | at most 0.1 | 0.0008 | 0.0013 | 0.0003 | 0.0013 | 0.0004 | extracted core, schematic mixer and if_buffer |
+| 2.14 GHz amplitude at the IF buffer input, differential, high gain (transistors) | mV | at most 70 | 47.07 | 35.59 | 62.2 | 35.02 | 62.47 | extracted core, schematic mixer and if_buffer |
+| Power from the supply, low gain, typical (transistors) | mW | at most 11 | 10.56 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, high to low gain (transistors) | ns | at most 1000 | 190 | 380 | 170 | 470 | 230 | extracted core, schematic mixer and if_buffer |
+| Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, low to high gain (transistors) | ns | at most 1000 | 370 | 450 | 370 | 460 | 340 | extracted core, schematic mixer and if_buffer |
+| Largest voltage across any pair of device terminals during both mode changes (transistors) | V | at most 1.95 | 1.833 | 1.73 | 1.937 | 1.734 | 1.736 | extracted core, schematic mixer and if_buffer |
+| Droop of bias_cascode on either mode change (transistors) | mV | at most 100 | 33.29 | 34.66 | 27.49 | 32.93 | 29.62 | extracted core, schematic mixer and if_buffer |
+| Least M1 current over a DC sweep of low_gain from vss to vdd, as a share of its high-gain value (transistors) |  | at least 0.5 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | extracted core, schematic mixer and if_buffer |
+| Least 10 ns mean of M1's current during both mode changes, as a share of its high-gain value (transistors) |  | at least 0.5 | 0.933600 | 0.973100 | 0.877900 | 0.961000 | 0.938800 | extracted core, schematic mixer and if_buffer |
+| Fall of node B below its settled high-gain level on the return to high gain (transistors) | V | at most 0.1 | 0.0285 | 0.0242 | 0.027 | 0.022 | 0.0185 | extracted core, schematic mixer and if_buffer |
+| Largest voltage across any pair of device terminals in low gain with 0 dBm at 2.44 GHz (transistors) | V | at most 1.95 | 1.881 | 1.808 | 1.935 | 1.828 | 1.799 | extracted core, schematic mixer and if_buffer |
 <!-- end of results -->
 
 The core alone, on its extraction:
 
 <!-- results core: written by doc/results.py from the values of `signoff run signoff/core.toml` -->
+| Row | Unit | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low_rc | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| LNA noise figure at 2.44 GHz, high gain, from .noise, on the drawn core (transistors, extracted) | dB | at most 5 | 2.662 | 3.7 | 2.284 | 2.513 | 3.707 | extracted core |
 <!-- end of results -->
 
 Image rejection is the lower of the two modes. The noise figure of the clocked
@@ -67,7 +100,7 @@ The core is drawn by layout/core.tcl in Magic from the kit's device
 generators. M1 is 96 fingers of 2 um, each contacted at one end, with its
 replica and dummies in the same rows. The PMOS mirror devices share one
 common-centroid row with dummies, the bias resistors one array with dummies,
-and every MIM unit is at most 30 um square. The core measures AREA_UM2 um2
+and every MIM unit is at most 30 um square. The core measures 32,599 um2
 (signoff's core.area_um2, from `signoff run signoff/core.toml`).
 
 ![Core layout](doc/core_layout.png)
@@ -104,8 +137,9 @@ KLayout's Python module.
 Two targets run outside CI and write their own pages in doc/. `make kick` kicks
 M2's gate with inductance in the return of its bypass (doc/kick.rst), and
 `make crossings` runs the shortest bench of each block at the crossings of
-process, supply, temperature and R and C that CI does not run
-(doc/crossings.rst, on the core's extraction with `NETLIST=extracted`).
+process, supply, temperature and R and C that CI does not run, on the core's
+extraction (doc/crossings.rst) or, with `NETLIST=schematic`, on its schematic
+(doc/crossings_schematic.rst).
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine with ngspice-45, Magic, Netgen, KLayout and the SKY130 PDK under
@@ -129,5 +163,5 @@ gates crossed in the layout (caught by LVS).
 | rfmeas/ | measurement package (numpy, scipy, scikit-rf) run after each deck |
 | tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
-| layout/ | the Magic script that draws the core from the kit's device generators |
+| layout/ | the Magic script that draws the core from the kit's device generators, and the script that merges the extraction's fingers |
 | doc/ | design review table, design failures, the kick and crossings pages, and the scripts that write those pages, the results table and the plots |
