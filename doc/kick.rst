@@ -41,12 +41,12 @@ quiet follow inside the run.
      - 0.6 ns
    * - 1
      - 2.3
-     - 11.24
-     - 0.9 ns
+     - 11.25
+     - 1.0 ns
    * - 2
      - 2.3
      - 8.02
-     - 2.5 ns
+     - 2.6 ns
 
 Every case rings down within the run.
 
