@@ -228,10 +228,12 @@ def write(command, netlist, inductances, cases):
             quiet += 1
         else:
             settles = "does not ring down within the run"
+        # a ring of under a nanosecond holds too few periods for a frequency
+        short = figures["rings_down"] == 1 and figures["ringdown_ns"] < 1.0
         rows += [
             f"   * - {value:g}",
             f"     - {figures['late_pp_mv']:.1f}",
-            f"     - {figures['ring_ghz']:.2f}",
+            "     - under 1 ns of ring" if short else f"     - {figures['ring_ghz']:.2f}",
             f"     - {settles}",
         ]
 

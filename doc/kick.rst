@@ -37,11 +37,11 @@ quiet follow inside the run.
      - Ring-down
    * - 0.5
      - 2.3
-     - 1.00
+     - under 1 ns of ring
      - 0.6 ns
    * - 1
      - 2.3
-     - 11.25
+     - under 1 ns of ring
      - 1.0 ns
    * - 2
      - 2.3
