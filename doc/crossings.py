@@ -14,6 +14,10 @@ BUILD = ROOT / "build/crossings"
 CONFIG = "signoff/frontend.toml"
 ROW_FILES = ("signoff/frontend.limits.toml", "signoff/frontend.toml")
 CORES = 2
+REPLAY = None
+REPLAY_TEXT = """This page was written again from the saved output of those
+    commands (--replay), once the script told a missed row apart from a
+    failed run."""
 
 # name, process, supply, temperature, resistors and MIMs
 CROSSINGS = [
@@ -109,13 +113,29 @@ def write_config(netlist):
     return config
 
 
-def run_crossing(config, crossing, benches, netlist):
+def replayed(log, command):
+    """What one command printed in the log of an earlier run of this script,
+    with its exit status, as a finished process."""
+    text = Path(log).read_text()
+    head = " ".join(command)
+    if head not in text:
+        raise SystemExit(f"crossings: {log} holds no run of: {head}")
+    chunk = text.split(head, 1)[1].split("\nsignoff sim ", 1)[0]
+    crossing = command[command.index("--corner") + 1]
+    status = re.search(rf"^crossings: {crossing}: signoff sim exited with (\d+)$", chunk, re.M)
+    return subprocess.CompletedProcess(command, int(status.group(1)) if status else 0, chunk, "")
+
+
+def run_crossing(config, crossing, benches, netlist, log=None):
     command = ["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", crossing, "-j", str(CORES)]
     if netlist == "schematic":
         command.append("--schematic")
     command += ["--out", f"build/crossings/{netlist}/{crossing}"]
     print(" ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if log:
+        result = replayed(log, command)
+    else:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)
     sys.stdout.flush()
@@ -149,7 +169,9 @@ def run_crossing(config, crossing, benches, netlist):
             figures[found.group(1)] = values
 
     failure = None
-    if result.returncode != 0:
+    missed = any(verdict.startswith("missed") for verdict, _ in verdicts.values())
+    # signoff sim exits 1 when a row is missed, which the page reports as a miss, not a failed run
+    if result.returncode != 0 and not (result.returncode == 1 and missed):
         failure = f"signoff sim exited with {result.returncode}"
     elif used is None:
         failure = "signoff sim printed no netlist line"
@@ -289,7 +311,7 @@ def write(netlist, rows, results, commands, skipped_benches, failures):
         build/crossings/{netlist}/crossings.toml, which includes {CONFIG} and adds the crossings as
         corners. Each crossing is one command, with at most {CORES} simulations at once,
         and the figures are those that signoff printed. The script ran with --netlist
-        {netlist}. {netlist_text}"""
+        {netlist}. {netlist_text} {REPLAY_TEXT if REPLAY else ""}"""
 
     text = [
         ".. written by doc/crossings.py from its own signoff sim runs",
@@ -344,7 +366,10 @@ def write(netlist, rows, results, commands, skipped_benches, failures):
 def main(argv):
     parser = argparse.ArgumentParser(prog="doc/crossings.py")
     parser.add_argument("--netlist", choices=["schematic", "extracted"], default="schematic")
+    parser.add_argument("--replay", metavar="LOG", help="write the page from the saved output of an earlier run")
     args = parser.parse_args(argv)
+    global REPLAY
+    REPLAY = args.replay
 
     rows = project_rows()
     known = project_benches()
@@ -361,7 +386,7 @@ def main(argv):
     commands = []
     failures = []
     for crossing, *_ in CROSSINGS:
-        command, used, figures, verdicts, failure = run_crossing(config, crossing, benches, args.netlist)
+        command, used, figures, verdicts, failure = run_crossing(config, crossing, benches, args.netlist, args.replay)
         commands.append(command)
         for name in benches:
             if name not in figures and not failure:

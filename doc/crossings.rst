@@ -1,7 +1,7 @@
 .. written by doc/crossings.py from its own signoff sim runs
 
-Crossings
-=========
+Crossings, extracted core
+=========================
 
 CI judges the rows at the corners of the specification (tt, ss_hot, ff_cold,
 ss_cold, ss_hot_low_rc). The crossings below are the other combinations of
@@ -81,7 +81,7 @@ information.
      - run
    * - strong_input
      - strong input
-     - not run, signoff/frontend.toml has no bench strong_input yet
+     - run
 
 Worst against each row
 ----------------------
@@ -96,13 +96,13 @@ Worst against each row
      - Verdict
    * - conversion_gain_tt
      - at least 12 dB (holds at tt only)
-     - 21.082
-     - ss_cold_low_rc
+     - 23.444
+     - tt_hot_1v7
      - met
    * - conversion_gain
      - at least 12 dB
-     - 21.082
-     - ss_cold_low_rc
+     - 23.444
+     - tt_hot_1v7
      - met
    * - conversion_gain_mismatch
      - at least 12 dB
@@ -111,28 +111,28 @@ Worst against each row
      - conversion_mismatch is not run at the crossings
    * - noise_figure
      - at most 5 dB
-     - 3.6598
+     - 3.2729
      - tt_hot_1v7
      - met
    * - image_rejection
      - at least 12 dB
-     - 16.125
+     - 15.006
      - ff_cold_high_rc
      - met
    * - gain_step
      - at least 15 dB
-     - 21.521
-     - sf
+     - 33.581
+     - ff_cold_high_rc
      - met
    * - s11_high_gain
      - at most -6 dB
-     - -14.444
+     - -11.511
      - ss_cold_low_rc
      - met
    * - s11_low_gain
      - at most -6 dB
-     - -15.223
-     - ff_cold_high_rc
+     - -13.179
+     - ss_cold_low_rc
      - met
    * - p1db_step
      - at least 12 dB
@@ -141,7 +141,7 @@ Worst against each row
      - model is not run at the crossings
    * - power
      - at most 11 mW (holds at tt only)
-     - 10.358
+     - 10.392
      - ff_hot_1v9
      - met
    * - stability
@@ -156,27 +156,27 @@ Worst against each row
      - model is not run at the crossings
    * - noise_figure_stretch
      - at most 3.5 dB (holds at tt only, stretch)
-     - 3.6598
+     - 3.2729
      - tt_hot_1v7
-     - missed, 2 of 8 crossings not met
+     - met
    * - s11_high_gain_stretch
      - at most -10 dB (holds at tt only, stretch)
-     - -14.444
+     - -11.511
      - ss_cold_low_rc
      - met
    * - s11_low_gain_stretch
      - at most -10 dB (holds at tt only, stretch)
-     - -15.223
-     - ff_cold_high_rc
+     - -13.179
+     - ss_cold_low_rc
      - met
    * - image_rejection_low_gain
      - at least 12 dB
-     - 16.125
+     - 16.196
      - ff_cold_high_rc
      - met
    * - small_signal
      - at most 0.2 dB
-     - 0.1226
+     - 0.1387
      - tt_cold_1v9
      - met
    * - dft_window
@@ -186,28 +186,33 @@ Worst against each row
      - met
    * - lo_residue
      - at most 70 mV
-     - 60.321
+     - 60.775
      - ss_cold_low_rc
      - met
+   * - low_gain_power
+     - at most 11 mW (holds at tt only)
+     - 11.645
+     - ff_hot_1v9
+     - missed, 3 of 8 crossings not met
    * - mode_settling_to_low
      - at most 1000 ns
-     - 310
+     - 250
      - ff_cold_high_rc
      - met
    * - mode_settling_to_high
      - at most 1000 ns
-     - 490
-     - ff_hot_1v9
+     - 430
+     - ff_cold_high_rc
      - met
    * - mode_device_voltage
      - at most 1.95 V
-     - 1.9289
+     - 1.9357
      - tt_cold_1v9
      - met
    * - mode_bias_droop
      - at most 100 mV
-     - 75.232
-     - fs
+     - 35.54
+     - ff_hot_1v9
      - met
    * - mode_pin_sweep
      - at least 0.5
@@ -216,9 +221,19 @@ Worst against each row
      - met
    * - mode_current_dip
      - at least 0.5
-     - 0.5991
-     - ss_cold_low_rc
+     - 0.9142
+     - tt_cold_1v9
      - met
+   * - node_b_undershoot
+     - at most 0.1 V
+     - 0.0411
+     - sf
+     - met
+   * - strong_input_device_voltage
+     - at most 1.95 V
+     - 2.0256
+     - ff_cold_high_rc
+     - missed, 3 of 8 crossings not met
 
 Bench match
 -----------
@@ -238,54 +253,54 @@ Bench match
      - tt_cold_1v9
    * - s11_hg_db
      - s11_high_gain, at most -6 dB
-     - -14.444 met
-     - -18.212 met
-     - -15.745 met
-     - -16.32 met
-     - -16.944 met
-     - -17.786 met
-     - -15.892 met
-     - -18.544 met
+     - -11.511 met
+     - -17.356 met
+     - -12.868 met
+     - -13.132 met
+     - -13.304 met
+     - -13.877 met
+     - -12.874 met
+     - -14.275 met
    * - s11_hg_db
      - s11_high_gain_stretch, at most -10 dB (holds at tt only, stretch)
-     - -14.444 met
-     - -18.212 met
-     - -15.745 met
-     - -16.32 met
-     - -16.944 met
-     - -17.786 met
-     - -15.892 met
-     - -18.544 met
+     - -11.511 met
+     - -17.356 met
+     - -12.868 met
+     - -13.132 met
+     - -13.304 met
+     - -13.877 met
+     - -12.874 met
+     - -14.275 met
    * - s11_hg_worst_ghz
      - no row
      - 2.4
      - 2.48
-     - 2.48
-     - 2.48
-     - 2.48
      - 2.4
-     - 2.48
+     - 2.4
+     - 2.4
+     - 2.4
+     - 2.4
      - 2.4
    * - s11_lg_db
      - s11_low_gain, at most -6 dB
-     - -17.066 met
-     - -15.223 met
-     - -21.61 met
-     - -20.617 met
-     - -22.172 met
-     - -21.336 met
-     - -22.519 met
-     - -19.101 met
+     - -13.179 met
+     - -18.228 met
+     - -14.173 met
+     - -14.896 met
+     - -15.272 met
+     - -16.417 met
+     - -14.334 met
+     - -17.032 met
    * - s11_lg_db
      - s11_low_gain_stretch, at most -10 dB (holds at tt only, stretch)
-     - -17.066 met
-     - -15.223 met
-     - -21.61 met
-     - -20.617 met
-     - -22.172 met
-     - -21.336 met
-     - -22.519 met
-     - -19.101 met
+     - -13.179 met
+     - -18.228 met
+     - -14.173 met
+     - -14.896 met
+     - -15.272 met
+     - -16.417 met
+     - -14.334 met
+     - -17.032 met
    * - s11_lg_worst_ghz
      - no row
      - 2.4
@@ -294,7 +309,7 @@ Bench match
      - 2.48
      - 2.48
      - 2.48
-     - 2.48
+     - 2.4
      - 2.48
 
 Bench noise
@@ -315,34 +330,34 @@ Bench noise
      - tt_cold_1v9
    * - nf_db
      - noise_figure, at most 5 dB
-     - 3.176 met
-     - 2.3547 met
-     - 3.5309 met
-     - 3.4416 met
-     - 3.0141 met
-     - 2.9603 met
-     - 3.6598 met
-     - 2.4457 met
+     - 2.5323 met
+     - 2.212 met
+     - 3.1519 met
+     - 3.0732 met
+     - 2.68 met
+     - 2.6468 met
+     - 3.2729 met
+     - 2.1777 met
    * - nf_db
      - noise_figure_stretch, at most 3.5 dB (holds at tt only, stretch)
-     - 3.176 met
-     - 2.3547 met
-     - 3.5309 missed
-     - 3.4416 met
-     - 3.0141 met
-     - 2.9603 met
-     - 3.6598 missed
-     - 2.4457 met
+     - 2.5323 met
+     - 2.212 met
+     - 3.1519 met
+     - 3.0732 met
+     - 2.68 met
+     - 2.6468 met
+     - 3.2729 met
+     - 2.1777 met
    * - nf_band_max_db
      - no row
-     - 3.5274
-     - 2.4279
-     - 3.6738
-     - 3.5789
-     - 3.139
-     - 3.0739
-     - 3.8067
-     - 2.5426
+     - 2.7079
+     - 2.3107
+     - 3.1816
+     - 3.1019
+     - 2.707
+     - 2.6782
+     - 3.3094
+     - 2.1989
 
 Bench conversion
 ----------------
@@ -362,144 +377,154 @@ Bench conversion
      - tt_cold_1v9
    * - cg_hg_db
      - conversion_gain_tt, at least 12 dB (holds at tt only)
-     - 21.082 met
-     - 26.514 met
-     - 23.203 met
-     - 24.162 met
-     - 24.898 met
-     - 25.385 met
-     - 22.902 met
-     - 27.259 met
+     - 23.643 met
+     - 26.316 met
+     - 23.774 met
+     - 24.74 met
+     - 25.502 met
+     - 25.887 met
+     - 23.444 met
+     - 27.79 met
    * - cg_hg_db
      - conversion_gain, at least 12 dB
-     - 21.082 met
-     - 26.514 met
-     - 23.203 met
-     - 24.162 met
-     - 24.898 met
-     - 25.385 met
-     - 22.902 met
-     - 27.259 met
+     - 23.643 met
+     - 26.316 met
+     - 23.774 met
+     - 24.74 met
+     - 25.502 met
+     - 25.887 met
+     - 23.444 met
+     - 27.79 met
    * - cg_image_db
      - no row
-     - -1.3967
-     - 7.6203
-     - -3.4152
-     - -2.3492
-     - -1.6288
-     - -0.6963
-     - -3.9315
-     - 1.4674
+     - -2.3571
+     - 11.31
+     - -0.5112
+     - 0.5436
+     - 1.2709
+     - 2.1649
+     - -0.9951
+     - 4.3034
    * - cg_lg_db
      - no row
-     - -1.3976
-     - 3.9918
-     - 1.5818
-     - 2.3319
-     - 3.3766
-     - 3.1406
-     - 1.2201
-     - 5.1085
+     - -11.291
+     - -7.2653
+     - -11.564
+     - -11.273
+     - -9.1679
+     - -9.9967
+     - -11.201
+     - -8.221
    * - cg_lg_image_db
      - no row
-     - -26.628
-     - -12.133
-     - -21.953
-     - -19.932
-     - -21.79
-     - -19.698
-     - -23.29
-     - -18.126
+     - -32.133
+     - -23.462
+     - -32.1
+     - -31.318
+     - -30.179
+     - -30.023
+     - -32.265
+     - -28.164
    * - image_rejection_hg_db
      - no row
-     - 22.479
-     - 18.893
-     - 26.619
-     - 26.512
-     - 26.527
-     - 26.081
-     - 26.834
-     - 25.792
+     - 26
+     - 15.006
+     - 24.285
+     - 24.196
+     - 24.231
+     - 23.722
+     - 24.439
+     - 23.487
    * - image_rejection_lg_db
      - image_rejection_low_gain, at least 12 dB
-     - 25.23 met
-     - 16.125 met
-     - 23.534 met
-     - 22.264 met
-     - 25.167 met
-     - 22.838 met
-     - 24.51 met
-     - 23.234 met
+     - 20.842 met
+     - 16.196 met
+     - 20.537 met
+     - 20.045 met
+     - 21.011 met
+     - 20.027 met
+     - 21.064 met
+     - 19.943 met
    * - image_rejection_db
      - image_rejection, at least 12 dB
-     - 22.479 met
-     - 16.125 met
-     - 23.534 met
-     - 22.264 met
-     - 25.167 met
-     - 22.838 met
-     - 24.51 met
-     - 23.234 met
+     - 20.842 met
+     - 15.006 met
+     - 20.537 met
+     - 20.045 met
+     - 21.011 met
+     - 20.027 met
+     - 21.064 met
+     - 19.943 met
    * - gain_step_db
      - gain_step, at least 15 dB
-     - 22.479 met
-     - 22.522 met
-     - 21.622 met
-     - 21.831 met
-     - 21.521 met
-     - 22.244 met
-     - 21.682 met
-     - 22.151 met
+     - 34.934 met
+     - 33.581 met
+     - 35.337 met
+     - 36.012 met
+     - 34.67 met
+     - 35.883 met
+     - 34.645 met
+     - 36.011 met
    * - power_mw
      - power, at most 11 mW (holds at tt only)
-     - 8.5652 met
-     - 10.007 met
-     - 8.9089 met
-     - 10.358 met
-     - 9.1673 met
-     - 9.6908 met
-     - 8.9033 met
-     - 9.9799 met
+     - 8.5976 met
+     - 10.056 met
+     - 8.9454 met
+     - 10.392 met
+     - 9.2086 met
+     - 9.7301 met
+     - 8.9401 met
+     - 10.024 met
+   * - power_lg_mw
+     - low_gain_power, at most 11 mW (holds at tt only)
+     - 9.8677 met
+     - 11.296 missed
+     - 9.7041 met
+     - 11.645 missed
+     - 10.283 met
+     - 10.827 met
+     - 9.6068 met
+     - 11.6 missed
    * - cg_strong_db
      - no row
-     - 21.035
-     - 26.43
-     - 23.155
-     - 24.108
-     - 24.823
-     - 25.306
-     - 22.855
-     - 27.137
+     - 23.558
+     - 26.236
+     - 23.733
+     - 24.692
+     - 25.416
+     - 25.801
+     - 23.402
+     - 27.652
    * - cg_compression_db
      - small_signal, at most 0.2 dB
-     - 0.0465 met
-     - 0.0839 met
-     - 0.0486 met
-     - 0.0545 met
-     - 0.0753 met
-     - 0.0792 met
-     - 0.047 met
-     - 0.1226 met
+     - 0.0845 met
+     - 0.0798 met
+     - 0.0404 met
+     - 0.0476 met
+     - 0.0857 met
+     - 0.0854 met
+     - 0.042 met
+     - 0.1387 met
    * - cg_window_shift_db
      - dft_window, at most 0.1 dB
      - 0.0004 met
      - 0.0016 met
-     - 0.0009 met
-     - 0.0009 met
+     - 0.0008 met
+     - 0.0008 met
      - 0.0008 met
      - 0.0008 met
      - 0.0009 met
      - 0.0008 met
    * - lo_residue_mv
      - lo_residue, at most 70 mV
-     - 60.321 met
-     - 35.446 met
-     - 45.508 met
-     - 47.399 met
-     - 45.02 met
-     - 48.388 met
-     - 46.182 met
-     - 47.095 met
+     - 60.775 met
+     - 35.753 met
+     - 45.813 met
+     - 47.741 met
+     - 45.381 met
+     - 48.755 met
+     - 46.507 met
+     - 47.495 met
 
 Bench mode_switch
 -----------------
@@ -519,64 +544,64 @@ Bench mode_switch
      - tt_cold_1v9
    * - settle_to_low_ns
      - mode_settling_to_low, at most 1000 ns
-     - 120 met
-     - 310 met
-     - 180 met
+     - 210 met
      - 250 met
      - 210 met
-     - 230 met
-     - 180 met
-     - 260 met
+     - 160 met
+     - 200 met
+     - 200 met
+     - 240 met
+     - 210 met
    * - settle_to_high_ns
      - mode_settling_to_high, at most 1000 ns
-     - 270 met
-     - 470 met
-     - 400 met
-     - 490 met
-     - 350 met
-     - 380 met
+     - 390 met
+     - 430 met
      - 360 met
-     - 380 met
+     - 370 met
+     - 350 met
+     - 430 met
+     - 370 met
+     - 410 met
    * - peak_device_v
      - mode_device_voltage, at most 1.95 V
-     - 1.7546 met
-     - 1.9187 met
-     - 1.7181 met
-     - 1.9186 met
-     - 1.8204 met
-     - 1.8229 met
-     - 1.7186 met
-     - 1.9289 met
+     - 1.7411 met
+     - 1.9304 met
+     - 1.7283 met
+     - 1.9298 met
+     - 1.8297 met
+     - 1.8367 met
+     - 1.7304 met
+     - 1.9357 met
    * - bias_cascode_droop_mv
      - mode_bias_droop, at most 100 mV
-     - 71.534 met
-     - 73.543 met
-     - 70.287 met
-     - 72.643 met
-     - 71.78 met
-     - 75.232 met
-     - 72.51 met
-     - 74.255 met
+     - 26.521 met
+     - 35.405 met
+     - 33.208 met
+     - 35.54 met
+     - 33.528 met
+     - 33.099 met
+     - 33.526 met
+     - 33 met
    * - m1_current_min_ma
      - no row
-     - 2.8425
-     - 2.9546
-     - 2.9405
-     - 3.0529
-     - 2.8484
-     - 3.0387
-     - 2.941
-     - 2.9536
+     - 2.8429
+     - 2.9582
+     - 2.9431
+     - 3.0563
+     - 2.8503
+     - 3.0405
+     - 2.9427
+     - 2.9555
    * - m1_current_max_ma
      - no row
-     - 4.6013
-     - 5.4181
-     - 4.7221
-     - 5.2035
-     - 4.6605
-     - 5.0234
-     - 4.4592
-     - 5.2846
+     - 3.5784
+     - 3.5997
+     - 3.3789
+     - 3.7062
+     - 3.4367
+     - 3.6401
+     - 3.3245
+     - 3.7756
    * - m1_current_ratio_min
      - mode_pin_sweep, at least 0.5
      - 1 met
@@ -589,30 +614,79 @@ Bench mode_switch
      - 1 met
    * - m1_current_dip_ratio
      - mode_current_dip, at least 0.5
-     - 0.5991 met
-     - 0.7032 met
-     - 0.7987 met
-     - 0.8445 met
-     - 0.699 met
-     - 0.7502 met
-     - 0.7762 met
-     - 0.6796 met
+     - 0.9171 met
+     - 0.9279 met
+     - 0.9469 met
+     - 0.9344 met
+     - 0.92 met
+     - 0.9436 met
+     - 0.9527 met
+     - 0.9142 met
+   * - m1_current_ratio_lg_hg
+     - no row
+     - 1.2588
+     - 1.2168
+     - 1.1481
+     - 1.2127
+     - 1.2057
+     - 1.1972
+     - 1.1297
+     - 1.2775
+   * - node_b_undershoot_v
+     - node_b_undershoot, at most 0.1 V
+     - 0.0175 met
+     - 0.0353 met
+     - 0.0322 met
+     - 0.0307 met
+     - 0.0411 met
+     - 0.0167 met
+     - 0.0286 met
+     - 0.027 met
+
+Bench strong_input
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row and limit
+     - ss_cold_low_rc
+     - ff_cold_high_rc
+     - ff_hot_1v7
+     - ff_hot_1v9
+     - sf
+     - fs
+     - tt_hot_1v7
+     - tt_cold_1v9
+   * - peak_device_v
+     - strong_input_device_voltage, at most 1.95 V
+     - 1.8391 met
+     - 2.0256 missed
+     - 1.7762 met
+     - 1.971 missed
+     - 1.8865 met
+     - 1.8755 met
+     - 1.7772 met
+     - 1.9827 missed
 
 Runs
 ----
 
 The figures come from `signoff sim` on the generated configuration
-build/crossings/crossings.toml, which includes signoff/frontend.toml and adds
-the crossings as corners. Each crossing is one command, with at most 2
-simulations at once, and the figures are those that signoff printed. The
-script ran with --netlist schematic. The netlist of every run is the schematic
-of core, mixer, if_buffer::
+build/crossings/extracted/crossings.toml, which includes signoff/frontend.toml
+and adds the crossings as corners. Each crossing is one command, with at most
+2 simulations at once, and the figures are those that signoff printed. The
+script ran with --netlist extracted. The netlist of every run is the schematic
+of mixer, if_buffer. This page was written again from the saved output of
+those commands (--replay), once the script told a missed row apart from a
+failed run::
 
-    signoff sim build/crossings/crossings.toml match noise conversion mode_switch --corner ss_cold_low_rc -j 2 --schematic --out build/crossings/run/ss_cold_low_rc
-    signoff sim build/crossings/crossings.toml match noise conversion mode_switch --corner ff_cold_high_rc -j 2 --schematic --out build/crossings/run/ff_cold_high_rc
-    signoff sim build/crossings/crossings.toml match noise conversion mode_switch --corner ff_hot_1v7 -j 2 --schematic --out build/crossings/run/ff_hot_1v7
-    signoff sim build/crossings/crossings.toml match noise conversion mode_switch --corner ff_hot_1v9 -j 2 --schematic --out build/crossings/run/ff_hot_1v9
-    signoff sim build/crossings/crossings.toml match noise conversion mode_switch --corner sf -j 2 --schematic --out build/crossings/run/sf
-    signoff sim build/crossings/crossings.toml match noise conversion mode_switch --corner fs -j 2 --schematic --out build/crossings/run/fs
-    signoff sim build/crossings/crossings.toml match noise conversion mode_switch --corner tt_hot_1v7 -j 2 --schematic --out build/crossings/run/tt_hot_1v7
-    signoff sim build/crossings/crossings.toml match noise conversion mode_switch --corner tt_cold_1v9 -j 2 --schematic --out build/crossings/run/tt_cold_1v9
+    signoff sim build/crossings/extracted/crossings.toml match noise conversion mode_switch strong_input --corner ss_cold_low_rc -j 2 --out build/crossings/extracted/ss_cold_low_rc
+    signoff sim build/crossings/extracted/crossings.toml match noise conversion mode_switch strong_input --corner ff_cold_high_rc -j 2 --out build/crossings/extracted/ff_cold_high_rc
+    signoff sim build/crossings/extracted/crossings.toml match noise conversion mode_switch strong_input --corner ff_hot_1v7 -j 2 --out build/crossings/extracted/ff_hot_1v7
+    signoff sim build/crossings/extracted/crossings.toml match noise conversion mode_switch strong_input --corner ff_hot_1v9 -j 2 --out build/crossings/extracted/ff_hot_1v9
+    signoff sim build/crossings/extracted/crossings.toml match noise conversion mode_switch strong_input --corner sf -j 2 --out build/crossings/extracted/sf
+    signoff sim build/crossings/extracted/crossings.toml match noise conversion mode_switch strong_input --corner fs -j 2 --out build/crossings/extracted/fs
+    signoff sim build/crossings/extracted/crossings.toml match noise conversion mode_switch strong_input --corner tt_hot_1v7 -j 2 --out build/crossings/extracted/tt_hot_1v7
+    signoff sim build/crossings/extracted/crossings.toml match noise conversion mode_switch strong_input --corner tt_cold_1v9 -j 2 --out build/crossings/extracted/tt_cold_1v9

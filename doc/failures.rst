@@ -242,3 +242,15 @@ Fix: the pin inverter drives a 16 um MIM (0.5 pF), switch_drive holds an 8 um
 MIM, and ready is held by the gate of a 4 um by 4 um NMOS in the logic row, so
 no lane is needed. The largest voltage during the mode change is 1.937 V at
 ff_cold.
+
+Strong input at the fast crossings
+----------------------------------
+
+`make crossings` found the strong-input row missed at ff with high R and C at
+-20 C and 1.9 V (2.026 V on the extracted core), at ff at 85 C and 1.9 V
+(1.971 V) and at tt at -20 C and 1.9 V (1.983 V). There the 200 ohm drop holds node B lower in low gain, M1's current
+peaks at 0 dBm pull it below ground, and M2, parked one threshold above
+ground, conducts on each dip and pumps the load tank past the 80 um shunt.
+A park diode of 4 um gave 2.021 V from M2's drain to source, and one of
+0.42 um by 2 um gave 2.108 V on lna_out, both at ff with high R and C on the
+schematic. Not fixed. The case stands in signoff/pending.
