@@ -29,7 +29,7 @@ def main():
         axis.text(marker, axis.get_ylim()[1], f" {text}", va="top", fontsize=8)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("lna_out over available rf (dB)")
-    axis.set_title("LNA response at tt, schematic")
+    axis.set_title("LNA response at tt, extracted core")
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower right")
     figure.tight_layout()
