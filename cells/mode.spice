@@ -18,8 +18,8 @@ xchg high_gain vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * comparator, a 10 uA tail mirrored from the reference diode and a 4 uA pmos
 * source on the cascode_gate side, so compare falls once that side takes 40 %
 * of the tail. the inputs sit near 1.4 V, which leaves no room for a pmos
-* mirror, and the pair is long so that compare falls to about 0.35 V, well
-* under the inverter's threshold
+* mirror. the pair is long and the inverter's pull-down weak, so compare's low
+* of 0.5 to 0.7 V still reads as low
 xmct compare_tail iref vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=1 nf=1 ad=0.23 as=0.23 pd=2.18 ps=2.18
 xmca compare cascode_gate compare_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcb vdd release_ref compare_tail vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
