@@ -9,6 +9,8 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+from results import bounds, rows
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build/crossings"
 CONFIG = "signoff/frontend.toml"
@@ -49,19 +51,11 @@ def paragraph(text):
 
 
 def project_rows():
-    rows = []
-    for path in ROW_FILES:
-        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
-    return rows
+    return rows(ROW_FILES)
 
 
 def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    text = " and ".join(parts)
+    text = bounds(row)
     if row.get("unit"):
         text += f" {row['unit']}"
     notes = []

@@ -35,13 +35,18 @@ def rows(files):
     return found
 
 
-def limit(row):
+def bounds(row):
+    """A row's limit in words, without its unit."""
     parts = []
     if "min" in row:
         parts.append(f"at least {row['min']:g}")
     if "max" in row:
         parts.append(f"at most {row['max']:g}")
-    text = " and ".join(parts)
+    return " and ".join(parts)
+
+
+def limit(row):
+    text = bounds(row)
     if row.get("stretch"):
         text += " (stretch)"
     return text
