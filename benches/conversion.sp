@@ -24,6 +24,11 @@ alter @vrf[sin] = [ 0 4m 2.44e9 ]
 tran 2p 100n 0 5p
 wrdata hg_strong.txt v(if_p) v(if_n)
 
+* high gain, 2.44 GHz at -35 dBm
+alter @vrf[sin] = [ 0 11.25m 2.44e9 ]
+tran 2p 100n 0 5p
+wrdata hg_35dbm.txt v(if_p) v(if_n)
+
 * low gain, 2.44 GHz at -30 dBm
 alter vlg dc = $supply
 alter @vrf[sin] = [ 0 20m 2.44e9 ]

@@ -1,18 +1,21 @@
 .subckt if_buffer mix_p mix_n if_p if_n bias_buffer vdd vss
 
-* differential pair
-* 5 mS at 0.4 mA
-xinp if_n mix_p tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6
-xinn if_p mix_n tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.6 ps=84.6
-cw_tail tail vss 10f
+* degenerated differential pair
+* 0.55 mA a side, 107 ohm between the sources. the full-scale output is the
+* 1.1 mA tail times the 200 ohm loads, and the degeneration keeps the pair
+* linear up to about 0.7 of it, so the high-gain input p1db sits near -28 dBm
+xinp if_n mix_p source_p vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
+xinn if_p mix_n source_n vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
+xrdeg source_p source_n vss sky130_fd_pr__res_high_po w=5.73 l=0.6
+cw_source_p source_p vss 10f
+cw_source_n source_n vss 10f
 
-* tail mirror
-* 0.8 mA, 16x the reference
-xtail tail bias_buffer vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=18.6 as=18.6 pd=137.3 ps=137.3
+* split tail, 11x the 50 ua reference each
+xtailp source_p bias_buffer vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=11 ad=12.8 as=12.8 pd=94.4 ps=94.4
+xtailn source_n bias_buffer vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=11 ad=12.8 as=12.8 pd=94.4 ps=94.4
 cw_bias_buffer bias_buffer vss 10f
 
 * loads
-* 200 ohm, 800 MHz pole with 1 pF
 xrlp vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 xrln vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
 cw_if_p if_p vss 20f

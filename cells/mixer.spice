@@ -5,8 +5,9 @@
 xcin lna_out gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 5 kohm, 5 ns with the coupling capacitor
 xrbias bias_mixer gate vss sky130_fd_pr__res_high_po w=0.69 l=10
-* 12 mS at 1 mA, 20x the reference
-xgm tail gate vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.25 nf=20 ad=29 as=29 pd=211.6 ps=211.6
+* 0.7 mA, 14x the reference. less current than the buffer needs for its
+* swing keeps the supply within budget and cuts the lo at the drains by a quarter
+xgm tail gate vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=20.3 as=20.3 pd=148.1 ps=148.1
 cw_gate gate vss 5f
 cw_tail tail vss 10f
 
@@ -28,7 +29,7 @@ cw_gate_p gate_p vss 5f
 cw_gate_n gate_n vss 5f
 
 * loads
-* 700 ohm, 0.35 V drop at 0.5 mA
+* 700 ohm, 0.25 V drop at 0.35 mA
 xrlp vdd drain_p vss sky130_fd_pr__res_high_po w=2.85 l=4.88
 xrln vdd drain_n vss sky130_fd_pr__res_high_po w=2.85 l=4.88
 

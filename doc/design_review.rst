@@ -206,9 +206,12 @@ the bench named.
      - The IF buffer's full-scale output (0.8 mA x 200 ohm) is below what
        -30 dBm needs at 25 dB of conversion gain.
      - serious
-     - Not changed yet. It belongs with the model and the compression rows,
-       and stands in signoff/pending.
-     - pending
+     - Held. At tt the chain lost 0.88 dB at -35 dBm and 2.6 dB at -30 dBm,
+       while the buffer's input was within 0.11 dB. The buffer now has a split
+       1.1 mA tail with 107 ohm between the sources, and the mixer runs at
+       0.7 mA, so the power is unchanged. The chain loses 0.18 dB at -35 dBm
+       and 0.61 dB at -30 dBm at tt, for 3.3 dB less conversion gain.
+     - compression_high_gain row at every corner, p1db_step row (model)
    * - F3
      - The claim that splitting C_L into two MIM units takes mu below 1.
      - did not hold

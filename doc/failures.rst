@@ -254,3 +254,21 @@ ground, conducts on each dip and pumps the load tank past the 80 um shunt.
 A park diode of 4 um gave 2.021 V from M2's drain to source, and one of
 0.42 um by 2 um gave 2.108 V on lna_out, both at ff with high R and C on the
 schematic. Not fixed. The case stands in signoff/pending.
+
+IF buffer compressing first
+---------------------------
+
+With a 0.8 mA tail and 200 ohm loads the IF buffer's full-scale differential
+output was 160 mV, while -30 dBm in high gain asked for about 190 mV. A
+scratch run of the high-gain chain at tt read 0.88 dB of compression at
+-35 dBm and 2.6 dB at -30 dBm, with the mixer's output within 0.11 dB at
+-30 dBm. Raising the tail alone to 1.2 mA would have put the low-gain power
+over its 11 mW bound.
+
+Fix: the buffer has a split 1.1 mA tail with 107 ohm between the sources, and
+the mixer's gm device runs at 0.7 mA instead of 1 mA, which keeps the power at
+9.48 mW in high gain and 10.57 mW in low gain at tt. The conversion bench reads
+22.39 dB of conversion gain and 0.18 dB of compression at -35 dBm at tt. The
+worst compression at -35 dBm over the corners is 0.21 dB (ff_cold) and the
+worst LO residue 46.6 mV (ss_hot_low_rc), from `signoff sim` of the conversion
+bench at tt, ss_hot, ff_cold and ss_hot_low_rc.

@@ -30,6 +30,7 @@ AVAILABLE = {
     "hg_wanted": 1e-3,
     "hg_image": 1e-3,
     "hg_strong": 2e-3,
+    "hg_35dbm": 5.625e-3,
     "lg_wanted": 10e-3,
     "lg_image": 10e-3,
 }
@@ -63,6 +64,7 @@ def conversion(folder):
     cg_late = if_gain_db(folder, "hg_wanted", LATE_WINDOW)
     cg_image = if_gain_db(folder, "hg_image")
     cg_strong = if_gain_db(folder, "hg_strong")
+    cg_35dbm = if_gain_db(folder, "hg_35dbm")
     cg_lg = if_gain_db(folder, "lg_wanted")
     cg_lg_image = if_gain_db(folder, "lg_image")
 
@@ -88,6 +90,8 @@ def conversion(folder):
     emit("power_lg_mw", power_lg * 1e3)
     emit("cg_strong_db", cg_strong)
     emit("cg_compression_db", abs(cg_hg - cg_strong))
+    emit("cg_35dbm_db", cg_35dbm)
+    emit("cg_compression_35dbm_db", abs(cg_hg - cg_35dbm))
     emit("cg_window_shift_db", abs(cg_late - cg_hg))
     emit("lo_residue_mv", lo_residue * 1e3)
 

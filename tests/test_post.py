@@ -39,7 +39,7 @@ def write_run(folder, run, gain_db, lo_mv=0.0, t=None):
 
 
 def test_conversion_figures(tmp_path, capsys):
-    gains = {"hg_wanted": 25.0, "hg_image": 1.0, "hg_strong": 24.9, "lg_wanted": 3.0, "lg_image": -15.0}
+    gains = {"hg_wanted": 25.0, "hg_image": 1.0, "hg_strong": 24.9, "hg_35dbm": 24.5, "lg_wanted": 3.0, "lg_image": -15.0}
     for run, gain in gains.items():
         write_run(tmp_path, run, gain, lo_mv=40.0)
     conversion(tmp_path)
@@ -55,11 +55,12 @@ def test_conversion_figures(tmp_path, capsys):
     assert values["power_mw"] == pytest.approx(9.0, rel=1e-3)
     assert values["power_lg_mw"] == pytest.approx(10.2, rel=1e-3)
     assert values["cg_compression_db"] == pytest.approx(0.1, abs=0.01)
+    assert values["cg_compression_35dbm_db"] == pytest.approx(0.5, abs=0.01)
     assert values["lo_residue_mv"] == pytest.approx(40.0, rel=2e-3)
 
 
 def test_conversion_lower_rejection_in_high_gain(tmp_path, capsys):
-    gains = {"hg_wanted": 25.0, "hg_image": 10.0, "hg_strong": 25.0, "lg_wanted": 3.0, "lg_image": -20.0}
+    gains = {"hg_wanted": 25.0, "hg_image": 10.0, "hg_strong": 25.0, "hg_35dbm": 25.0, "lg_wanted": 3.0, "lg_image": -20.0}
     for run, gain in gains.items():
         write_run(tmp_path, run, gain)
     conversion(tmp_path)
@@ -113,7 +114,7 @@ def test_unknown_bench_fails():
     assert main(["post", "nobench"]) == 2
 
 
-GAINS = {"hg_wanted": 25.0, "hg_image": 1.0, "hg_strong": 24.9, "lg_wanted": 3.0, "lg_image": -15.0}
+GAINS = {"hg_wanted": 25.0, "hg_image": 1.0, "hg_strong": 24.9, "hg_35dbm": 24.5, "lg_wanted": 3.0, "lg_image": -15.0}
 
 
 def test_image_runs_name_the_image_tone(tmp_path, capsys):
