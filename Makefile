@@ -9,7 +9,8 @@ PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(BIN):$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all setup sim test pytest signoff pending results layout extract kick crossings clean
+.PHONY: all setup sim test pytest signoff pending results layout extract kick crossings \
+	sweeps compression out_of_band figures clean
 
 all: sim
 
@@ -60,6 +61,23 @@ kick: setup
 # NETLIST=extracted runs the core's extraction in place of its schematic
 crossings: setup build/extracted/core_merged.spice
 	$(BIN)/python doc/crossings.py --netlist $(or $(NETLIST),extracted)
+
+# the model bench at every corner, whose saved runs both sweep pages read
+SWEEP_INPUTS := $(wildcard cells/*.spice model/*.py) benches/fixture.spice build/extracted/core_merged.spice
+build/sweeps/status.json: $(SWEEP_INPUTS) | setup
+	-$(BIN)/python -m model.sweeps run
+
+sweeps: build/sweeps/status.json
+
+compression: build/sweeps/status.json
+	$(BIN)/python -m model.sweeps compression
+
+out_of_band: build/sweeps/status.json
+	$(BIN)/python -m model.sweeps out_of_band
+
+# the datasheet's curves from their own runs at tt
+figures: setup build/extracted/core_merged.spice
+	$(BIN)/python doc/figures.py
 
 pending:
 	@echo "signoff/pending:"

@@ -11,13 +11,13 @@ cw_source_p source_p vss 10f
 cw_source_n source_n vss 10f
 
 * split tail, 11x the 50 ua reference each
-xtailp source_p bias_buffer vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=11 ad=12.8 as=12.8 pd=94.4 ps=94.4
-xtailn source_n bias_buffer vss vss sky130_fd_pr__nfet_01v8 w=44 l=0.5 nf=11 ad=12.8 as=12.8 pd=94.4 ps=94.4
+xtailp source_p bias_buffer vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
+xtailn source_n bias_buffer vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=8.7 as=8.7 pd=63.5 ps=63.5
 cw_bias_buffer bias_buffer vss 10f
 
 * loads
-xrlp vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-xrln vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=2.24
+xrlp vdd if_p vss sky130_fd_pr__res_high_po w=5.73 l=2.0
+xrln vdd if_n vss sky130_fd_pr__res_high_po w=5.73 l=2.0
 cw_if_p if_p vss 20f
 cw_if_n if_n vss 20f
 

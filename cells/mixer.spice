@@ -7,7 +7,7 @@ xcin lna_out gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrbias bias_mixer gate vss sky130_fd_pr__res_high_po w=0.69 l=10
 * 0.7 mA, 14x the reference. less current than the buffer needs for its
 * swing keeps the supply within budget and cuts the lo at the drains by a quarter
-xgm tail gate vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=20.3 as=20.3 pd=148.1 ps=148.1
+xgm tail gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=126.9 ps=126.9
 cw_gate gate vss 5f
 cw_tail tail vss 10f
 

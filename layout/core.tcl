@@ -532,7 +532,7 @@ proc draw_lna {x0 y0} {
     foreach name {d1 m1r d2 d3 m2r d4} {mos $name n 2 0.15 4}
     resistor rb 0.35 15 6
     resistor rstop 5.73 0.51 6
-    resistor rdrop 5.73 13 4
+    resistor rdrop 5.73 5.8 4
     mos m3p p 5 0.15 12
     mos msh p 5 0.15 16
 
