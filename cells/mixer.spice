@@ -5,8 +5,9 @@
 xcin lna_out gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 5 kohm, 5 ns with the coupling capacitor
 xrbias bias_mixer gate vss sky130_fd_pr__res_high_po w=0.69 l=10
-* 0.7 mA, 14x the reference. less current than the buffer needs for its
-* swing keeps the supply within budget and cuts the lo at the drains by a quarter
+* 0.6 mA, 12x the reference. with the 700 ohm loads it sets about 20 dB of
+* conversion gain, which puts the high-gain compression in the buffer near
+* -29 dBm at the input, and leaves the low-gain supply current within budget
 xgm tail gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=126.9 ps=126.9
 cw_gate gate vss 5f
 cw_tail tail vss 10f
@@ -29,7 +30,7 @@ cw_gate_p gate_p vss 5f
 cw_gate_n gate_n vss 5f
 
 * loads
-* 700 ohm, 0.25 V drop at 0.35 mA
+* 700 ohm, 0.21 V drop at 0.3 mA
 xrlp vdd drain_p vss sky130_fd_pr__res_high_po w=2.85 l=4.88
 xrln vdd drain_n vss sky130_fd_pr__res_high_po w=2.85 l=4.88
 
