@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(BIN):$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: all setup sim test pytest signoff pending results layout extract kick crossings \
-	sweeps compression out_of_band figures clean
+	sweeps compression out_of_band figures datasheet clean
 
 all: sim
 
@@ -74,6 +74,10 @@ compression: build/sweeps/status.json
 
 out_of_band: build/sweeps/status.json
 	$(BIN)/python -m model.sweeps out_of_band
+
+# doc/datasheet.rst from the last signoff run of both configurations and the sweeps
+datasheet: setup
+	$(BIN)/python doc/datasheet.py
 
 # the datasheet's curves from their own runs at tt
 figures: setup build/extracted/core_merged.spice

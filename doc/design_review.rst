@@ -5,7 +5,7 @@ The plan was reviewed before design, and a second review of the plan followed.
 The table keeps each finding that held, its severity, the fix, and the test or
 run that covers it. Cases C1 to C3 come from the second review, K1 to K7 from
 the review of the first cut's measured figures, and F1 to F5 from the review of
-the plan's changes after it. Figures of the present circuit are those of
+the plan's changes after it, and F6 from the model's first runs. Figures of the present circuit are those of
 `signoff run signoff/frontend.toml` with the core's extraction, unless a row
 names another run. Figures of earlier circuits come from `signoff sim` runs of
 the bench named.
@@ -95,7 +95,7 @@ the bench named.
        only in high gain. A simulation of the first cut gave 12.5 dB of
        low-gain rejection at tt.
      - serious
-     - M3 is sized at about 55 ohm, and the 200 ohm drop of K3 adds to it, so
+     - M3 is sized at about 55 ohm, and the 100 ohm drop of K3 adds to it, so
        that C3 keeps its zero in low gain. The conversion bench measures the
        image in both modes and reports the lower rejection as
        image_rejection_db. Low gain gives 20.5 dB at tt and at least 17.1 dB
@@ -147,10 +147,12 @@ the bench named.
        lowering raised M1's current by 65 % at tt and 100 % at ff_cold
        (12.8 mW at tt).
      - serious
-     - About 200 ohm of res_high_po between M3 and the notch node, a drop
-       that follows M1's current, holds node B at 0.70 to 0.92 V. No loop is
-       added. M1's current ratio between the modes is 1.06 (ss_hot) to 1.44
-       (ff_cold), 1.20 at tt, and the low-gain power is 10.56 mW at tt.
+     - About 100 ohm of res_high_po between M3 and the notch node, a drop
+       that follows M1's current, holds node B at 0.99 to 1.20 V (the model
+       bench's operating points). No loop is added. M1's current ratio
+       between the modes is 1.20 (ss_hot) to 1.67 (ff_cold), 1.38 at tt, and
+       the low-gain power is 10.79 mW at tt. The drop was 200 ohm at first
+       and was halved for the low-gain P1dB (F6).
      - row low_gain_power at tt; mode_switch prints m1_current_ratio_lg_hg at
        every corner
    * - K4
@@ -198,19 +200,21 @@ the bench named.
      - A stacked replica cannot copy node B at 1.45 V, and a loop would need
        its own stability and start-up rows.
      - serious
-     - Fixed without a loop (K3). Node B's level over the corners is 0.70 to
-       0.92 V, not the 0.2 to 1.2 V feared for a fixed resistance, because
+     - Fixed without a loop (K3). Node B's level over the corners is 0.99 to
+       1.20 V, not the 0.2 to 1.2 V feared for a fixed resistance, because
        the drop's current is M1's own.
      - low_gain_power row, m1_current_ratio_lg_hg
    * - F2
-     - The IF buffer's full-scale output (0.8 mA x 200 ohm) is below what
-       -30 dBm needs at 25 dB of conversion gain.
+     - The IF buffer's full-scale output (0.8 mA x 200 ohm) was below what
+       -30 dBm needs at 25 dB of conversion gain, so the buffer, not the LNA
+       or the mixer, set compression in both modes.
      - serious
-     - Held. At tt the chain lost 0.88 dB at -35 dBm and 2.6 dB at -30 dBm,
-       while the buffer's input was within 0.11 dB. The buffer now has a split
-       1.1 mA tail with 107 ohm between the sources, and the mixer runs at
-       0.7 mA, so the power is unchanged. The chain loses 0.18 dB at -35 dBm
-       and 0.61 dB at -30 dBm at tt, for 3.3 dB less conversion gain.
+     - At tt the chain lost 0.88 dB at -35 dBm and 2.6 dB at -30 dBm, while
+       the buffer's input was within 0.11 dB. The buffer now has a split
+       0.75 mA tail with 107 ohm between the sources and 186 ohm loads, and
+       the mixer runs at 0.6 mA, which trims the gain ahead of the buffer to
+       19.4 dB at tt. The chain loses 0.23 dB at -35 dBm at tt, and the model
+       bench puts the high-gain input P1dB at -28.7 dBm at tt.
      - compression_high_gain row at every corner, p1db_step row (model)
    * - F3
      - The claim that splitting C_L into two MIM units takes mu below 1.
@@ -230,3 +234,17 @@ the bench named.
      - serious
      - The bias does not switch with the mode.
      - mode_current_dip row at every corner
+   * - F6
+     - The model's first runs put the two modes' P1dB too close together at
+       ss_hot, where the high-gain chain has the least gain and the 200 ohm
+       drop under M3 pulled node B into M1's triode region at -13.8 dBm in
+       low gain.
+     - serious
+     - The drop is about 100 ohm and the buffer tail 0.75 mA (F2). The step
+       is 12.52 dB at ss_hot and 15.27 to 19.79 dB at the other corners. In
+       low gain the gain expands above about -8 dBm, by up to 10 dB at 0 dBm
+       at the slow corners, once M2 conducts on node B's dips (K5); the
+       low-gain P1dB is the first input at which the gain leaves its
+       small-signal value by 1 dB either way, so the expansion counts.
+     - p1db_step and model_agreement rows (model bench) at every corner,
+       `make compression` (doc/compression.rst)

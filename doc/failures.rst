@@ -138,7 +138,9 @@ at ff_cold.
 Fix: four res_high_po units of 5.73 um by 13 um in parallel, about 200 ohm,
 between M3 and the notch node. Node B sits at 0.70 to 0.92 V in low gain over
 the corners, M1's current rises by 7 to 47 % instead of 65 to 100 %, and M3's
-drain stays one IR drop above the notch node's dips.
+drain stays one IR drop above the notch node's dips. The drop was later cut
+to about 100 ohm, which sets the low-gain P1dB (see the entry on the P1dB
+step below).
 
 M2 parked at node B's level
 ---------------------------
@@ -248,7 +250,8 @@ Strong input at the fast crossings
 
 `make crossings` found the strong-input row missed at ff with high R and C at
 -20 C and 1.9 V (2.026 V on the extracted core), at ff at 85 C and 1.9 V
-(1.971 V) and at tt at -20 C and 1.9 V (1.983 V). There the 200 ohm drop holds node B lower in low gain, M1's current
+(1.971 V) and at tt at -20 C and 1.9 V (1.983 V), with the 200 ohm drop of
+that time under M3. There the drop held node B lower in low gain, M1's current
 peaks at 0 dBm pull it below ground, and M2, parked one threshold above
 ground, conducts on each dip and pumps the load tank past the 80 um shunt.
 A park diode of 4 um gave 2.021 V from M2's drain to source, and one of
@@ -265,10 +268,31 @@ scratch run of the high-gain chain at tt read 0.88 dB of compression at
 -30 dBm. Raising the tail alone to 1.2 mA would have put the low-gain power
 over its 11 mW bound.
 
-Fix: the buffer has a split 1.1 mA tail with 107 ohm between the sources, and
-the mixer's gm device runs at 0.7 mA instead of 1 mA, which keeps the power at
-9.48 mW in high gain and 10.57 mW in low gain at tt. The conversion bench reads
-22.39 dB of conversion gain and 0.18 dB of compression at -35 dBm at tt. The
-worst compression at -35 dBm over the corners is 0.21 dB (ff_cold) and the
-worst LO residue 46.6 mV (ss_hot_low_rc), from `signoff sim` of the conversion
-bench at tt, ss_hot, ff_cold and ss_hot_low_rc.
+Fix: the buffer has a split tail with 107 ohm between the sources and
+186 ohm loads, and the mixer's gm device runs at 0.6 mA instead of 1 mA. A
+1.1 mA tail with the mixer at 0.7 mA was tried first and gave 0.18 dB of
+compression at -35 dBm at tt, but it left the high-gain input P1dB too close
+to the low-gain one at ss_hot (next entry). The tail is now 0.75 mA, the least
+that keeps that step. `signoff sim` of the conversion bench at tt reads
+19.45 dB of conversion gain, 0.23 dB of compression at -35 dBm, 8.75 mW in high
+gain and 10.79 mW in low gain, and the model bench at tt puts the high-gain
+input P1dB at -28.7 dBm (-28.74 dBm from its own transistor chain runs).
+
+High-gain P1dB too close to the low-gain P1dB at ss_hot
+-------------------------------------------------------
+
+The first model runs, with the 1.1 mA buffer tail and the 200 ohm drop under
+M3, put the low-gain input P1dB at -13.8 dBm at ss_hot, where the high-gain
+chain, whose gain falls most at ss_hot, compresses latest. In low gain M1's
+current rises with a strong input, and the 200 ohm drop then pulls node B
+into M1's triode region. With the drop at 100 ohm and the tail at 0.8 mA the
+step was 12.36 dB at ss_hot, over its 12 dB bound by less than the model's
+error.
+
+Fix: the drop under M3 is four units of 5.73 um by 5.8 um, about 100 ohm, so
+node B sits at 0.99 to 1.20 V in low gain over the corners (the model bench's
+operating points) and the low-gain P1dB is -10.2 dBm at ss_hot. The buffer
+tail is 0.75 mA and the mixer 0.6 mA, so the high-gain P1dB falls to -22.7 dBm
+at ss_hot. `signoff sim signoff/frontend.toml model` at each corner reads a step of 12.52 dB at ss_hot and 15.27 to
+19.79 dB at the other corners. M1's current in low gain rises more with the
+smaller drop: 10.79 mW at tt against the 11 mW bound.

@@ -38,8 +38,11 @@ cells/frontend.spice, outside the core. The corners are tt (1.8 V, 27 C),
 ss_hot (1.7 V, 85 C, high R and C), ff_cold (1.9 V, -20 C, low R and C),
 ss_cold (1.7 V, -20 C, high R and C) and ss_hot_low_rc (ss, 1.7 V, 85 C, low
 R and C). The mismatch row runs 10 fixed-seed samples at tt. Rows from "Image
-rejection in low gain" on are the project's own. The two model rows are not
-measured, since the model is not written yet.
+rejection in low gain" on are the project's own. The rows marked (model) come
+from the model bench, which runs its own block simulations of the extracted
+core and the schematic mixer and buffer at each corner and cascades them in
+Python. doc/datasheet.rst gives the same figures as minimum, typical and
+maximum, with the model's figures and the curves.
 
 <!-- results frontend: written by doc/results.py from the values of `signoff run signoff/frontend.toml` -->
 | Row | Unit | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low_rc | Netlist |
@@ -123,6 +126,7 @@ Two commands do the whole set-up on a fresh machine of this project's kind:
     make          # Python environment, the core's layout and extraction, then the conversion bench at tt
     make test     # pytest, then signoff run on every configuration in signoff/, then the pending list
     make results  # README's results tables and the response plot, after make test
+    make datasheet  # doc/datasheet.rst, after make test and make sweeps
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner.
 
@@ -151,8 +155,37 @@ core as transistors, so it has no logic testbench and no digital flow.
 
 Each configuration lists planted faults ([[fault]]), patches in tests/faults/
 that `signoff run` applies to a copy of the project: the mixer's second LO
-pole left out (caught by the lo_residue row) and the release comparator's
-gates crossed in the layout (caught by LVS).
+pole left out (caught by the lo_residue row), the IF buffer's degeneration
+drawn ten times long (caught by the model's p1db_step row) and the release
+comparator's gates crossed in the layout (caught by LVS).
+
+## Model
+
+model/ is the front end's behavioural model in Python (numpy, scipy,
+scikit-rf). model/equations.py holds its equations: the notch impedance Z_B(s)
+of L2, C3 and M3 at finite Q, the notch's series and parallel resonances, the
+LNA's transfer from the input match through node B to the load tank, the
+input reflection, Friis's cascade and the input P1dB of a sampled compression
+curve. model/blocks.py runs the short block simulations that give its
+parameters at one corner, through signoff's $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST: the LNA's operating point and its two-port cut at L2, M2's
+input conductance, the LNA's noise, the mixer and buffer together with the LO
+running and the 1 pF loads attached, and the compression of the LNA and of
+the whole chain in each mode. model/bench.py is the command bench `model`,
+which prints the model's conversion gain against the transistors' own
+conversion transient (cg_error_db) and the step between the two modes' input
+P1dB (p1db_step_db).
+
+Two sweeps run through the model outside CI. `make compression` writes
+doc/compression.rst and doc/compression.png, the input compression curve in
+each mode at each corner, and `make out_of_band` writes doc/out_of_band.rst and
+doc/out_of_band.png, the gain from 0.5 to 6 GHz in each mode with the image
+and the LO among the points. Both read the model bench's runs at every corner
+in build/sweeps/, made once by `make sweeps`. `make figures` draws the
+datasheet's S11, noise figure and mode-change curves at tt from their own
+runs (doc/figures.py), and `make datasheet`, after `make test` and `make
+sweeps`, writes doc/datasheet.rst from the last `signoff run` of both
+configurations, the sweeps and the crossings page.
 
 ## Files
 
@@ -164,4 +197,5 @@ gates crossed in the layout (caught by LVS).
 | tests/ | pytest cases, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configuration and the pending list |
 | layout/ | the Magic script that draws the core from the kit's device generators, and the script that merges the extraction's fingers |
-| doc/ | design review table, design failures, the kick and crossings pages, and the scripts that write those pages, the results table and the plots |
+| model/ | the Python model: its equations, the block runs that give its parameters, the cascade, the model bench and the sweeps |
+| doc/ | the datasheet, design review table, design failures, the kick, crossings, compression and out-of-band pages, and the scripts that write those pages, the results table and the plots |
