@@ -45,7 +45,7 @@ def folder(corner):
 
 
 def simulate(corner):
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(BUILD / corner)]
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str((BUILD / corner).relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = result.stdout + result.stderr
     last = [line for line in text.splitlines() if line.startswith(f"model {corner}:")]
@@ -104,7 +104,7 @@ def _failures(failures):
 
 
 def _commands(status):
-    return "\n".join(f"    {result['command']}" for result in status.values())
+    return "\n".join(f"    {result['command'].replace(f'{ROOT}/', '')}" for result in status.values())
 
 
 def compression():
@@ -183,7 +183,9 @@ def out_of_band():
                       label=label if corner == "tt" else None)
     for marker, text in ((F_IMAGE, "image"), (F_LO, "LO"), (F_WANTED, "wanted")):
         axis.axvline(marker / 1e9, color="grey", linewidth=0.8, linestyle="--")
-        axis.text(marker / 1e9, 0.98, f" {text}", transform=axis.get_xaxis_transform(), va="top", fontsize=8)
+        align = "right" if text == "image" else "left"
+        axis.text(marker / 1e9, 0.98, f" {text} ", transform=axis.get_xaxis_transform(), va="top", ha=align,
+                  fontsize=8)
     axis.set_xlabel("RF frequency (GHz)")
     axis.set_ylabel("conversion gain (dB)")
     axis.set_title("Conversion gain through the model, tt bold, extracted core")
