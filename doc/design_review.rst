@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before design, and a second review of the plan followed.
 The table keeps each finding that held, its severity, the fix, and the test or
 run that covers it. Cases C1 to C3 come from the second review, K1 to K7 from
-the review of the first cut's measured figures, and F1 to F5 from the review of
-the plan's changes after it, and F6 from the model's first runs. Figures of the present circuit are those of
-`signoff run signoff/frontend.toml` with the core's extraction, unless a row
-names another run. Figures of earlier circuits come from `signoff sim` runs of
+the review of the first cut's measured figures, F1 to F5 from the review of
+the plan's changes after it, and F6 from the model's first runs. Figures of
+the present circuit are those of `signoff run signoff/frontend.toml` with the
+core's extraction, unless a row names another run. Figures of earlier circuits come from `signoff sim` runs of
 the bench named.
 
 .. list-table::
