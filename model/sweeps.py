@@ -107,6 +107,20 @@ def _commands(status):
     return "\n".join(f"    {result['command'].replace(f'{ROOT}/', '')}" for result in status.values())
 
 
+def _write(name, page, failures, status):
+    """The page with its failures, the runs behind it and its plot."""
+    page += f"""\
+{_failures(failures)}
+The runs:
+
+{_commands(status)}
+
+.. image:: {name}.png
+"""
+    (ROOT / f"doc/{name}.rst").write_text(page)
+    return 0 if not failures else 1
+
+
 def compression():
     models, failures, status = load()
     rows = []
@@ -155,15 +169,8 @@ transistors, read between their points (-50 to -15 dBm in high gain, -40 to
 {_table(("Corner", "Mode", "Conversion gain (dB)", "Input P1dB, model (dBm)",
          "Input P1dB, transistors (dBm)"), rows)}
 
-{_failures(failures)}
-The runs:
-
-{_commands(status)}
-
-.. image:: compression.png
 """
-    (ROOT / "doc/compression.rst").write_text(page)
-    return 0 if not failures else 1
+    return _write("compression", page, failures, status)
 
 
 def out_of_band():
@@ -209,15 +216,8 @@ the LO's harmonics is not in the model. All runs use the {NETLIST}.
 
 {_table(header, rows)}
 
-{_failures(failures)}
-The runs:
-
-{_commands(status)}
-
-.. image:: out_of_band.png
 """
-    (ROOT / "doc/out_of_band.rst").write_text(page)
-    return 0 if not failures else 1
+    return _write("out_of_band", page, failures, status)
 
 
 def main(argv):
