@@ -96,13 +96,13 @@ Worst against each row
      - Verdict
    * - conversion_gain_tt
      - at least 12 dB (holds at tt only)
-     - 23.444
-     - tt_hot_1v7
+     - 16.908
+     - ss_cold_low_rc
      - met
    * - conversion_gain
      - at least 12 dB
-     - 23.444
-     - tt_hot_1v7
+     - 16.908
+     - ss_cold_low_rc
      - met
    * - conversion_gain_mismatch
      - at least 12 dB
@@ -111,27 +111,27 @@ Worst against each row
      - conversion_mismatch is not run at the crossings
    * - noise_figure
      - at most 5 dB
-     - 3.2729
+     - 3.2716
      - tt_hot_1v7
      - met
    * - image_rejection
      - at least 12 dB
-     - 15.006
+     - 14.56
      - ff_cold_high_rc
      - met
    * - gain_step
      - at least 15 dB
-     - 33.581
+     - 34.272
      - ff_cold_high_rc
      - met
    * - s11_high_gain
      - at most -6 dB
-     - -11.511
+     - -11.498
      - ss_cold_low_rc
      - met
    * - s11_low_gain
      - at most -6 dB
-     - -13.179
+     - -14.533
      - ss_cold_low_rc
      - met
    * - p1db_step
@@ -141,7 +141,7 @@ Worst against each row
      - model is not run at the crossings
    * - power
      - at most 11 mW (holds at tt only)
-     - 10.392
+     - 9.5887
      - ff_hot_1v9
      - met
    * - stability
@@ -156,52 +156,57 @@ Worst against each row
      - model is not run at the crossings
    * - noise_figure_stretch
      - at most 3.5 dB (holds at tt only, stretch)
-     - 3.2729
+     - 3.2716
      - tt_hot_1v7
      - met
    * - s11_high_gain_stretch
      - at most -10 dB (holds at tt only, stretch)
-     - -11.511
+     - -11.498
      - ss_cold_low_rc
      - met
    * - s11_low_gain_stretch
      - at most -10 dB (holds at tt only, stretch)
-     - -13.179
+     - -14.533
      - ss_cold_low_rc
      - met
    * - image_rejection_low_gain
      - at least 12 dB
-     - 16.196
+     - 14.56
      - ff_cold_high_rc
      - met
    * - small_signal
      - at most 0.2 dB
-     - 0.1387
+     - 0.031
+     - tt_cold_1v9
+     - met
+   * - compression_high_gain
+     - at most 1 dB
+     - 0.3202
      - tt_cold_1v9
      - met
    * - dft_window
      - at most 0.1 dB
-     - 0.0016
+     - 0.001
      - ff_cold_high_rc
      - met
    * - lo_residue
      - at most 70 mV
-     - 60.775
+     - 39.032
      - ss_cold_low_rc
      - met
    * - low_gain_power
      - at most 11 mW (holds at tt only)
-     - 11.645
-     - ff_hot_1v9
-     - missed, 3 of 8 crossings not met
+     - 11.991
+     - tt_cold_1v9
+     - missed, 4 of 8 crossings not met
    * - mode_settling_to_low
      - at most 1000 ns
-     - 250
+     - 260
      - ff_cold_high_rc
      - met
    * - mode_settling_to_high
      - at most 1000 ns
-     - 430
+     - 540
      - ff_cold_high_rc
      - met
    * - mode_device_voltage
@@ -211,7 +216,7 @@ Worst against each row
      - met
    * - mode_bias_droop
      - at most 100 mV
-     - 35.54
+     - 35.53
      - ff_hot_1v9
      - met
    * - mode_pin_sweep
@@ -221,19 +226,24 @@ Worst against each row
      - met
    * - mode_current_dip
      - at least 0.5
-     - 0.9142
+     - 0.8608
      - tt_cold_1v9
      - met
    * - node_b_undershoot
      - at most 0.1 V
-     - 0.0411
+     - 0.0452
      - sf
      - met
    * - strong_input_device_voltage
      - at most 1.95 V
-     - 2.0256
+     - 2.0206
      - ff_cold_high_rc
      - missed, 3 of 8 crossings not met
+   * - if_buffer_bandwidth
+     - at least 700 MHz
+     - not measured
+     - none
+     - model is not run at the crossings
 
 Bench match
 -----------
@@ -253,24 +263,24 @@ Bench match
      - tt_cold_1v9
    * - s11_hg_db
      - s11_high_gain, at most -6 dB
-     - -11.511 met
-     - -17.356 met
-     - -12.868 met
-     - -13.132 met
-     - -13.304 met
-     - -13.877 met
-     - -12.874 met
-     - -14.275 met
+     - -11.498 met
+     - -17.335 met
+     - -12.641 met
+     - -12.896 met
+     - -13.075 met
+     - -13.614 met
+     - -12.664 met
+     - -13.987 met
    * - s11_hg_db
      - s11_high_gain_stretch, at most -10 dB (holds at tt only, stretch)
-     - -11.511 met
-     - -17.356 met
-     - -12.868 met
-     - -13.132 met
-     - -13.304 met
-     - -13.877 met
-     - -12.874 met
-     - -14.275 met
+     - -11.498 met
+     - -17.335 met
+     - -12.641 met
+     - -12.896 met
+     - -13.075 met
+     - -13.614 met
+     - -12.664 met
+     - -13.987 met
    * - s11_hg_worst_ghz
      - no row
      - 2.4
@@ -283,24 +293,24 @@ Bench match
      - 2.4
    * - s11_lg_db
      - s11_low_gain, at most -6 dB
-     - -13.179 met
-     - -18.228 met
-     - -14.173 met
-     - -14.896 met
-     - -15.272 met
-     - -16.417 met
-     - -14.334 met
-     - -17.032 met
+     - -14.533 met
+     - -18.789 met
+     - -16.58 met
+     - -17.723 met
+     - -17.749 met
+     - -19.488 met
+     - -16.763 met
+     - -20.302 met
    * - s11_lg_db
      - s11_low_gain_stretch, at most -10 dB (holds at tt only, stretch)
-     - -13.179 met
-     - -18.228 met
-     - -14.173 met
-     - -14.896 met
-     - -15.272 met
-     - -16.417 met
-     - -14.334 met
-     - -17.032 met
+     - -14.533 met
+     - -18.789 met
+     - -16.58 met
+     - -17.723 met
+     - -17.749 met
+     - -19.488 met
+     - -16.763 met
+     - -20.302 met
    * - s11_lg_worst_ghz
      - no row
      - 2.4
@@ -309,7 +319,7 @@ Bench match
      - 2.48
      - 2.48
      - 2.48
-     - 2.4
+     - 2.48
      - 2.48
 
 Bench noise
@@ -330,34 +340,34 @@ Bench noise
      - tt_cold_1v9
    * - nf_db
      - noise_figure, at most 5 dB
-     - 2.5323 met
-     - 2.212 met
-     - 3.1519 met
+     - 2.5464 met
+     - 2.2062 met
+     - 3.1515 met
      - 3.0732 met
-     - 2.68 met
-     - 2.6468 met
-     - 3.2729 met
-     - 2.1777 met
+     - 2.6798 met
+     - 2.6467 met
+     - 3.2716 met
+     - 2.1781 met
    * - nf_db
      - noise_figure_stretch, at most 3.5 dB (holds at tt only, stretch)
-     - 2.5323 met
-     - 2.212 met
-     - 3.1519 met
+     - 2.5464 met
+     - 2.2062 met
+     - 3.1515 met
      - 3.0732 met
-     - 2.68 met
-     - 2.6468 met
-     - 3.2729 met
-     - 2.1777 met
+     - 2.6798 met
+     - 2.6467 met
+     - 3.2716 met
+     - 2.1781 met
    * - nf_band_max_db
      - no row
-     - 2.7079
-     - 2.3107
-     - 3.1816
-     - 3.1019
-     - 2.707
-     - 2.6782
-     - 3.3094
-     - 2.1989
+     - 2.7288
+     - 2.3039
+     - 3.1851
+     - 3.1064
+     - 2.7107
+     - 2.6751
+     - 3.3044
+     - 2.2005
 
 Bench conversion
 ----------------
@@ -377,154 +387,174 @@ Bench conversion
      - tt_cold_1v9
    * - cg_hg_db
      - conversion_gain_tt, at least 12 dB (holds at tt only)
-     - 23.643 met
-     - 26.316 met
-     - 23.774 met
-     - 24.74 met
-     - 25.502 met
-     - 25.887 met
-     - 23.444 met
-     - 27.79 met
+     - 16.908 met
+     - 19.623 met
+     - 17.655 met
+     - 18.517 met
+     - 19.232 met
+     - 19.637 met
+     - 17.368 met
+     - 21.381 met
    * - cg_hg_db
      - conversion_gain, at least 12 dB
-     - 23.643 met
-     - 26.316 met
-     - 23.774 met
-     - 24.74 met
-     - 25.502 met
-     - 25.887 met
-     - 23.444 met
-     - 27.79 met
+     - 16.908 met
+     - 19.623 met
+     - 17.655 met
+     - 18.517 met
+     - 19.232 met
+     - 19.637 met
+     - 17.368 met
+     - 21.381 met
    * - cg_image_db
      - no row
-     - -2.3571
-     - 11.31
-     - -0.5112
-     - 0.5436
-     - 1.2709
-     - 2.1649
-     - -0.9951
-     - 4.3034
+     - -8.7016
+     - 3.5935
+     - -7.3467
+     - -6.3918
+     - -5.6959
+     - -4.8169
+     - -7.7951
+     - -2.8248
    * - cg_lg_db
      - no row
-     - -11.291
-     - -7.2653
-     - -11.564
-     - -11.273
-     - -9.1679
-     - -9.9967
-     - -11.201
-     - -8.221
+     - -17.589
+     - -14.649
+     - -18.29
+     - -18.224
+     - -16.061
+     - -17.01
+     - -17.904
+     - -15.382
    * - cg_lg_image_db
      - no row
-     - -32.133
-     - -23.462
-     - -32.1
-     - -31.318
-     - -30.179
-     - -30.023
-     - -32.265
-     - -28.164
+     - -36.739
+     - -29.209
+     - -36.408
+     - -35.631
+     - -34.941
+     - -34.562
+     - -36.73
+     - -32.902
    * - image_rejection_hg_db
      - no row
-     - 26
-     - 15.006
-     - 24.285
-     - 24.196
-     - 24.231
-     - 23.722
-     - 24.439
-     - 23.487
+     - 25.609
+     - 16.03
+     - 25.002
+     - 24.909
+     - 24.928
+     - 24.454
+     - 25.163
+     - 24.206
    * - image_rejection_lg_db
      - image_rejection_low_gain, at least 12 dB
-     - 20.842 met
-     - 16.196 met
-     - 20.537 met
-     - 20.045 met
-     - 21.011 met
-     - 20.027 met
-     - 21.064 met
-     - 19.943 met
+     - 19.151 met
+     - 14.56 met
+     - 18.118 met
+     - 17.408 met
+     - 18.879 met
+     - 17.552 met
+     - 18.827 met
+     - 17.52 met
    * - image_rejection_db
      - image_rejection, at least 12 dB
-     - 20.842 met
-     - 15.006 met
-     - 20.537 met
-     - 20.045 met
-     - 21.011 met
-     - 20.027 met
-     - 21.064 met
-     - 19.943 met
+     - 19.151 met
+     - 14.56 met
+     - 18.118 met
+     - 17.408 met
+     - 18.879 met
+     - 17.552 met
+     - 18.827 met
+     - 17.52 met
    * - gain_step_db
      - gain_step, at least 15 dB
-     - 34.934 met
-     - 33.581 met
-     - 35.337 met
-     - 36.012 met
-     - 34.67 met
-     - 35.883 met
-     - 34.645 met
-     - 36.011 met
+     - 34.496 met
+     - 34.272 met
+     - 35.945 met
+     - 36.741 met
+     - 35.293 met
+     - 36.647 met
+     - 35.272 met
+     - 36.763 met
    * - power_mw
      - power, at most 11 mW (holds at tt only)
-     - 8.5976 met
-     - 10.056 met
-     - 8.9454 met
-     - 10.392 met
-     - 9.2086 met
-     - 9.7301 met
-     - 8.9401 met
-     - 10.024 met
+     - 7.9563 met
+     - 9.3073 met
+     - 8.2582 met
+     - 9.5887 met
+     - 8.5164 met
+     - 8.9818 met
+     - 8.2475 met
+     - 9.2753 met
    * - power_lg_mw
      - low_gain_power, at most 11 mW (holds at tt only)
-     - 9.8677 met
-     - 11.296 missed
-     - 9.7041 met
-     - 11.645 missed
-     - 10.283 met
-     - 10.827 met
-     - 9.6068 met
-     - 11.6 missed
+     - 9.9558 met
+     - 11.866 missed
+     - 9.9367 met
+     - 11.982 missed
+     - 10.486 met
+     - 11.083 missed
+     - 9.7103 met
+     - 11.991 missed
    * - cg_strong_db
      - no row
-     - 23.558
-     - 26.236
-     - 23.733
-     - 24.692
-     - 25.416
-     - 25.801
-     - 23.402
-     - 27.652
+     - 16.889
+     - 19.609
+     - 17.651
+     - 18.511
+     - 19.21
+     - 19.616
+     - 17.36
+     - 21.35
    * - cg_compression_db
      - small_signal, at most 0.2 dB
-     - 0.0845 met
-     - 0.0798 met
-     - 0.0404 met
-     - 0.0476 met
-     - 0.0857 met
-     - 0.0854 met
-     - 0.042 met
-     - 0.1387 met
+     - 0.0187 met
+     - 0.0143 met
+     - 0.0049 met
+     - 0.0064 met
+     - 0.0213 met
+     - 0.0205 met
+     - 0.008 met
+     - 0.031 met
+   * - cg_35dbm_db
+     - no row
+     - 16.718
+     - 19.471
+     - 17.514
+     - 18.363
+     - 19.009
+     - 19.403
+     - 17.219
+     - 21.061
+   * - cg_compression_35dbm_db
+     - compression_high_gain, at most 1 dB
+     - 0.1897 met
+     - 0.1524 met
+     - 0.1413 met
+     - 0.1548 met
+     - 0.2227 met
+     - 0.2339 met
+     - 0.1493 met
+     - 0.3202 met
    * - cg_window_shift_db
      - dft_window, at most 0.1 dB
      - 0.0004 met
-     - 0.0016 met
-     - 0.0008 met
-     - 0.0008 met
-     - 0.0008 met
-     - 0.0008 met
-     - 0.0009 met
-     - 0.0008 met
+     - 0.001 met
+     - 0.0006 met
+     - 0.0006 met
+     - 0.0006 met
+     - 0.0006 met
+     - 0.0006 met
+     - 0.0005 met
    * - lo_residue_mv
      - lo_residue, at most 70 mV
-     - 60.775 met
-     - 35.753 met
-     - 45.813 met
-     - 47.741 met
-     - 45.381 met
-     - 48.755 met
-     - 46.507 met
-     - 47.495 met
+     - 39.032 met
+     - 23.019 met
+     - 29.603 met
+     - 30.811 met
+     - 29.204 met
+     - 31.341 met
+     - 29.913 met
+     - 30.555 met
 
 Bench mode_switch
 -----------------
@@ -544,24 +574,24 @@ Bench mode_switch
      - tt_cold_1v9
    * - settle_to_low_ns
      - mode_settling_to_low, at most 1000 ns
-     - 210 met
-     - 250 met
-     - 210 met
-     - 160 met
      - 200 met
-     - 200 met
+     - 260 met
      - 240 met
-     - 210 met
+     - 230 met
+     - 240 met
+     - 230 met
+     - 160 met
+     - 230 met
    * - settle_to_high_ns
      - mode_settling_to_high, at most 1000 ns
-     - 390 met
-     - 430 met
-     - 360 met
-     - 370 met
-     - 350 met
-     - 430 met
-     - 370 met
+     - 450 met
+     - 540 met
      - 410 met
+     - 450 met
+     - 420 met
+     - 510 met
+     - 410 met
+     - 490 met
    * - peak_device_v
      - mode_device_voltage, at most 1.95 V
      - 1.7411 met
@@ -574,14 +604,14 @@ Bench mode_switch
      - 1.9357 met
    * - bias_cascode_droop_mv
      - mode_bias_droop, at most 100 mV
-     - 26.521 met
-     - 35.405 met
-     - 33.208 met
-     - 35.54 met
-     - 33.528 met
-     - 33.099 met
-     - 33.526 met
-     - 33 met
+     - 26.52 met
+     - 35.403 met
+     - 33.188 met
+     - 35.53 met
+     - 33.524 met
+     - 33.093 met
+     - 33.507 met
+     - 32.999 met
    * - m1_current_min_ma
      - no row
      - 2.8429
@@ -594,14 +624,14 @@ Bench mode_switch
      - 2.9555
    * - m1_current_max_ma
      - no row
-     - 3.5784
-     - 3.5997
-     - 3.3789
-     - 3.7062
-     - 3.4367
-     - 3.6401
-     - 3.3245
-     - 3.7756
+     - 4.0049
+     - 4.2921
+     - 3.9179
+     - 4.3039
+     - 3.9321
+     - 4.1962
+     - 3.791
+     - 4.3737
    * - m1_current_ratio_min
      - mode_pin_sweep, at least 0.5
      - 1 met
@@ -614,34 +644,34 @@ Bench mode_switch
      - 1 met
    * - m1_current_dip_ratio
      - mode_current_dip, at least 0.5
-     - 0.9171 met
-     - 0.9279 met
-     - 0.9469 met
-     - 0.9344 met
-     - 0.92 met
-     - 0.9436 met
-     - 0.9527 met
-     - 0.9142 met
+     - 0.8705 met
+     - 0.8734 met
+     - 0.9034 met
+     - 0.8861 met
+     - 0.8726 met
+     - 0.8954 met
+     - 0.9082 met
+     - 0.8608 met
    * - m1_current_ratio_lg_hg
      - no row
-     - 1.2588
-     - 1.2168
-     - 1.1481
-     - 1.2127
-     - 1.2057
-     - 1.1972
-     - 1.1297
-     - 1.2775
+     - 1.4087
+     - 1.4509
+     - 1.3312
+     - 1.4082
+     - 1.3796
+     - 1.3801
+     - 1.2883
+     - 1.4798
    * - node_b_undershoot_v
      - node_b_undershoot, at most 0.1 V
-     - 0.0175 met
-     - 0.0353 met
-     - 0.0322 met
-     - 0.0307 met
-     - 0.0411 met
-     - 0.0167 met
-     - 0.0286 met
-     - 0.027 met
+     - 0.0212 met
+     - 0.0395 met
+     - 0.0365 met
+     - 0.0346 met
+     - 0.0452 met
+     - 0.0209 met
+     - 0.0334 met
+     - 0.0309 met
 
 Bench strong_input
 ------------------
@@ -661,14 +691,14 @@ Bench strong_input
      - tt_cold_1v9
    * - peak_device_v
      - strong_input_device_voltage, at most 1.95 V
-     - 1.8391 met
-     - 2.0256 missed
-     - 1.7762 met
-     - 1.971 missed
-     - 1.8865 met
-     - 1.8755 met
-     - 1.7772 met
-     - 1.9827 missed
+     - 1.8162 met
+     - 2.0206 missed
+     - 1.7673 met
+     - 1.9606 missed
+     - 1.8779 met
+     - 1.8662 met
+     - 1.7683 met
+     - 1.9733 missed
 
 Runs
 ----
@@ -678,9 +708,7 @@ build/crossings/extracted/crossings.toml, which includes signoff/frontend.toml
 and adds the crossings as corners. Each crossing is one command, with at most
 2 simulations at once, and the figures are those that signoff printed. The
 script ran with --netlist extracted. The netlist of every run is the schematic
-of mixer, if_buffer. This page was written again from the saved output of
-those commands (--replay), once the script told a missed row apart from a
-failed run::
+of mixer, if_buffer::
 
     signoff sim build/crossings/extracted/crossings.toml match noise conversion mode_switch strong_input --corner ss_cold_low_rc -j 2 --out build/crossings/extracted/ss_cold_low_rc
     signoff sim build/crossings/extracted/crossings.toml match noise conversion mode_switch strong_input --corner ff_cold_high_rc -j 2 --out build/crossings/extracted/ff_cold_high_rc

@@ -24,6 +24,7 @@ CHARACTERISTICS = [
     ("Conversion gain, high gain", "-50 dBm at 2.44 GHz to 300 MHz", "conversion", "cg_hg_db", "dB", TRANSISTORS),
     ("Conversion gain, low gain", "-50 dBm at 2.44 GHz to 300 MHz", "conversion", "cg_lg_db", "dB", TRANSISTORS),
     ("Gain step between modes", "2.44 GHz", "conversion", "gain_step_db", "dB", TRANSISTORS),
+    ("Image rejection", "lower of the two modes", "conversion", "image_rejection_db", "dB", TRANSISTORS),
     ("Image rejection, high gain", "2.44 GHz over 1.84 GHz", "conversion", "image_rejection_hg_db", "dB",
      TRANSISTORS),
     ("Image rejection, low gain", "2.44 GHz over 1.84 GHz", "conversion", "image_rejection_lg_db", "dB",
@@ -43,7 +44,8 @@ CHARACTERISTICS = [
     ("LNA stability factor mu", "least over 0.1 to 20 GHz, both modes", "stability", "mu_min", "", TRANSISTORS),
     ("LO at the IF buffer input", "2.14 GHz, differential, high gain", "conversion", "lo_residue_mv", "mV",
      TRANSISTORS),
-    ("IF buffer bandwidth", "its input to the 1 pF loads", "model", "if_buffer_bandwidth_mhz", "MHz", TRANSISTORS),
+    ("IF buffer bandwidth", "its input to the 1 pF loads", "model", "if_buffer_bandwidth_mhz", "MHz",
+     "transistors, schematic IF buffer, from the model bench's AC run"),
     ("Notch series resonance", "Eq. (2), from the block runs", "model", "f_image_ghz", "GHz", MODEL),
     ("Notch parallel resonance", "Eq. (3), from the block runs", "model", "f_wanted_ghz", "GHz", MODEL),
     ("Model against transistors", "high-gain conversion gain, absolute", "model", "cg_error_db", "dB", MODEL),
@@ -100,8 +102,12 @@ def limits():
 
 
 def limit_text(rows):
+    """Each distinct bound once; a bound held at some corners only is named with them."""
+    everywhere = {(row.get("min"), row.get("max")) for row in rows if not row.get("corners") and not row.get("stretch")}
     parts = []
     for row in rows:
+        if row.get("corners") and (row.get("min"), row.get("max")) in everywhere:
+            continue
         words = []
         if "min" in row:
             words.append(f"at least {row['min']:g}")
@@ -287,19 +293,22 @@ def page():
         f"temperature and R and C that CI does not run, on the extracted core. Of its {crossing_rows} rows, "
     )
     if missed:
-        crossing_text += "these are missed at one crossing or more:\n\n" + list_table(
-            ("Row", "Limit", "Worst", "Crossing", "Verdict"), missed) + "\n"
+        crossing_text += (
+            "these are missed at one crossing or more. A row whose limit holds at tt only is shown against "
+            "it for information.\n\n" + list_table(("Row", "Limit", "Worst", "Crossing", "Verdict"), missed) + "\n")
     else:
         crossing_text += "none is missed.\n"
     crossing_text += (
         "\nThe model bench and the mismatch run are not run at the crossings, so the P1dB step is known at "
         "the five corners only.\n"
     )
+    met = (f"At the five corners every row of the specification and of the project is met, and the verdict of "
+           f"`signoff run` is {frontend_verdict} on signoff/frontend.toml and {core_verdict} on signoff/core.toml. ")
     if unmet:
-        unmet_text = ("signoff/pending lists what is not met or not built, and `signoff run` reads it:\n\n"
+        unmet_text = met + ("signoff/pending lists what is not met or not built, and `signoff run` reads it:\n\n"
                       + list_table(("Item", "Reason"), unmet, (20, 80)) + "\n")
     else:
-        unmet_text = "signoff/pending is empty.\n"
+        unmet_text = met + "signoff/pending is empty.\n"
     sweep_line = ("The model sweeps ran at " + ", ".join(c for c, r in sweeps.items() if r.get("ok"))
                   + " (`make sweeps`).") if sweeps else "The model sweeps have not been run."
 
@@ -356,7 +365,9 @@ both switches half on.
 Power
 -----
 
-The power is drawn from vdd at each corner, by the conversion bench.
+The power is drawn from vdd at each corner, in mW, by the conversion bench.
+The specification bounds it at 11 mW at tt in high gain, and the project holds
+low gain to the same bound at tt.
 
 {power_table(figures)}
 

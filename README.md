@@ -47,34 +47,36 @@ maximum, with the model's figures and the curves.
 <!-- results frontend: written by doc/results.py from the values of `signoff run signoff/frontend.toml` -->
 | Row | Unit | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low_rc | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, high gain, 2.44 GHz to 300 MHz, typical (transistors) | dB | at least 12 | 25.71 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| Conversion gain, high gain, 2.44 GHz to 300 MHz (transistors) | dB | at least 12 | 25.71 | 19.92 | 26.07 | 23.31 | 20.6 | extracted core, schematic mixer and if_buffer |
-| Conversion gain, high gain, over mismatch samples (transistors) | dB | at least 12 | 25.37 to 26 over 10 samples |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| LNA noise figure at 2.44 GHz, high gain, from .noise (transistors) | dB | at most 5 | 2.662 | 3.7 | 2.284 | 2.513 | 3.707 | extracted core, schematic mixer and if_buffer |
-| Image rejection, lower of the two modes, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 20.48 | 15.81 | 18.64 | 15.18 | 21.13 | extracted core, schematic mixer and if_buffer |
-| Gain step between modes at 2.44 GHz (transistors) | dB | at least 15 | 35.31 | 31.04 | 37.13 | 31.41 | 34.56 | extracted core, schematic mixer and if_buffer |
-| S11, worst over 2.40 to 2.48 GHz, high gain (transistors) | dB | at most -6 | -13.6 | -14.22 | -11.58 | -16.21 | -10.82 | extracted core, schematic mixer and if_buffer |
-| S11, worst over 2.40 to 2.48 GHz, low gain (transistors) | dB | at most -6 | -15.86 | -17.19 | -14.52 | -19.29 | -11.96 | extracted core, schematic mixer and if_buffer |
-| Low-gain input P1dB above high-gain input P1dB (model) | dB | at least 12 |  |  |  |  |  | not measured |
-| Power from the supply, high gain, typical (transistors) | mW | at most 11 | 9.467 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| LNA stability factor mu, least over 0.1 to 20 GHz and both modes (transistors) |  | at least 1 | 1.001744 | 1.001461 | 1.002070 | 1.001531 | 1.001988 | extracted core, schematic mixer and if_buffer |
-| Model against transistors, high-gain conversion gain, absolute difference (model) | dB | at most 1 |  |  |  |  |  | not measured |
+| Conversion gain, high gain, 2.44 GHz to 300 MHz, typical (transistors) | dB | at least 12 | 19.45 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| Conversion gain, high gain, 2.44 GHz to 300 MHz (transistors) | dB | at least 12 | 19.45 | 13.78 | 19.31 | 16.88 | 13.99 | extracted core, schematic mixer and if_buffer |
+| Conversion gain, high gain, over mismatch samples (transistors) | dB | at least 12 | 19.01 to 20.08 over 10 samples |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| LNA noise figure at 2.44 GHz, high gain, from .noise (transistors) | dB | at most 5 | 2.662 | 3.687 | 2.298 | 2.505 | 3.727 | extracted core, schematic mixer and if_buffer |
+| Image rejection, lower of the two modes, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 18.15 | 16.23 | 16.07 | 16.1 | 19.07 | extracted core, schematic mixer and if_buffer |
+| Gain step between modes at 2.44 GHz (transistors) | dB | at least 15 | 36.02 | 31.55 | 36.76 | 31.97 | 34.16 | extracted core, schematic mixer and if_buffer |
+| S11, worst over 2.40 to 2.48 GHz, high gain (transistors) | dB | at most -6 | -13.35 | -14.21 | -11.56 | -16.2 | -10.82 | extracted core, schematic mixer and if_buffer |
+| S11, worst over 2.40 to 2.48 GHz, low gain (transistors) | dB | at most -6 | -18.64 | -18.96 | -16.97 | -20.94 | -13.34 | extracted core, schematic mixer and if_buffer |
+| Low-gain input P1dB above high-gain input P1dB (model) | dB | at least 12 | 19.79 | 12.52 | 19.59 | 15.39 | 15.27 | model |
+| Power from the supply, high gain, typical (transistors) | mW | at most 11 | 8.747 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| LNA stability factor mu, least over 0.1 to 20 GHz and both modes (transistors) |  | at least 1 | 1.001647 | 1.001381 | 1.001972 | 1.001453 | 1.001895 | extracted core, schematic mixer and if_buffer |
+| Model against transistors, high-gain conversion gain, absolute difference (model) | dB | at most 1 | 0.0687 | 0.0893 | 0.0408 | 0.0991 | 0.0381 | model |
 | LNA noise figure at 2.44 GHz, typical (transistors) | dB | at most 3.5 (stretch) | 2.662 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| S11 across the band, high gain, typical (transistors) | dB | at most -10 (stretch) | -13.6 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| S11 across the band, low gain, typical (transistors) | dB | at most -10 (stretch) | -15.86 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| Image rejection in low gain, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 20.48 | 17.39 | 18.64 | 17.12 | 21.13 | extracted core, schematic mixer and if_buffer |
-| High-gain conversion gain at -44 dBm against -50 dBm, absolute difference (transistors) | dB | at most 0.2 | 0.086 | 0.0124 | 0.1338 | 0.0448 | 0.0482 | extracted core, schematic mixer and if_buffer |
-| High-gain conversion gain from a DFT window 20 ns later, absolute difference (transistors) | dB | at most 0.1 | 0.0008 | 0.0013 | 0.0003 | 0.0013 | 0.0004 | extracted core, schematic mixer and if_buffer |
-| 2.14 GHz amplitude at the IF buffer input, differential, high gain (transistors) | mV | at most 70 | 47.07 | 35.59 | 62.2 | 35.02 | 62.47 | extracted core, schematic mixer and if_buffer |
-| Power from the supply, low gain, typical (transistors) | mW | at most 11 | 10.56 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, high to low gain (transistors) | ns | at most 1000 | 190 | 380 | 170 | 470 | 230 | extracted core, schematic mixer and if_buffer |
-| Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, low to high gain (transistors) | ns | at most 1000 | 370 | 450 | 370 | 460 | 340 | extracted core, schematic mixer and if_buffer |
+| S11 across the band, high gain, typical (transistors) | dB | at most -10 (stretch) | -13.35 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| S11 across the band, low gain, typical (transistors) | dB | at most -10 (stretch) | -18.64 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| Image rejection in low gain, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 18.15 | 16.23 | 16.07 | 16.1 | 19.07 | extracted core, schematic mixer and if_buffer |
+| High-gain conversion gain at -44 dBm against -50 dBm, absolute difference (transistors) | dB | at most 0.2 | 0.0212 | 0.0045 | 0.0259 | 0.0104 | 0.0212 | extracted core, schematic mixer and if_buffer |
+| High-gain conversion gain at -35 dBm against -50 dBm, absolute difference (transistors) | dB | at most 1 | 0.2297 | 0.0372 | 0.2613 | 0.1073 | 0.1244 | extracted core, schematic mixer and if_buffer |
+| High-gain conversion gain from a DFT window 20 ns later, absolute difference (transistors) | dB | at most 0.1 | 0.0006 | 0.0009 | 0.0003 | 0.0009 | 0.0004 | extracted core, schematic mixer and if_buffer |
+| 2.14 GHz amplitude at the IF buffer input, differential, high gain (transistors) | mV | at most 70 | 30.27 | 22.82 | 39.99 | 22.45 | 40.15 | extracted core, schematic mixer and if_buffer |
+| Power from the supply, low gain, typical (transistors) | mW | at most 11 | 10.79 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, high to low gain (transistors) | ns | at most 1000 | 240 | 250 | 180 | 200 | 160 | extracted core, schematic mixer and if_buffer |
+| Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, low to high gain (transistors) | ns | at most 1000 | 450 | 460 | 430 | 510 | 400 | extracted core, schematic mixer and if_buffer |
 | Largest voltage across any pair of device terminals during both mode changes (transistors) | V | at most 1.95 | 1.833 | 1.73 | 1.937 | 1.734 | 1.736 | extracted core, schematic mixer and if_buffer |
-| Droop of bias_cascode on either mode change (transistors) | mV | at most 100 | 33.29 | 34.66 | 27.49 | 32.93 | 29.62 | extracted core, schematic mixer and if_buffer |
+| Droop of bias_cascode on either mode change (transistors) | mV | at most 100 | 33.29 | 34.64 | 27.49 | 32.92 | 29.61 | extracted core, schematic mixer and if_buffer |
 | Least M1 current over a DC sweep of low_gain from vss to vdd, as a share of its high-gain value (transistors) |  | at least 0.5 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | extracted core, schematic mixer and if_buffer |
-| Least 10 ns mean of M1's current during both mode changes, as a share of its high-gain value (transistors) |  | at least 0.5 | 0.933600 | 0.973100 | 0.877900 | 0.961000 | 0.938800 | extracted core, schematic mixer and if_buffer |
-| Fall of node B below its settled high-gain level on the return to high gain (transistors) | V | at most 0.1 | 0.0285 | 0.0242 | 0.027 | 0.022 | 0.0185 | extracted core, schematic mixer and if_buffer |
-| Largest voltage across any pair of device terminals in low gain with 0 dBm at 2.44 GHz (transistors) | V | at most 1.95 | 1.881 | 1.808 | 1.935 | 1.828 | 1.799 | extracted core, schematic mixer and if_buffer |
+| Least 10 ns mean of M1's current during both mode changes, as a share of its high-gain value (transistors) |  | at least 0.5 | 0.884100 | 0.934300 | 0.822100 | 0.914100 | 0.897500 | extracted core, schematic mixer and if_buffer |
+| Fall of node B below its settled high-gain level on the return to high gain (transistors) | V | at most 0.1 | 0.0327 | 0.0298 | 0.0306 | 0.027 | 0.0225 | extracted core, schematic mixer and if_buffer |
+| Largest voltage across any pair of device terminals in low gain with 0 dBm at 2.44 GHz (transistors) | V | at most 1.95 | 1.871 | 1.806 | 1.929 | 1.834 | 1.766 | extracted core, schematic mixer and if_buffer |
+| IF buffer bandwidth, its input to the 1 pF loads, from the model bench's AC run (transistors) | MHz | at least 700 | 854.4 | 727.7 | 1021 | 759 | 956.9 | model |
 <!-- end of results -->
 
 The core alone, on its extraction:
@@ -82,7 +84,7 @@ The core alone, on its extraction:
 <!-- results core: written by doc/results.py from the values of `signoff run signoff/core.toml` -->
 | Row | Unit | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low_rc | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| LNA noise figure at 2.44 GHz, high gain, from .noise, on the drawn core (transistors, extracted) | dB | at most 5 | 2.662 | 3.7 | 2.284 | 2.513 | 3.707 | extracted core |
+| LNA noise figure at 2.44 GHz, high gain, from .noise, on the drawn core (transistors, extracted) | dB | at most 5 | 2.662 | 3.687 | 2.298 | 2.505 | 3.727 | extracted core |
 <!-- end of results -->
 
 Image rejection is the lower of the two modes. The noise figure of the clocked
