@@ -258,6 +258,18 @@ A park diode of 4 um gave 2.021 V from M2's drain to source, and one of
 0.42 um by 2 um gave 2.108 V on lna_out, both at ff with high R and C on the
 schematic. Not fixed. The case stands in signoff/pending.
 
+With the drop under M3 at 100 ohm the extracted core still misses at the same
+three crossings (2.021 V, 1.961 V and 1.973 V, doc/crossings.rst). A third
+attempt doubled the load shunt to 160 um in a scratch copy. On the schematic
+at ff with high R and C, -20 C and 1.9 V the peak fell only from 2.017 V to
+1.989 V, and the worst pair moved to M2's drain and source. Node B's swing is
+the cause. In low gain L2 and node B's capacitance still resonate near
+2.44 GHz, so node B's impedance is high and M1's current peaks at 0 dBm carry
+it below ground. A mend needs damping of that network in low gain, or a clamp
+from node B that returns to vdd and not through the load tank, each a new
+device in the drawn core. The wider shunt was not kept, because its drain
+capacitance detunes the load tank in high gain.
+
 IF buffer compressing first
 ---------------------------
 
