@@ -72,7 +72,7 @@ the bench named.
      - serious
      - The low-gain feed C_lg, now an 18 fF MIM beside about 46 fF of M2's
        own drain-source wiring, and the load shunt of K5 set the step. It is
-       35.3 dB at tt and at least 31.0 dB over the corners. The Colpitts loop
+       36.0 dB at tt and at least 31.6 dB over the corners. The Colpitts loop
        gain gm2 R_L C_lg / (C_lg + C_par) stays under 0.14 by hand, with R_L
        the load coil's parallel loss.
      - gain_step row at every corner, stability row in both modes
@@ -80,7 +80,7 @@ the bench named.
      - The single-balanced mixer puts 60 to 350 mV of LO on the buffer pair.
      - serious
      - A two-pole RC filter between the switching pair and the buffer. The
-       residue is 47 mV at tt.
+       residue is 30 mV at tt and at most 40 mV over the corners.
      - conversion bench: lo_residue_mv at every corner, row lo_residue
    * - R8
      - An instance temperature on the source resistor makes its noise 317 K,
@@ -98,7 +98,7 @@ the bench named.
      - M3 is sized at about 55 ohm, and the 100 ohm drop of K3 adds to it, so
        that C3 keeps its zero in low gain. The conversion bench measures the
        image in both modes and reports the lower rejection as
-       image_rejection_db. Low gain gives 20.5 dB at tt and at least 17.1 dB
+       image_rejection_db. Low gain gives 18.2 dB at tt and at least 16.1 dB
        over the corners.
      - image_rejection row, and the project's row image_rejection_low_gain,
        at every corner
@@ -132,7 +132,7 @@ the bench named.
        between the bypass and M2's gate. 8 ohm still rang for tens of ns with
        2 nH at ff_cold, where gm2 is highest. The stopper cost 0.12 dB of
        noise figure at tt on the schematic (2.96 to 3.08 dB). On the
-       extracted and retuned core the worst noise figure is 3.71 dB, at
+       extracted and retuned core the worst noise figure is 3.73 dB, at
        ss_hot_low_rc.
      - `make kick` (doc/kick.rst), noise_figure row at every corner
    * - K2
@@ -162,8 +162,8 @@ the bench named.
      - serious
      - A comparator releases M3 only once cascode_gate passes release_ref, a
        tap about 60 mV under bias_cascode on the same leg, so the threshold
-       follows bias_cascode at every corner. Node B now falls 19 to 29 mV
-       and M1's least current is 0.88 of its high-gain value (ff_cold).
+       follows bias_cascode at every corner. Node B now falls 23 to 33 mV
+       and M1's least current is 0.82 of its high-gain value (ff_cold).
      - rows node_b_undershoot and mode_current_dip at every corner
    * - K5
      - In low gain M2's gate sat at vss while lna_out swung above the supply
@@ -174,11 +174,12 @@ the bench named.
        few tens of mV, because lna_out sits on the supply and M2's drain may
        swing only 50 mV above 1.9 V at ff_cold. M2's gate is parked on a
        diode one threshold above ground, not near 0.9 V as planned, because
-       node B now sits near 0.8 V in low gain. There M2 stays off at small
+       node B now sits near 1.1 V in low gain. There M2 stays off at small
        signal and catches node B when M1's current peaks pull it below
        ground at 0 dBm. C3 returns to vss, so that the notch node's dips do
-       not add to the supply across it. The worst pair is 1.935 V, M2's drain
-       to bulk at ff_cold, where the supply alone is 1.9 V.
+       not add to the supply across it. The worst pair is 1.929 V, across the
+       load shunt from lna_out to M3's gate at ff_cold, where the supply
+       alone is 1.9 V.
      - row strong_input_device_voltage at every corner (strong_input bench)
    * - K6
      - The measurement package could print a figure from a cut last line, a
@@ -220,7 +221,7 @@ the bench named.
      - The claim that splitting C_L into two MIM units takes mu below 1.
      - did not hold
      - None. Every MIM of the core is now split into units of at most 30 um,
-       and mu_min is 1.00146 at ss_hot.
+       and mu_min is 1.00138 at ss_hot.
      - stability row at every corner
    * - F4
      - A row on Re(Z) at the bypass side of M2's gate cannot pass, since the
