@@ -49,11 +49,11 @@ xcg m3_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * stays well above c3's reactance at 1.84 GHz, so the notch survives in low gain
 xm3 m3_drain m3_gate vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=123.5 ps=143.5
 * 100 ohm below m3. the drop follows m1's current and holds node b near
-* 1.1 V in low gain instead of 1.5 V, which keeps drain-induced barrier
-* lowering from raising m1's current by 65 %. a larger drop sets the low-gain
-* p1db: m1's current rises with a strong input and the drop then pulls node
-* b into m1's triode region, about 4 db earlier with 200 ohm at ss_hot. four units
-* keep the current density near 0.17 mA/um
+* 1.1 V in low gain instead of 1.5 V, which holds the rise of m1's current
+* from drain-induced barrier lowering to 38 % at tt instead of 65 %. a
+* larger drop sets the low-gain p1db: m1's current rises with a strong input
+* and the drop then pulls node b into m1's triode region, about 4 db earlier
+* with 200 ohm at ss_hot. four units keep the current density near 0.17 mA/um
 xrdrop1 m3_drain notch vss sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrdrop2 m3_drain notch vss sky130_fd_pr__res_high_po w=5.73 l=5.8
 xrdrop3 m3_drain notch vss sky130_fd_pr__res_high_po w=5.73 l=5.8
