@@ -96,12 +96,12 @@ Worst against each row
      - Verdict
    * - conversion_gain_tt
      - at least 12 dB (holds at tt only)
-     - 21.47
+     - 14.599
      - ss_cold_low_rc
      - met
    * - conversion_gain
      - at least 12 dB
-     - 21.47
+     - 14.599
      - ss_cold_low_rc
      - met
    * - conversion_gain_mismatch
@@ -111,27 +111,27 @@ Worst against each row
      - conversion_mismatch is not run at the crossings
    * - noise_figure
      - at most 5 dB
-     - 3.025
+     - 3.0377
      - tt_hot_1v7
      - met
    * - image_rejection
      - at least 12 dB
-     - 19.231
+     - 17.048
      - ff_cold_high_rc
      - met
    * - gain_step
      - at least 15 dB
-     - 43.664
-     - ff_cold_high_rc
+     - 44.312
+     - ss_cold_low_rc
      - met
    * - s11_high_gain
      - at most -6 dB
-     - -9.0751
+     - -9.0618
      - ss_cold_low_rc
      - met
    * - s11_low_gain
      - at most -6 dB
-     - -9.9481
+     - -10.216
      - ss_cold_low_rc
      - met
    * - p1db_step
@@ -141,7 +141,7 @@ Worst against each row
      - model is not run at the crossings
    * - power
      - at most 11 mW (holds at tt only)
-     - 10.37
+     - 9.5733
      - ff_hot_1v9
      - met
    * - stability
@@ -156,62 +156,67 @@ Worst against each row
      - model is not run at the crossings
    * - noise_figure_stretch
      - at most 3.5 dB (holds at tt only, stretch)
-     - 3.025
+     - 3.0377
      - tt_hot_1v7
      - met
    * - s11_high_gain_stretch
      - at most -10 dB (holds at tt only, stretch)
-     - -9.0751
+     - -9.0618
      - ss_cold_low_rc
      - missed, 1 of 8 crossings not met
    * - s11_low_gain_stretch
      - at most -10 dB (holds at tt only, stretch)
-     - -9.9481
+     - -10.216
      - ss_cold_low_rc
-     - missed, 1 of 8 crossings not met
+     - met
    * - image_rejection_low_gain
      - at least 12 dB
-     - 19.231
+     - 17.048
      - ff_cold_high_rc
      - met
    * - small_signal
      - at most 0.2 dB
-     - 0.164
+     - 0.0325
+     - tt_cold_1v9
+     - met
+   * - compression_high_gain
+     - at most 1 dB
+     - 0.3319
      - tt_cold_1v9
      - met
    * - dft_window
      - at most 0.1 dB
-     - 0.0016
+     - 0.001
      - ff_cold_high_rc
      - met
    * - lo_residue
      - at most 70 mV
-     - 60.329
+     - 38.747
      - ss_cold_low_rc
      - met
    * - low_gain_power
      - at most 11 mW (holds at tt only)
-     - 11.791
-     - ff_hot_1v9
-     - missed, 3 of 8 crossings not met
+     - 12.189
+     - tt_cold_1v9
+     - missed, 4 of 8 crossings not met
    * - mode_settling_to_low
      - at most 1000 ns
-     - 270
-     - ss_cold_low_rc
+     - 230
+     - ff_cold_high_rc
      - met
    * - mode_settling_to_high
      - at most 1000 ns
-     - 430
-     - fs
+     - 470
+     - ff_cold_high_rc
      - met
    * - mode_device_voltage
      - at most 1.95 V
-     - 1.9256
+     - 1.9247
      - tt_cold_1v9
      - met
    * - mode_bias_droop
      - at most 100 mV
-     - 31.27
+     - 31.259
      - ff_hot_1v9
      - met
    * - mode_pin_sweep
@@ -221,19 +226,24 @@ Worst against each row
      - met
    * - mode_current_dip
      - at least 0.5
-     - 0.9156
-     - tt_cold_1v9
+     - 0.8746
+     - sf
      - met
    * - node_b_undershoot
      - at most 0.1 V
-     - 0.0443
+     - 0.0481
      - sf
      - met
    * - strong_input_device_voltage
      - at most 1.95 V
-     - 2.0235
+     - 2.0165
      - ff_cold_high_rc
-     - missed, 4 of 8 crossings not met
+     - missed, 2 of 8 crossings not met
+   * - if_buffer_bandwidth
+     - at least 700 MHz
+     - not measured
+     - none
+     - model is not run at the crossings
 
 Bench match
 -----------
@@ -253,24 +263,24 @@ Bench match
      - tt_cold_1v9
    * - s11_hg_db
      - s11_high_gain, at most -6 dB
-     - -9.0751 met
-     - -15.666 met
-     - -11.491 met
-     - -11.528 met
-     - -11.433 met
-     - -11.51 met
-     - -11.367 met
-     - -11.504 met
+     - -9.0618 met
+     - -15.673 met
+     - -11.365 met
+     - -11.401 met
+     - -11.316 met
+     - -11.377 met
+     - -11.253 met
+     - -11.368 met
    * - s11_hg_db
      - s11_high_gain_stretch, at most -10 dB (holds at tt only, stretch)
-     - -9.0751 missed
-     - -15.666 met
-     - -11.491 met
-     - -11.528 met
-     - -11.433 met
-     - -11.51 met
-     - -11.367 met
-     - -11.504 met
+     - -9.0618 missed
+     - -15.673 met
+     - -11.365 met
+     - -11.401 met
+     - -11.316 met
+     - -11.377 met
+     - -11.253 met
+     - -11.368 met
    * - s11_hg_worst_ghz
      - no row
      - 2.4
@@ -283,24 +293,24 @@ Bench match
      - 2.4
    * - s11_lg_db
      - s11_low_gain, at most -6 dB
-     - -9.9481 met
-     - -18.365 met
-     - -14.3 met
-     - -14.84 met
-     - -14.547 met
-     - -15.051 met
-     - -13.989 met
-     - -15.343 met
+     - -10.216 met
+     - -16.046 met
+     - -15.79 met
+     - -16.047 met
+     - -15.437 met
+     - -15.572 met
+     - -15.162 met
+     - -15.388 met
    * - s11_lg_db
      - s11_low_gain_stretch, at most -10 dB (holds at tt only, stretch)
-     - -9.9481 missed
-     - -18.365 met
-     - -14.3 met
-     - -14.84 met
-     - -14.547 met
-     - -15.051 met
-     - -13.989 met
-     - -15.343 met
+     - -10.216 met
+     - -16.046 met
+     - -15.79 met
+     - -16.047 met
+     - -15.437 met
+     - -15.572 met
+     - -15.162 met
+     - -15.388 met
    * - s11_lg_worst_ghz
      - no row
      - 2.4
@@ -330,34 +340,34 @@ Bench noise
      - tt_cold_1v9
    * - nf_db
      - noise_figure, at most 5 dB
-     - 2.6752 met
-     - 1.9027 met
-     - 2.9207 met
-     - 2.8521 met
-     - 2.4822 met
-     - 2.4427 met
-     - 3.025 met
-     - 2.0138 met
+     - 2.7065 met
+     - 1.9016 met
+     - 2.9336 met
+     - 2.865 met
+     - 2.4933 met
+     - 2.4535 met
+     - 3.0377 met
+     - 2.0231 met
    * - nf_db
      - noise_figure_stretch, at most 3.5 dB (holds at tt only, stretch)
-     - 2.6752 met
-     - 1.9027 met
-     - 2.9207 met
-     - 2.8521 met
-     - 2.4822 met
-     - 2.4427 met
-     - 3.025 met
-     - 2.0138 met
+     - 2.7065 met
+     - 1.9016 met
+     - 2.9336 met
+     - 2.865 met
+     - 2.4933 met
+     - 2.4535 met
+     - 3.0377 met
+     - 2.0231 met
    * - nf_band_max_db
      - no row
-     - 3.0048
-     - 1.9422
-     - 3.0846
-     - 3.0113
-     - 2.6262
-     - 2.5749
-     - 3.1931
-     - 2.1272
+     - 3.0459
+     - 1.9393
+     - 3.1049
+     - 3.0313
+     - 2.6436
+     - 2.592
+     - 3.2135
+     - 2.1417
 
 Bench conversion
 ----------------
@@ -377,154 +387,174 @@ Bench conversion
      - tt_cold_1v9
    * - cg_hg_db
      - conversion_gain_tt, at least 12 dB (holds at tt only)
+     - 14.599 met
+     - 22.217 met
+     - 17.832 met
+     - 18.654 met
+     - 19.269 met
+     - 19.854 met
+     - 17.571 met
      - 21.47 met
-     - 28.902 met
-     - 24.576 met
-     - 25.507 met
-     - 26.173 met
-     - 26.727 met
-     - 24.276 met
-     - 28.509 met
    * - cg_hg_db
      - conversion_gain, at least 12 dB
+     - 14.599 met
+     - 22.217 met
+     - 17.832 met
+     - 18.654 met
+     - 19.269 met
+     - 19.854 met
+     - 17.571 met
      - 21.47 met
-     - 28.902 met
-     - 24.576 met
-     - 25.507 met
-     - 26.173 met
-     - 26.727 met
-     - 24.276 met
-     - 28.509 met
    * - cg_image_db
      - no row
-     - -2.7016
-     - 9.0423
-     - -2.868
-     - -1.8066
-     - -1.0778
-     - -0.1814
-     - -3.3841
-     - 1.9943
+     - -8.9123
+     - 1.306
+     - -9.6538
+     - -8.6927
+     - -7.9937
+     - -7.1095
+     - -10.132
+     - -5.0826
    * - cg_lg_db
      - no row
-     - -23.515
-     - -14.761
-     - -21.302
-     - -20.883
-     - -18.811
-     - -19.569
-     - -20.943
-     - -17.823
+     - -29.713
+     - -22.435
+     - -27.905
+     - -27.84
+     - -25.758
+     - -26.658
+     - -27.562
+     - -25.091
    * - cg_lg_image_db
      - no row
-     - -43.087
-     - -33.992
-     - -43.263
-     - -42.279
-     - -41.237
-     - -41.011
-     - -43.507
-     - -39.099
+     - -47.739
+     - -39.483
+     - -47.144
+     - -46.281
+     - -45.773
+     - -45.293
+     - -47.577
+     - -43.631
    * - image_rejection_hg_db
      - no row
-     - 24.172
-     - 19.86
-     - 27.444
-     - 27.314
-     - 27.251
-     - 26.909
-     - 27.661
-     - 26.515
+     - 23.511
+     - 20.911
+     - 27.486
+     - 27.347
+     - 27.262
+     - 26.963
+     - 27.703
+     - 26.553
    * - image_rejection_lg_db
      - image_rejection_low_gain, at least 12 dB
-     - 19.572 met
-     - 19.231 met
-     - 21.961 met
-     - 21.396 met
-     - 22.426 met
-     - 21.442 met
-     - 22.564 met
-     - 21.275 met
+     - 18.027 met
+     - 17.048 met
+     - 19.239 met
+     - 18.441 met
+     - 20.015 met
+     - 18.635 met
+     - 20.014 met
+     - 18.54 met
    * - image_rejection_db
      - image_rejection, at least 12 dB
-     - 19.572 met
-     - 19.231 met
-     - 21.961 met
-     - 21.396 met
-     - 22.426 met
-     - 21.442 met
-     - 22.564 met
-     - 21.275 met
+     - 18.027 met
+     - 17.048 met
+     - 19.239 met
+     - 18.441 met
+     - 20.015 met
+     - 18.635 met
+     - 20.014 met
+     - 18.54 met
    * - gain_step_db
      - gain_step, at least 15 dB
-     - 44.985 met
-     - 43.664 met
-     - 45.878 met
-     - 46.39 met
-     - 44.984 met
-     - 46.296 met
-     - 45.219 met
-     - 46.332 met
+     - 44.312 met
+     - 44.652 met
+     - 45.737 met
+     - 46.494 met
+     - 45.026 met
+     - 46.511 met
+     - 45.134 met
+     - 46.562 met
    * - power_mw
      - power, at most 11 mW (holds at tt only)
-     - 8.5858 met
-     - 10.033 met
-     - 8.9294 met
-     - 10.37 met
-     - 9.1921 met
-     - 9.7139 met
-     - 8.9261 met
-     - 10.005 met
+     - 7.9497 met
+     - 9.2909 met
+     - 8.247 met
+     - 9.5733 met
+     - 8.5055 met
+     - 8.9713 met
+     - 8.2384 met
+     - 9.2629 met
    * - power_lg_mw
      - low_gain_power, at most 11 mW (holds at tt only)
-     - 9.9706 met
-     - 11.453 missed
-     - 9.8209 met
-     - 11.791 missed
-     - 10.404 met
-     - 10.951 met
-     - 9.7078 met
-     - 11.747 missed
+     - 10.085 met
+     - 12.095 missed
+     - 10.094 met
+     - 12.181 missed
+     - 10.645 met
+     - 11.25 missed
+     - 9.843 met
+     - 12.189 missed
    * - cg_strong_db
      - no row
-     - 21.419
-     - 28.757
-     - 24.506
-     - 25.43
-     - 26.072
-     - 26.619
-     - 24.21
-     - 28.345
+     - 14.588
+     - 22.19
+     - 17.808
+     - 18.629
+     - 19.245
+     - 19.827
+     - 17.548
+     - 21.438
    * - cg_compression_db
      - small_signal, at most 0.2 dB
-     - 0.0512 met
-     - 0.1452 met
-     - 0.0694 met
-     - 0.0771 met
-     - 0.1015 met
-     - 0.1084 met
-     - 0.0661 met
-     - 0.164 met
+     - 0.011 met
+     - 0.0269 met
+     - 0.0241 met
+     - 0.0255 met
+     - 0.0233 met
+     - 0.0266 met
+     - 0.0229 met
+     - 0.0325 met
+   * - cg_35dbm_db
+     - no row
+     - 14.487
+     - 21.934
+     - 17.659
+     - 18.469
+     - 19.04
+     - 19.601
+     - 17.396
+     - 21.138
+   * - cg_compression_35dbm_db
+     - compression_high_gain, at most 1 dB
+     - 0.1122 met
+     - 0.2829 met
+     - 0.1728 met
+     - 0.1847 met
+     - 0.2291 met
+     - 0.2529 met
+     - 0.1753 met
+     - 0.3319 met
    * - cg_window_shift_db
      - dft_window, at most 0.1 dB
      - 0.0004 met
-     - 0.0016 met
-     - 0.0009 met
-     - 0.0009 met
-     - 0.0008 met
-     - 0.0008 met
-     - 0.0008 met
-     - 0.0008 met
+     - 0.001 met
+     - 0.0006 met
+     - 0.0006 met
+     - 0.0006 met
+     - 0.0006 met
+     - 0.0006 met
+     - 0.0005 met
    * - lo_residue_mv
      - lo_residue, at most 70 mV
-     - 60.329 met
-     - 35.47 met
-     - 45.524 met
-     - 47.416 met
-     - 45.038 met
-     - 48.407 met
-     - 46.197 met
-     - 47.12 met
+     - 38.747 met
+     - 22.824 met
+     - 29.405 met
+     - 30.588 met
+     - 28.979 met
+     - 31.111 met
+     - 29.711 met
+     - 30.304 met
 
 Bench mode_switch
 -----------------
@@ -544,44 +574,44 @@ Bench mode_switch
      - tt_cold_1v9
    * - settle_to_low_ns
      - mode_settling_to_low, at most 1000 ns
-     - 270 met
-     - 220 met
-     - 200 met
+     - 140 met
+     - 230 met
      - 160 met
+     - 200 met
+     - 210 met
+     - 190 met
      - 180 met
      - 200 met
-     - 240 met
-     - 150 met
    * - settle_to_high_ns
      - mode_settling_to_high, at most 1000 ns
-     - 390 met
-     - 380 met
-     - 300 met
-     - 320 met
-     - 300 met
-     - 430 met
-     - 320 met
+     - 440 met
+     - 470 met
      - 360 met
+     - 390 met
+     - 360 met
+     - 470 met
+     - 360 met
+     - 430 met
    * - peak_device_v
      - mode_device_voltage, at most 1.95 V
      - 1.7201 met
-     - 1.9206 met
-     - 1.7222 met
-     - 1.9227 met
-     - 1.8238 met
-     - 1.8239 met
-     - 1.7221 met
-     - 1.9256 met
+     - 1.9224 met
+     - 1.7213 met
+     - 1.9218 met
+     - 1.8228 met
+     - 1.8231 met
+     - 1.7212 met
+     - 1.9247 met
    * - bias_cascode_droop_mv
      - mode_bias_droop, at most 100 mV
-     - 22.884 met
-     - 31.136 met
-     - 29.432 met
-     - 31.27 met
-     - 29.51 met
-     - 29.154 met
-     - 29.838 met
-     - 28.895 met
+     - 22.881 met
+     - 31.133 met
+     - 29.41 met
+     - 31.259 met
+     - 29.505 met
+     - 29.148 met
+     - 29.818 met
+     - 28.893 met
    * - m1_current_min_ma
      - no row
      - 2.8425
@@ -594,14 +624,14 @@ Bench mode_switch
      - 2.9533
    * - m1_current_max_ma
      - no row
-     - 3.6425
-     - 3.6912
-     - 3.4504
-     - 3.7872
-     - 3.5074
-     - 3.7135
-     - 3.3866
-     - 3.8576
+     - 4.0813
+     - 4.4174
+     - 4.0107
+     - 4.4095
+     - 4.0212
+     - 4.2901
+     - 3.869
+     - 4.4793
    * - m1_current_ratio_min
      - mode_pin_sweep, at least 0.5
      - 1 met
@@ -614,34 +644,34 @@ Bench mode_switch
      - 1 met
    * - m1_current_dip_ratio
      - mode_current_dip, at least 0.5
-     - 0.9372 met
-     - 0.9262 met
-     - 0.9429 met
-     - 0.9322 met
-     - 0.9174 met
-     - 0.9565 met
-     - 0.9502 met
-     - 0.9156 met
+     - 0.9067 met
+     - 0.8771 met
+     - 0.9027 met
+     - 0.8879 met
+     - 0.8746 met
+     - 0.9198 met
+     - 0.9098 met
+     - 0.8866 met
    * - m1_current_ratio_lg_hg
      - no row
-     - 1.2814
-     - 1.2496
-     - 1.1736
-     - 1.2407
-     - 1.2315
-     - 1.2222
-     - 1.1516
-     - 1.3062
+     - 1.4358
+     - 1.4954
+     - 1.3642
+     - 1.4446
+     - 1.4119
+     - 1.4119
+     - 1.3157
+     - 1.5167
    * - node_b_undershoot_v
      - node_b_undershoot, at most 0.1 V
-     - 0.0116 met
-     - 0.0366 met
-     - 0.0344 met
-     - 0.0333 met
-     - 0.0443 met
-     - 0.0119 met
-     - 0.0311 met
-     - 0.0285 met
+     - 0.0145 met
+     - 0.0404 met
+     - 0.0385 met
+     - 0.0369 met
+     - 0.0481 met
+     - 0.0118 met
+     - 0.0357 met
+     - 0.0204 met
 
 Bench strong_input
 ------------------
@@ -661,14 +691,14 @@ Bench strong_input
      - tt_cold_1v9
    * - peak_device_v
      - strong_input_device_voltage, at most 1.95 V
-     - 1.9578 missed
-     - 2.0235 missed
-     - 1.819 met
-     - 1.9595 missed
-     - 1.8731 met
-     - 1.8823 met
-     - 1.8513 met
-     - 1.9676 missed
+     - 1.9308 met
+     - 2.0165 missed
+     - 1.7581 met
+     - 1.9454 met
+     - 1.8591 met
+     - 1.8491 met
+     - 1.7983 met
+     - 1.9534 missed
 
 Runs
 ----
@@ -678,9 +708,7 @@ build/crossings/schematic/crossings.toml, which includes signoff/frontend.toml
 and adds the crossings as corners. Each crossing is one command, with at most
 2 simulations at once, and the figures are those that signoff printed. The
 script ran with --netlist schematic. The netlist of every run is the schematic
-of core, mixer, if_buffer. This page was written again from the saved output
-of those commands (--replay), once the script told a missed row apart from a
-failed run::
+of core, mixer, if_buffer::
 
     signoff sim build/crossings/schematic/crossings.toml match noise conversion mode_switch strong_input --corner ss_cold_low_rc -j 2 --schematic --out build/crossings/schematic/ss_cold_low_rc
     signoff sim build/crossings/schematic/crossings.toml match noise conversion mode_switch strong_input --corner ff_cold_high_rc -j 2 --schematic --out build/crossings/schematic/ff_cold_high_rc
