@@ -130,8 +130,16 @@ def new_axis():
     return figure, axis
 
 
-def mark_band(axis):
+def finish_band_plot(figure, axis, ylabel, title, legend, name):
+    """The band shaded, 1.5 to 3.5 GHz, labels, and the file."""
     axis.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="grey", alpha=0.2, linewidth=0, label="2.40 to 2.48 GHz")
+    axis.set_xlim(1.5, 3.5)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel(ylabel)
+    axis.set_title(f"{title}, {NETLIST_TITLE}")
+    axis.legend(loc=legend, fontsize=8)
+    figure.tight_layout()
+    save(figure, name)
 
 
 def read_match():
@@ -154,14 +162,7 @@ def draw_match(curves):
     figure, axis = new_axis()
     for label, freq, s11 in curves:
         axis.plot(freq / 1e9, s11, label=label)
-    mark_band(axis)
-    axis.set_xlim(1.5, 3.5)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("S11 (dB)")
-    axis.set_title(f"Input match (S11), {NETLIST_TITLE}")
-    axis.legend(loc="lower right", fontsize=8)
-    figure.tight_layout()
-    save(figure, "s11.png")
+    finish_band_plot(figure, axis, "S11 (dB)", "Input match (S11)", "lower right", "s11.png")
 
 
 def read_noise():
@@ -182,14 +183,8 @@ def read_noise():
 def draw_noise(freq, curve):
     figure, axis = new_axis()
     axis.plot(freq / 1e9, curve)
-    mark_band(axis)
-    axis.set_xlim(1.5, 3.5)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("noise figure (dB)")
-    axis.set_title(f"LNA noise figure at lna_out, high gain, {NETLIST_TITLE}")
-    axis.legend(loc="upper right", fontsize=8)
-    figure.tight_layout()
-    save(figure, "noise_figure.png")
+    finish_band_plot(figure, axis, "noise figure (dB)", "LNA noise figure at lna_out, high gain", "upper right",
+                     "noise_figure.png")
 
 
 def smoothed(t, values):

@@ -12,8 +12,9 @@ import numpy as np
 
 from model import blocks
 from model import equations as eq
-from model.frontend import F_IMAGE, F_WANTED, FrontEnd, Lna, MixerBuffer
+from model.frontend import FrontEnd, Lna, MixerBuffer
 from rfmeas.errors import MeasurementError
+from rfmeas.post import F_IMAGE, F_WANTED
 from rfmeas.report import emit
 
 

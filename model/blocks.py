@@ -13,16 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
+from model.equations import amplitude_of_dbm
+from rfmeas.post import F_IF, F_IMAGE, F_LO, F_WANTED, WINDOW
 from rfmeas.tone import tone_amplitude
 from rfmeas.wrdata import need, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-
-F_WANTED = 2.44e9
-F_IMAGE = 1.84e9
-F_LO = 2.14e9
-F_IF = 0.30e9
-WINDOW = (30e-9, 80e-9)
 
 # the same start-up that signoff gives its own decks
 SPICEINIT = """set num_threads=1
@@ -214,28 +210,22 @@ def lna_noise(corner):
     return need(data, "frequency").real, need(data, "inoise_spectrum").real
 
 
-def _levels(name, tone_at, levels):
-    lines = []
-    for index, level in enumerate(levels):
-        lines.append(f"alter @{name}[sin] = [ {tone_at(level)} ]")
-        lines.append("tran 2p 80n 0 5p")
-        lines.append(f"wrdata {{file}}_{index}.txt v(if_p) v(if_n) v(lna_out) v(mix_p) v(mix_n)")
-    return lines
-
-
 def lna_compression(corner, mode):
     """The whole chain driven from the RF source at each of the mode's levels.
 
     Returns the available amplitudes, the LNA's gain to lna_out and the
     conversion gain, both against available amplitude.
     """
-    levels = LNA_LEVELS[mode]
-    amplitudes = 10 ** (np.asarray(levels) / 20) * np.sqrt(2 * 50 * 1e-3)
+    amplitudes = amplitude_of_dbm(LNA_LEVELS[mode])
     name = f"chain_{mode}"
-    lines = _levels("vrf", lambda level: f"0 {2 * 10 ** (level / 20) * np.sqrt(0.1):.6g} {F_WANTED}", levels)
-    control = "\n".join(lines).replace("{file}", name)
-    outputs = [f"{name}_{i}.txt" for i in range(len(levels))]
-    run(corner, name, f"chain at rising input, {mode}", top_level(corner, mode), control, outputs)
+    outputs = [f"{name}_{index}.txt" for index in range(amplitudes.size)]
+    lines = []
+    for amplitude, output in zip(amplitudes, outputs):
+        # the source's emf is twice the available amplitude
+        lines.append(f"alter @vrf[sin] = [ 0 {2 * amplitude:.6g} {F_WANTED} ]")
+        lines.append("tran 2p 80n 0 5p")
+        lines.append(f"wrdata {output} v(if_p) v(if_n) v(lna_out) v(mix_p) v(mix_n)")
+    run(corner, name, f"chain at rising input, {mode}", top_level(corner, mode), "\n".join(lines), outputs)
 
     lna_gain, conversion_gain = [], []
     for index, amplitude in enumerate(amplitudes):

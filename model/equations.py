@@ -13,12 +13,20 @@ from scipy.constants import k as BOLTZMANN
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
+from rfmeas.rf import reflection
+
 T0 = 290.0
 R_SOURCE = 50.0
 
+
+def coil_loss(inductance, q, f_q=2.44e9):
+    """Series resistance of a coil with its stated Q at f_q, as cells/coil.spice draws it."""
+    return 2 * math.pi * f_q * inductance / q
+
+
 def coil_impedance(s, inductance, q, f_q=2.44e9):
-    """A coil with its stated Q at f_q, as cells/coil.spice draws it: L in series with a fixed R."""
-    return s * inductance + 2 * math.pi * f_q * inductance / q
+    """L in series with its fixed loss."""
+    return s * inductance + coil_loss(inductance, q, f_q)
 
 
 def z_b(s, c_par, l2, c_eq, r2=0.0, g_c=0.0):
@@ -71,9 +79,8 @@ def lna_transfer(i_b, i_out, y_node_b, y12, y21, y_node_out):
 
 def s11(freq, z_in):
     """Input reflection as a scikit-rf one-port on 50 ohm."""
-    gamma = (np.asarray(z_in) - R_SOURCE) / (np.asarray(z_in) + R_SOURCE)
-    network = skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=gamma, z0=R_SOURCE)
-    return network
+    gamma = reflection(z_in, R_SOURCE)
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=gamma, z0=R_SOURCE)
 
 
 def friis(factors, gains):

@@ -7,8 +7,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import equations as eq
-from model.blocks import F_IF, F_IMAGE, F_LO, F_WANTED, ROOT, IfResponse, MixerBlock, SmallSignal
-from rfmeas.rf import noise_figure_db
+from model.blocks import ROOT, IfResponse, MixerBlock, SmallSignal
+from rfmeas.post import F_IF, F_IMAGE, F_LO, F_WANTED
+from rfmeas.rf import noise_figure_db, value_at
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
@@ -20,10 +21,6 @@ def coil(name):
     if not found:
         raise ValueError(f"no coil {name} in cells/frontend.spice")
     return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0), float(found.group(3))
-
-
-def _at(freq, values, f):
-    return np.interp(f, freq, values.real) + 1j * np.interp(f, freq, values.imag)
 
 
 @dataclass
@@ -44,6 +41,8 @@ class Lna:
         self.g_in2 = y11.real
         self.c_eq = self.small.y_c.imag / omega
         self.g_c = self.small.y_c.real
+        self.r2 = eq.coil_loss(self.l2, self.q2)
+        self.r_d = eq.coil_loss(self.l_d, self.q_d)
 
     @property
     def freq(self):
@@ -51,13 +50,11 @@ class Lna:
 
     def z_b(self):
         s = 2j * math.pi * self.freq
-        r2 = 2 * math.pi * 2.44e9 * self.l2 / self.q2
-        return eq.z_b(s, self.c_par, self.l2, self.c_eq, r2, self.g_c)
+        return eq.z_b(s, self.c_par, self.l2, self.c_eq, self.r2, self.g_c)
 
     def z_l(self):
         s = 2j * math.pi * self.freq
-        r_d = 2 * math.pi * 2.44e9 * self.l_d / self.q_d
-        return eq.load_tank(s, self.l_d, r_d, self.small.y[:, 1, 1])
+        return eq.load_tank(s, self.l_d, self.r_d, self.small.y[:, 1, 1])
 
     def transfer(self):
         """lna_out per volt of source emf, and node B."""
@@ -70,14 +67,13 @@ class Lna:
 
     def gain(self, f):
         """lna_out over the available amplitude, which is half the emf."""
-        return 2 * abs(_at(self.freq, self.transfer()[1], f))
+        return 2 * abs(value_at(self.freq, self.transfer()[1], f))
 
     def notch(self, f):
         """Share of M1's current that reaches M2 at f."""
         s = 2j * math.pi * self.freq
-        r2 = 2 * math.pi * 2.44e9 * self.l2 / self.q2
-        share = eq.notch_transfer(s, self.g_in2, self.c_par, self.l2, self.c_eq, r2, self.g_c)
-        return abs(_at(self.freq, share, f))
+        share = eq.notch_transfer(s, self.g_in2, self.c_par, self.l2, self.c_eq, self.r2, self.g_c)
+        return abs(value_at(self.freq, share, f))
 
     def lumped(self, f):
         """C_par, g_in2 and C_eq at f, and the zero and pole of Eqs. (2) and (3) from them."""
@@ -165,12 +161,10 @@ class FrontEnd:
         """Friis over the LNA and the mixer with buffer, high gain."""
         freq, inoise = self.noise
         f_lna = 10 ** (noise_figure_db(inoise, freq=freq, at=f) / 10)
-        v_out = abs(_at(self.lna["hg"].freq, self.lna["hg"].transfer()[1], f))
+        v_out = abs(value_at(self.lna["hg"].freq, self.lna["hg"].transfer()[1], f))
         return 10 * math.log10(eq.friis([f_lna, self.mixer.noise_factor()], [v_out**2, 1.0]))
 
     def lna_noise_figure_db(self, f=F_WANTED):
         freq, inoise = self.noise
         return noise_figure_db(inoise, freq=freq, at=f)
 
-
-__all__ = ["FrontEnd", "Lna", "MixerBuffer", "F_IMAGE", "F_LO", "F_WANTED", "F_IF"]

@@ -25,7 +25,8 @@ import numpy as np  # noqa: E402
 from model import blocks  # noqa: E402
 from model import equations as eq  # noqa: E402
 from model.bench import build  # noqa: E402
-from model.blocks import F_IMAGE, F_LO, F_WANTED, ROOT  # noqa: E402
+from model.blocks import ROOT  # noqa: E402
+from rfmeas.post import F_IMAGE, F_LO, F_WANTED  # noqa: E402
 
 BUILD = ROOT / "build/sweeps"
 CONFIG = "signoff/frontend.toml"
