@@ -333,7 +333,9 @@ The pin low_gain sets the mode through one inverter, and the mode change
 settles within 1 us in either direction. The bias does not switch with the
 mode. In low gain node B sits near 1.1 V instead of 0.5 V, and M1's current
 rises with it through drain-induced barrier lowering, so the low-gain power is
-the larger.
+the larger. The gain and power below come from the conversion bench on the
+transistors (extracted core, schematic mixer and IF buffer) and the P1dB from
+the model bench, both in `signoff run signoff/frontend.toml` at tt.
 
 {modes}
 
@@ -365,7 +367,9 @@ both switches half on.
 Power
 -----
 
-The power is drawn from vdd at each corner, in mW, by the conversion bench.
+The power is drawn from vdd at each corner, in mW, from the conversion bench
+in `signoff run signoff/frontend.toml` on the transistors (extracted core,
+schematic mixer and IF buffer).
 The specification bounds it at 11 mW at tt in high gain, and the project holds
 low gain to the same bound at tt.
 
@@ -381,7 +385,9 @@ mixer and the IF buffer are not drawn.
 Mismatch
 --------
 
-The mismatch run draws {count} fixed-seed samples at tt. The high-gain
+The mismatch bench (conversion_mismatch in `signoff run
+signoff/frontend.toml`, extracted core with schematic mixer and IF buffer)
+draws {count} fixed-seed samples at tt. The high-gain
 conversion gain lies between {low:.2f} and {high:.2f} dB, with a mean of
 {mean:.2f} dB and a standard deviation of {spread:.2f} dB.
 
@@ -400,29 +406,35 @@ Curves
 
 .. figure:: s11.png
 
-   S11 in both modes at tt, from doc/figures.py (make figures), transistors.
+   S11 in both modes at tt, from doc/figures.py (make figures), transistors,
+   extracted core.
 
 .. figure:: noise_figure.png
 
-   LNA noise figure against frequency at tt, from doc/figures.py, transistors.
+   LNA noise figure against frequency at tt, from doc/figures.py, transistors,
+   extracted core.
 
 .. figure:: out_of_band.png
 
    Conversion gain against RF frequency in both modes at every corner, with
-   the notch at the image, from model/sweeps.py (make out_of_band), model.
+   the notch at the image, from model/sweeps.py (make out_of_band), model
+   built from block runs on the extracted core.
 
 .. figure:: compression.png
 
    Compression in both modes, from model/sweeps.py (make compression), model
-   with the transistors' chain runs at tt as points.
+   built from block runs on the extracted core, with the transistors' chain
+   runs at tt as points.
 
 .. figure:: mode_change.png
 
-   A mode change in both directions at tt, from doc/figures.py, transistors.
+   A mode change in both directions at tt, from doc/figures.py, transistors,
+   extracted core.
 
 .. figure:: core_layout.png
 
-   The core's layout, from doc/layout_plot.py.
+   The core's layout, build/layout/core.gds drawn by layout/core.tcl, from
+   doc/layout_plot.py.
 """
 
 
