@@ -483,6 +483,8 @@ At the five corners every row of the specification and of the project is met, an
      - Reason
    * - crossing_strong_input
      - the strong-input row is missed at three crossings on the extracted core: 2.021 V at ff with high R and C, -20 C, 1.9 V; 1.961 V at ff, 85 C, 1.9 V; 1.973 V at tt, -20 C, 1.9 V (the schematic misses 2.017 V and 1.953 V at the first and the third). At 0 dBm in low gain node B is pulled below ground each cycle and M2, parked one threshold up, pumps the load tank; a lower park level moved the stress to M2's drain-source voltage (2.021 V) and a higher one to lna_out (2.108 V), both at ff with high R and C on the schematic of the circuit with the 200 ohm drop, and a load shunt of twice the width gave 1.989 V there on the schematic of the present circuit (best figure after three recorded attempts). Node B's swing at 0 dBm, set by L2 resonating with node B's capacitance in low gain, is the cause; the mend needs damping of that network in low gain or a clamp from node B to vdd, a new device in the drawn core; doc/crossings.rst and doc/crossings_schematic.rst hold every figure
+   * - second_channel
+     - the 915 MHz channel, which the specification names as later work, is not built
 
 Curves
 ------
