@@ -39,5 +39,10 @@ wrdata lg_wanted.txt v(if_p) v(if_n) i(vdd) v(vdd)
 alter @vrf[sin] = [ 0 20m 1.84e9 ]
 tran 2p 100n 0 5p
 wrdata lg_image.txt v(if_p) v(if_n)
+
+* low gain, 2.44 GHz at 0 dBm, for the gain's rise with level
+alter @vrf[sin] = [ 0 0.63246 2.44e9 ]
+tran 2p 100n 0 5p
+wrdata lg_0dbm.txt v(if_p) v(if_n)
 .endc
 .end

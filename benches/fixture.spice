@@ -18,3 +18,5 @@ rlg low_gain_src low_gain 1k
 
 cifp if_p 0 1p
 cifn if_n 0 1p
+vband band_915_src 0 0
+rband band_915_src band_915 1k

@@ -1,5 +1,5 @@
 * bias from the 100 uA bench reference, replica of the lna stack
-.subckt bias iref bias_gate bias_cascode release_ref pref bias_mixer bias_lo bias_buffer vdd vss
+.subckt bias iref bias_gate bias_cascode release_ref pref bias_mixer bias_lo bias_buffer bias_mixer_915 enable_915 enable_915_b vdd vss
 
 * reference
 xmn0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
@@ -27,10 +27,17 @@ xcbc1 bias_cascode vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 xcbc2 bias_cascode vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 xcbc3 bias_cascode vss sky130_fd_pr__cap_mim_m3_1 w=28.87 l=28.87
 
-* mixer gm reference
-xmpm bias_mixer pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
-* 1/20 of the mixer's gm device at 50 uA
+* mixer gm references, 1/12 of each mixer's gm device at 50 uA. each leg is
+* fed only while its channel is selected, and its gm devices are off otherwise
+xmpm mixer_feed pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
+xmpms bias_mixer enable_915 mixer_feed vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmm bias_mixer bias_mixer vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmmoff bias_mixer enable_915 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xmpm9 mixer_915_feed pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5
+xmpm9s bias_mixer_915 enable_915_b mixer_915_feed vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm9 bias_mixer_915 bias_mixer_915 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmm9off bias_mixer_915 enable_915_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffer tail reference
 xmpb bias_buffer pref vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.5

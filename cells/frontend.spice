@@ -1,37 +1,22 @@
-* 2.44 GHz receiver front end: core, mixer, if buffer and the four coils.
-* the top level of every testbench, between rf_in, if_p, if_n, lo_p, lo_n,
-* iref, low_gain, vdd and vss. the core sits at the top so that its inner
-* nets keep one name in the schematic and in the extraction
+* 2.44 ghz channel: core, mixer, if buffer and its four coils, the top level of
+* that channel's testbenches. the core sits at the top so that its inner nets
+* keep one name in the schematic and in the extraction. the 915 mhz channel's
+* cells are left out, since they idle while this channel runs, and its
+* mixer's four switch drains stand as capacitance on the shared loads
 .include coil.spice
 .include core.spice
 .include mixer.spice
 .include if_buffer.spice
+.include coils.spice
 
-* gate coil, off chip
-xlg rf_in gate_pad coil l=8n q=30
-* bond pad with esd diodes and its wiring
-cp_gate gate_pad vss 150f
-* m1's gate resistance, 96 fingers of 2 um contacted at one end: 48 ohm/sq x 13.3 sq / 3 / 96
-rg_m1 gate_pad gate 2.2
-
-* degeneration bond wire and its pad
-xls source vss coil l=1.2n q=20
-cp_source source vss 100f
-
-* notch coil with its feed wiring on both sides
-rw_cascode cascode cascode_coil 0.25
-xl2 cascode_coil notch_coil coil l=2.7n q=10
-rw_notch notch_coil notch 0.25
-cw_cascode_coil cascode_coil vss 30f
-cw_notch_coil notch_coil vss 30f
-
-* load coil
-xld lna_out vdd coil l=1.32n q=10
-cw_lna_out lna_out vss 30f
-
-xcore gate source cascode notch lna_out low_gain iref bias_mixer bias_lo bias_buffer vdd vss core
-xmixer lna_out lo_p lo_n mix_p mix_n bias_mixer bias_lo vdd vss mixer
+xcore gate source cascode notch lna_out low_gain band_915 iref bias_mixer bias_lo bias_buffer
++ bias_gate bias_cascode release_ref pref bias_mixer_915 enable_915 enable_915_b vdd vss core
+xmixer lna_out lo_p lo_n mixer_drain_p mixer_drain_n mix_p mix_n bias_mixer bias_lo vdd vss mixer
 xbuffer mix_p mix_n if_p if_n bias_buffer vdd vss if_buffer
+
+* idle 915 mhz mixer, two switch drains on each load
+cw_mixer_915_p mixer_drain_p vss 60f
+cw_mixer_915_n mixer_drain_n vss 60f
 
 cw_lo_p lo_p vss 20f
 cw_lo_n lo_n vss 20f

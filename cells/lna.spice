@@ -1,12 +1,20 @@
 * inductively degenerated cascode lna, notch network at the cascode node
-.subckt lna gate source cascode notch lna_out cascode_gate bias_gate vdd vss
+.subckt lna gate source cascode notch lna_out cascode_gate bias_gate enable enable_b damp_on vdd vss
 
 * input
 * dc block, about 6x the gate-source total so its corner barely moves the match
 xcdc1 gate g1 sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75
 xcdc2 gate g1 sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75
-* gate bias, 56 kohm keeps its noise under 0.05 dB
-xrb bias_gate g1 vss sky130_fd_pr__res_high_po w=0.35 l=60
+* gate bias, 56 kohm keeps its noise under 0.05 dB. the pass switch opens
+* it while the channel is off, so that the hold below draws nothing
+xmpass bias_gate enable rb_feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb rb_feed g1 vss sky130_fd_pr__res_high_po w=0.35 l=60
+
+* m1's gate and node b at vss while the channel is off, about 100 ohm and
+* 2 kohm. a tone at this channel's pin would otherwise swing a floating
+* node b past the supply
+xmholdg g1 enable_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmholdb cascode enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * extra gate-source capacitance, 0.14 pF, sets the match with lg of 8 nH and ls
 * of 1.2 nH once the extraction adds the plates' fringe and m1's wiring
 xcgs g1 source sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
@@ -37,6 +45,25 @@ xcb2 cascode vss sky130_fd_pr__cap_mim_m3_1 w=26.1 l=26.1
 * slow hot corners
 xc3a notch vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=26.4
 xc3b notch vss sky130_fd_pr__cap_mim_m3_1 w=26.4 l=26.4
+
+* node b damping in low gain, about 30 ohm to vss through 3.6 pF, on from
+* the mode request until m3 is released. with m2 off, l2 and node b's
+* capacitance otherwise ring at a strong input and swing node b and the
+* notch node below ground
+xcdmp1 cascode damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdmp2 cascode damp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrdmp1 damp damp_switch vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrdmp2 damp damp_switch vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrdmp3 damp damp_switch vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrdmp4 damp damp_switch vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xrdmp5 damp damp_switch vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+xmdmp damp_switch damp_gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=123.5 ps=143.5
+* the switch's gate is driven one threshold below the supply by a follower,
+* because its drain swings below ground at 0 dBm and a full-swing gate would
+* put more than 1.95 V across it at 1.9 V. about 10 uA pulls it down and
+* holds it against node b's fall when m3 lets go
+xmdfol vdd damp_on damp_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdpd damp_gate vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * load
 * tank mim, 2.8 pF, with ld of 1.32 nH, the mixer input and the load shunt's drain

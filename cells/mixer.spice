@@ -1,14 +1,14 @@
-.subckt mixer lna_out lo_p lo_n mix_p mix_n bias_mixer bias_lo vdd vss
+.subckt mixer lna_out lo_p lo_n drain_p drain_n mix_p mix_n bias_mixer bias_lo vdd vss
 
 * rf input and gm stage
 * 0.8 pF, 6x the gm gate
 xcin lna_out gate sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * 5 kohm, 5 ns with the coupling capacitor
 xrbias bias_mixer gate vss sky130_fd_pr__res_high_po w=0.69 l=10
-* 0.6 mA, 12x the reference. with the 700 ohm loads it sets about 20 dB of
-* conversion gain, which puts the high-gain compression in the buffer near
-* -29 dBm at the input, and leaves the low-gain supply current within budget
-xgm tail gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 nf=12 ad=17.4 as=17.4 pd=126.9 ps=126.9
+* 0.7 mA, 14x the reference. more gain ahead of the buffer lowers the
+* high-gain p1db, which the low-gain p1db must stay 12 dB above now that m2
+* stays off at a strong input, and the buffer's smaller tail pays for it
+xgm tail gate vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.25 nf=14 ad=20.3 as=20.3 pd=148.1 ps=148.1
 cw_gate gate vss 5f
 cw_tail tail vss 10f
 

@@ -3,14 +3,21 @@ the model sweeps in build/sweeps/ and the crossings page."""
 
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rfmeas.post import AVAILABLE  # noqa: E402
+
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ss_hot_low_rc"]
 FRONTEND = ROOT / "build/signoff/frontend"
+RESPONSE = ROOT / "build/signoff/frontend.sim.response/spec/response/tt"
+F_IMAGE_GHZ = 1.84
 CORE = ROOT / "build/signoff/core"
 SWEEPS = ROOT / "build/sweeps/status.json"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -19,18 +26,30 @@ TRANSISTORS = "transistors, extracted core, schematic mixer and IF buffer"
 MODEL = "model, from block runs on the extracted core and schematic mixer and IF buffer"
 ESTIMATE = "model estimate, IF noise with the LO stopped, see the note"
 
+
+def level_dbm(run):
+    """Available RF power of one conversion run, from the measurement package's table."""
+    if run not in AVAILABLE:
+        raise KeyError(f"rfmeas.post.AVAILABLE holds no run {run}")
+    return f"{10 * math.log10(AVAILABLE[run] ** 2 / (2 * 50.0) / 1e-3):.0f} dBm"
+
+
 # label, conditions, bench, figure, unit, source
 CHARACTERISTICS = [
-    ("Conversion gain, high gain", "-50 dBm at 2.44 GHz to 300 MHz", "conversion", "cg_hg_db", "dB", TRANSISTORS),
-    ("Conversion gain, low gain", "-50 dBm at 2.44 GHz to 300 MHz", "conversion", "cg_lg_db", "dB", TRANSISTORS),
+    ("Conversion gain, high gain", f"{level_dbm('hg_wanted')} at 2.44 GHz to 300 MHz", "conversion", "cg_hg_db",
+     "dB", TRANSISTORS),
+    ("Conversion gain, low gain", f"{level_dbm('lg_wanted')} at 2.44 GHz to 300 MHz", "conversion", "cg_lg_db",
+     "dB", TRANSISTORS),
     ("Gain step between modes", "2.44 GHz", "conversion", "gain_step_db", "dB", TRANSISTORS),
     ("Image rejection", "lower of the two modes", "conversion", "image_rejection_db", "dB", TRANSISTORS),
     ("Image rejection, high gain", "2.44 GHz over 1.84 GHz", "conversion", "image_rejection_hg_db", "dB",
      TRANSISTORS),
     ("Image rejection, low gain", "2.44 GHz over 1.84 GHz", "conversion", "image_rejection_lg_db", "dB",
      TRANSISTORS),
-    ("Gain compression, high gain", "-35 dBm against -50 dBm", "conversion", "cg_compression_35dbm_db", "dB",
-     TRANSISTORS),
+    ("Gain compression, high gain", f"{level_dbm('hg_35dbm')} against {level_dbm('hg_wanted')}", "conversion",
+     "cg_compression_35dbm_db", "dB", TRANSISTORS),
+    ("Gain change, low gain", f"{level_dbm('lg_0dbm')} against {level_dbm('lg_wanted')}", "conversion",
+     "cg_lg_expansion_db", "dB", TRANSISTORS),
     ("Input P1dB, high gain", "2.44 GHz", "model", "p1db_hg_dbm", "dBm", MODEL),
     ("Input P1dB, low gain", "2.44 GHz, gain within 1 dB either way", "model", "p1db_lg_dbm", "dBm", MODEL),
     ("Input P1dB step between modes", "low gain over high gain", "model", "p1db_step_db", "dB", MODEL),
@@ -214,31 +233,56 @@ def pending():
     return entries
 
 
-DESIGN = """\
+def notch_response():
+    """The LNA's minimum between 1.5 GHz and the LO in high gain, from the response run at tt."""
+    log = RESPONSE / "post.log"
+    if not log.is_file():
+        fail(f"{log.relative_to(ROOT)} is missing: run signoff sim signoff/frontend.toml response --corner tt")
+    for line in log.read_text().splitlines():
+        found = FIGURE.match(line)
+        if found and found.group(1) == "notch_hg_ghz":
+            return float(found.group(2))
+    fail(f"{log.relative_to(ROOT)} holds no notch_hg_ghz")
+
+
+def design(figures):
+    series = [value(figures, "model", "f_image_ghz", c) for c in CORNERS]
+    parallel = [value(figures, "model", "f_wanted_ghz", c) for c in CORNERS]
+    notch = notch_response()
+    side = "below" if series[0] < F_IMAGE_GHZ else "above"
+    return f"""\
 The front end takes a 2.44 GHz signal from a 50 ohm antenna pin and delivers a
 differential 300 MHz IF into 1 pF loads. An inductively degenerated cascode LNA
 (M1 under M2, gate coil Lg, source coil Ls) drives a load tank of Ld and C_L.
 A low-side LO at 2.14 GHz puts the image at 1.84 GHz, where a series-parallel
 network at the cascode node B notches it. L2 runs from node B to the notch
-node, where C3 returns to vss. Its series resonance with C3 sits at the image
-and its parallel resonance with node B's own capacitance at 2.44 GHz, which
-tunes out that capacitance and the noise of M2 behind it. A single-balanced
-active mixer with a two-pole RC filter on its drains feeds a degenerated
-differential IF buffer with resistive loads.
+node, where C3 returns to vss. The series resonance of L2 with C3 sits {side} the
+image, at {series[0]:.2f} GHz at tt and {min(series):.2f} to {max(series):.2f} GHz over the corners (Eq. (2)
+with the capacitances of the model's block runs), and the response bench at tt
+puts the minimum of the LNA's gain at {notch:.2f} GHz. The parallel resonance with
+node B's own capacitance, at {parallel[0]:.2f} GHz at tt ({min(parallel):.2f} to {max(parallel):.2f} GHz), tunes out
+that capacitance and the noise of M2 behind it. A single-balanced active mixer
+with a two-pole RC filter on its drains feeds a degenerated differential IF
+buffer with resistive loads. This datasheet covers the 2.44 GHz channel only,
+and the 915 MHz channel, which shares the IF buffer and its pins, is not yet
+in it.
 
 The pin low_gain selects the low-gain mode. M3, a PMOS from the notch node to
 vdd, then carries M1's whole current through about 100 ohm of res_high_po,
-M2's gate is parked one threshold above ground so that M2 is off, an 18 fF
-MIM (C_lg) feeds lna_out from node B, and a PMOS across the load tank
-lowers its gain. The network of L2 and C3 is kept in low gain, so the image is
-notched in both modes. An interlock releases M3 only once M2's gate is back up,
-so M1 always has a path. The bias mirrors the 100 uA reference into every
-block, with a replica of M1 and M2 that sets M1's gate. Nothing is trimmed.
+M2's gate follows the notch node so that M2 stays off, an 18 fF MIM (C_lg)
+feeds lna_out from node B, and a PMOS across the load tank lowers its gain.
+Node B is damped by about 30 ohm to vss through a MIM, switched on with the
+mode, so that L2 does not ring against node B's capacitance at a strong
+input. The network of L2 and C3 is kept in low gain, so the image is notched
+in both modes. An interlock releases M3 only once M2's gate is back up, so M1
+always has a path. The bias mirrors the 100 uA reference into every block,
+with a replica of M1 and M2 that sets M1's gate. Nothing is trimmed.
 
 The LNA, the mode branch and the bias form the core, which is drawn in Magic
 from the kit's device generators. The mixer and the IF buffer are schematics
 with estimated wire loads. The coils, the pad and ESD capacitance, M1's gate
 resistance and the notch wiring stay outside the core in the top level."""
+
 
 PORTS = [
     ("rf_in", "input", "RF from a 50 ohm source, through the gate coil"),
@@ -319,7 +363,7 @@ def page():
 2.44 GHz receiver front end
 ===========================
 
-{DESIGN}
+{design(figures)}
 
 Ports
 -----
@@ -417,14 +461,15 @@ Curves
 .. figure:: out_of_band.png
 
    Conversion gain against RF frequency in both modes at every corner, with
-   the notch at the image, from model/sweeps.py (make out_of_band), model
-   built from block runs on the extracted core.
+   the image and the LO marked, from model/sweeps.py (make out_of_band), model
+   built from block runs.
 
 .. figure:: compression.png
 
-   Compression in both modes, from model/sweeps.py (make compression), model
-   built from block runs on the extracted core, with the transistors' chain
-   runs at tt as points.
+   Compression in both modes at every corner, from model/sweeps.py (make
+   compression). The lines are the model, which cascades the LNA's own runs
+   with the mixer and IF buffer's run, and the points are the whole chain on
+   transistors.
 
 .. figure:: mode_change.png
 

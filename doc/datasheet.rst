@@ -9,20 +9,27 @@ differential 300 MHz IF into 1 pF loads. An inductively degenerated cascode LNA
 (M1 under M2, gate coil Lg, source coil Ls) drives a load tank of Ld and C_L.
 A low-side LO at 2.14 GHz puts the image at 1.84 GHz, where a series-parallel
 network at the cascode node B notches it. L2 runs from node B to the notch
-node, where C3 returns to vss. Its series resonance with C3 sits at the image
-and its parallel resonance with node B's own capacitance at 2.44 GHz, which
-tunes out that capacitance and the noise of M2 behind it. A single-balanced
-active mixer with a two-pole RC filter on its drains feeds a degenerated
-differential IF buffer with resistive loads.
+node, where C3 returns to vss. The series resonance of L2 with C3 sits below the
+image, at 1.76 GHz at tt and 1.66 to 1.86 GHz over the corners (Eq. (2)
+with the capacitances of the model's block runs), and the response bench at tt
+puts the minimum of the LNA's gain at 1.75 GHz. The parallel resonance with
+node B's own capacitance, at 2.43 GHz at tt (2.31 to 2.57 GHz), tunes out
+that capacitance and the noise of M2 behind it. A single-balanced active mixer
+with a two-pole RC filter on its drains feeds a degenerated differential IF
+buffer with resistive loads. This datasheet covers the 2.44 GHz channel only,
+and the 915 MHz channel, which shares the IF buffer and its pins, is not yet
+in it.
 
 The pin low_gain selects the low-gain mode. M3, a PMOS from the notch node to
 vdd, then carries M1's whole current through about 100 ohm of res_high_po,
-M2's gate is parked one threshold above ground so that M2 is off, an 18 fF
-MIM (C_lg) feeds lna_out from node B, and a PMOS across the load tank
-lowers its gain. The network of L2 and C3 is kept in low gain, so the image is
-notched in both modes. An interlock releases M3 only once M2's gate is back up,
-so M1 always has a path. The bias mirrors the 100 uA reference into every
-block, with a replica of M1 and M2 that sets M1's gate. Nothing is trimmed.
+M2's gate follows the notch node so that M2 stays off, an 18 fF MIM (C_lg)
+feeds lna_out from node B, and a PMOS across the load tank lowers its gain.
+Node B is damped by about 30 ohm to vss through a MIM, switched on with the
+mode, so that L2 does not ring against node B's capacitance at a strong
+input. The network of L2 and C3 is kept in low gain, so the image is notched
+in both modes. An interlock releases M3 only once M2's gate is back up, so M1
+always has a path. The bias mirrors the 100 uA reference into every block,
+with a replica of M1 and M2 that sets M1's gate. Nothing is trimmed.
 
 The LNA, the mode branch and the bias form the core, which is drawn in Magic
 from the kit's device generators. The mixer and the IF buffer are schematics
@@ -205,7 +212,7 @@ both switches half on.
      - at least 12
      - transistors, extracted core, schematic mixer and IF buffer
    * - Conversion gain, low gain
-     - -50 dBm at 2.44 GHz to 300 MHz
+     - -30 dBm at 2.44 GHz to 300 MHz
      - -20.18
      - -16.57
      - -15.09
@@ -504,14 +511,15 @@ The model sweeps ran at tt, ss_hot, ff_cold, ss_cold, ss_hot_low_rc (`make sweep
 .. figure:: out_of_band.png
 
    Conversion gain against RF frequency in both modes at every corner, with
-   the notch at the image, from model/sweeps.py (make out_of_band), model
-   built from block runs on the extracted core.
+   the image and the LO marked, from model/sweeps.py (make out_of_band), model
+   built from block runs.
 
 .. figure:: compression.png
 
-   Compression in both modes, from model/sweeps.py (make compression), model
-   built from block runs on the extracted core, with the transistors' chain
-   runs at tt as points.
+   Compression in both modes at every corner, from model/sweeps.py (make
+   compression). The lines are the model, which cascades the LNA's own runs
+   with the mixer and IF buffer's run, and the points are the whole chain on
+   transistors.
 
 .. figure:: mode_change.png
 

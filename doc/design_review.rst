@@ -5,7 +5,10 @@ The plan was reviewed before design, and a second review of the plan followed.
 The table keeps each finding that held, its severity, the fix, and the test or
 run that covers it. Cases C1 to C3 come from the second review, K1 to K7 from
 the review of the first cut's measured figures, F1 to F5 from the review of
-the plan's changes after it, and F6 from the model's first runs. Figures of
+the plan's changes after it, F6 from the model's first runs, E1 to E7 from
+the review of the drawn core, and G1 to G5 from the review of the 915 MHz
+channel's plan, whose figures came from a hand-check deck and are replaced
+here by those of the first cut. Figures of
 the present circuit are those of `signoff run signoff/frontend.toml` with the
 core's extraction, unless a row names another run. Figures of earlier circuits come from `signoff sim` runs of
 the bench named.
@@ -249,3 +252,128 @@ the bench named.
        small-signal value by 1 dB either way, so the expansion counts.
      - p1db_step and model_agreement rows (model bench) at every corner,
        `make compression` (doc/compression.rst)
+   * - E1
+     - The layout script drew one via cut per level, so M3's drain and
+       source, the drop resistor ends and M1's source ran far over the kit's
+       average current limits (tech LEF, 90 C junction).
+     - serious
+     - The via procedure takes a cut count, and every path of the core that
+       carries more than 0.2 mA is sized for its largest mean current, from
+       runs of the extracted core at every corner in high gain, in low gain
+       and at 0 dBm in low gain, with a margin of 1.5 or more.
+     - the current table in the README's layout section, with the run of each
+       figure
+   * - E2
+     - The release comparator had no hysteresis, and ready toggled on a slow
+       supply ramp with the pin low.
+     - serious
+     - The comparator's load drops from 4 uA to 3 uA once ready rises, and it
+       is switched off in low gain and while its channel is unselected. A
+       first-cut reproduction on the extracted core at tt (10 us ramp, LO
+       stopped) showed one edge, so the toggling depends on conditions that
+       run did not hold; the power-up bench runs 1 and 10 us ramps with the
+       pin low and high at every corner.
+     - power_up bench: rows power_up_ready_edges (at most one edge),
+       power_up_ready_rises and power_up_device_voltage at every corner
+   * - E3
+     - A 1 ms ramp of low_gain and a pin toggled every 200 ns put more than
+       1.95 V across a device at ff_cold: 2.026 V across M3 on the ramp and
+       1.975 V across the NOR on the toggled pin in a reproduction on the
+       extracted core.
+     - serious
+     - The pin receivers have about 0.3 V of resistive hysteresis and no
+       stacked midpoint, the NAND and NOR midpoints are held (failure notes),
+       and the long logic runs use gear integration. The pin-edge bench reads
+       at most 1.934 V (ff_cold) on the extracted core.
+     - pin_edges bench: row pin_edges_device_voltage at every corner
+   * - E4
+     - At 0 dBm in low gain M1 rectifies, node B's mean falls through the
+       drop, M2 conducts from lna_out and pumps the load tank: 2.021 V at ff
+       with high R and C at 1.9 V and -20 C, and up to 7.5 dB of gain
+       expansion.
+     - serious
+     - An AC-coupled damper from node B to vss (3.6 pF, about 20 ohm and a
+       60 um switch whose gate a follower drives one threshold under the
+       supply), and M2's gate follows the notch node in low gain instead of a
+       fixed park level. The strong-input bench reads 1.750 to 1.935 V at
+       four corners on the extracted core and 1.9531 V at ss_cold, where the
+       drawn core's 48 fF from node B to lna_out adds to the feed; that corner
+       stands in signoff/pending.
+     - strong_input_device_voltage and low_gain_expansion rows at every
+       corner; the crossings in signoff/pending until they are run again on
+       the extraction
+   * - E5
+     - The model's low-gain compression came from the whole-chain transistor
+       run it was compared with.
+     - serious
+     - The LNA gets a compression run of its own in each mode, loaded by the
+       mixer's input with the LO held, and the model cascades block runs
+       only.
+     - p1db_step row (model bench), doc/compression.rst
+   * - E6
+     - The low-gain gain was not monotonic with level, up to 6.9 dB above its
+       small-signal value at 0 dBm.
+     - serious
+     - Fixed with E4. The conversion bench adds a 0 dBm low-gain run, and the
+       model's low-gain levels reach +5 dBm. The gain at 0 dBm is 7.3 to 9.1
+       dB under its value at -30 dBm over the corners (extracted core). The
+       low-gain P1dB then falls to about -12.5 dBm, and the mixer at 0.7 mA
+       with the buffer tail at 0.65 mA keeps the P1dB step at 13.2 dB or more.
+     - low_gain_expansion row (at most 1 dB above) at every corner
+   * - E7
+     - The peak-device-voltage measurement kept a hand-typed table of every
+       device's terminals, which each new cell had to repeat.
+     - minor
+     - rfmeas/netlist.py reads the kit devices and their nets from the deck
+       and cells that the run simulated, schematic or extraction, and joins
+       resistor bodies drawn in series. A device whose net was not saved
+       fails the measurement.
+     - tests/test_modeswitch.py on a small two-file netlist with a known
+       answer, and every device-voltage row
+   * - G1
+     - In low gain the 915 MHz node B' is an undamped tank of several hundred
+       ohms, which detunes the match (S11 -3.3 dB in the review's check).
+     - serious
+     - About 46 ohm across L2' (six 17 ohm units and a transmission gate)
+       turned on with M3'. S11 in low gain is -22.6 dB at tt and at most
+       -11.3 dB over the corners (schematic).
+     - s11_low_gain_915, strong_input_device_voltage_915 and
+       low_gain_expansion_915 rows at every corner
+   * - G2
+     - A coil-limited 915 MHz load of 4 to 8 nH gives 27 to 33 dB of LNA
+       gain and compresses the chain.
+     - serious
+     - Ld' 4 nH with 7.3 pF and 230 ohm across the tank, about 110 ohm at a
+       loaded Q near 5. The LNA gives 18.9 dB at tt. The Colpitts bound with
+       C_lg' of 0.21 pF comes to 0.46, over the plan's 0.3, so C_lg' has 100
+       ohm in series on node B's side and mu stays at or above 1.0005 in both
+       modes over the corners.
+     - small_signal_915, compression_high_gain_915 and stability_915 rows at
+       every corner
+   * - G3
+     - The unselected channel's bias is off, so M1's gate re-biases through
+       R_b into the DC block and settles in 1.1 to 1.7 us.
+     - serious
+     - The band change is held to 2 us and measured, with the selected
+       channel's IF and M1 current.
+     - band_settling row at every corner
+   * - G4
+     - An unselected channel leaves node B floating near the supply, and 0
+       dBm at its pin puts more than 2 V across M1 or M2.
+     - serious
+     - M1's gate is held at vss through about 210 ohm of resistor and a
+       switch whose gate sits on its own MIM, node B through about 2 kohm,
+       M2's gate at the notch node and so at vss, and M3 and the comparator
+       are off. The 2.44 GHz hold was first a bare 4 um switch, which saw
+       2.40 V at ff_cold with 0 dBm at rf_in.
+     - band_device_voltage and unselected_current rows at every corner
+   * - G5
+     - With both channels in one top level every bench runs 2.2 to 2.8 times
+       slower.
+     - serious
+     - The 2.44 GHz benches run cells/frontend.spice, that channel alone with
+       the idle 915 MHz mixer as 60 fF on each shared load. The 915 MHz
+       benches and the band change run cells/frontend_915.spice, which holds
+       both channels, since the drawn core and the 2.44 GHz mixer carry parts
+       that both share.
+     - the CI time printed by .ci/run

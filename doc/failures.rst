@@ -308,3 +308,121 @@ tail is 0.75 mA and the mixer 0.6 mA, so the high-gain P1dB falls to -22.7 dBm
 at ss_hot. `signoff sim signoff/frontend.toml model` at each corner reads a step of 12.52 dB at ss_hot and 15.27 to
 19.79 dB at the other corners. M1's current in low gain rises more with the
 smaller drop: 10.79 mW at tt against the 11 mW bound.
+
+Mode device on at the operating point
+-------------------------------------
+
+The release comparator first took its hysteresis from a 1 um by 0.5 um pmos
+that added current to the 3 um load until ready rose. A narrow device carries
+more than its share, so the load before release was about 4.8 uA instead of
+4 uA, and at tt the operating point settled with ready low and M3 on: the
+noise bench read 34.5 dB at tt on the schematic. The 915 MHz channel's copy of
+the mode cell never released M3' at tt for the same reason.
+
+Fix: the added source is 1 um by 1 um, so the load before release is the
+4 uA of the design, and the noise bench reads 2.47 dB at tt on the schematic.
+
+Low-gain gain rising at 0 dBm
+-----------------------------
+
+At 0 dBm in low gain M1's rectified current pulls node B's mean down through
+the drop under M3 (7.5 mA across it, node B near 0.38 V at tt), while M2's
+gate sat at its park level near 0.8 V. M2 then conducted from lna_out and the
+low-gain gain rose with level. With a switched damper at node B alone, the
+conversion bench at tt read 9.8 dB more gain at 0 dBm than at -30 dBm.
+
+Fix: in low gain M2's gate follows the notch node, node B's own dc level,
+through the switch that parked it, so M2 stays off whatever the mean of node
+B. The conversion bench at tt then reads 10.5 dB less gain at 0 dBm than at
+-30 dBm, and the strong-input bench at tt puts lna_out within 6 mV of the
+supply.
+
+Node B damper above the supply
+------------------------------
+
+The first node B damper ran from node B through 3.6 pF and about 20 ohm to a
+pfet switch at vdd. Its inner nodes sit at the supply and swing with node B at
+0 dBm, so the resistor's body saw 2.17 V at tt (strong-input bench). A switch
+to vss with its gate at the full supply put 1.977 V across it at ff_cold, since
+its drain swings below ground.
+
+Fix: the switch is an nfet to vss whose gate a follower drives one threshold
+below the supply, about 1.0 V, with a 10 uA pull-down. The strong-input bench
+reads 1.920 V at ff_cold on the schematic, once the switch that carries M2's
+gate to the notch node was widened to 6 um so that it follows node B's first
+fall at the tone's onset.
+
+Schmitt receiver kicked past the supply
+---------------------------------------
+
+A stacked six-transistor Schmitt inverter on low_gain, with the slow MIM on its
+output, left its midpoints floating through the pin's edge: the mode_switch
+bench read 2.24 V across the feedback pfet at tt. A 4 ns input filter and a
+lightly loaded output still left 1.95 V at tt.
+
+Fix: the receivers of low_gain and band_915 are two plain inverters with 120
+kohm of feedback against a 20 kohm input resistor and a 0.2 pF MIM, about 0.3
+V of hysteresis and no floating node. The pins' pull-downs are about 25 uA, so
+that an open pin still reads low against the feedback of both channels'
+receivers.
+
+Trapezoidal ringing read as overshoot
+-------------------------------------
+
+The slow pin ramp runs with time steps of up to 100 ns. With ngspice's
+trapezoidal rule the logic nodes rang for several cycles after each edge, and
+the pin-edge bench read nand_out 0.1 V below ground and 2.0 V across the NAND.
+
+Fix: the power-up and pin-edge benches use gear integration. The pin-edge
+bench then reads 1.918 V at ff_cold on the schematic.
+
+NAND and NOR midpoints left floating
+------------------------------------
+
+With the release comparator switched off in low gain, ready falls at each
+change to low gain and pulled the NAND's stack midpoint 0.13 V below ground,
+2.03 V across the NAND at ff_cold (mode_switch bench). The NOR's pfet midpoint
+floats in high gain and a slow pin ramp left it below ground.
+
+Fix: the NAND's high_gain device sits at the output, so ready's device holds
+the midpoint while both are on, and a 4 um by 4 um gate capacitance holds it
+when both are off. nand_out carries a 6 um MIM against the damper follower's
+bootstrap, and a 1 uA pfet keeper holds the NOR's midpoint at the supply. The
+mode_switch bench reads 1.923 V at ff_cold on the schematic.
+
+915 MHz gate overdriven at 0 dBm
+--------------------------------
+
+The first 915 MHz input network had a 0.98 pF gate-source MIM, Lg' 24 nH and
+Ls' 2 nH. Its input Q swung M1's gate so far at 0 dBm in low gain that the
+strong_input_915 bench read 2.033 V from gate to source at ss_hot_low_rc.
+
+Fix: a 1.35 pF MIM with Lg' 18 nH and Ls' 2.3 nH. The bench reads 1.763 V there
+and 1.937 V at ff_cold, noise_915 reads 2.28 dB at tt and conversion_915 13.57
+dB at ss_hot_low_rc. A 1.8 pF MIM held the gate lower still but cost 1 dB of
+noise figure and left 12.2 dB of conversion gain at ss_hot.
+
+915 MHz band change slow to settle
+----------------------------------
+
+On a change to the 915 MHz channel M1's gate re-biases through R_b' into the
+DC block and the gate-source MIM. With 61 kohm and a 1 um pass switch, and
+then with 31 kohm, M1' still carried only 2.6 of its 3.0 mA 2.2 us after the
+band edge at ss_hot (band_change bench), and the settling row read 2200 ns.
+
+Fix: R_b' is 16 kohm behind a 4 um pass switch, which adds 0.03 dB of noise
+figure at tt.
+
+Low-gain P1dB lower without the expansion
+-----------------------------------------
+
+With M2 held off at a strong input, the low-gain gain only compresses, from M1,
+so the low-gain input P1dB fell from about -9 to about -12.5 dBm. The model
+bench read a P1dB step of 9.73 dB at ss_hot_low_rc on the schematic, against
+12 dB.
+
+Fix: the mixer's gm device runs at 0.7 mA and the buffer's tail at 0.65 mA,
+which lowers the high-gain P1dB at the same power. The model bench read 11.22
+dB at ss_hot_low_rc on the schematic and 0.38 dB more conversion gain there.
+On the extracted core the signoff run reads a step of 13.2 to 19.5 dB over the
+corners.

@@ -8,13 +8,29 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ss_hot_low_rc"]
-CONFIGS = {
+def second_channel(row):
+    """Rows of the 915 MHz channel and of the band change, which runs both."""
+    return "915" in row["name"] or row["name"].startswith(("band_", "unselected"))
+
+
+# each table: its configuration, the rows it takes and the netlist they ran on
+TABLES = {
     "frontend": {
+        "config": "frontend",
         "files": ["signoff/frontend.limits.toml", "signoff/frontend.toml"],
+        "rows": lambda row: not second_channel(row),
         "netlist": "extracted core, schematic mixer and if_buffer",
     },
+    "frontend_915": {
+        "config": "frontend",
+        "files": ["signoff/frontend.limits.toml", "signoff/frontend.toml"],
+        "rows": second_channel,
+        "netlist": "extracted core, schematic core_915, mixer, mixer_915 and if_buffer",
+    },
     "core": {
+        "config": "core",
         "files": ["signoff/core.limits.toml", "signoff/core.toml"],
+        "rows": lambda row: True,
         "netlist": "extracted core",
     },
 }
@@ -22,7 +38,8 @@ MODEL_NETLIST = "model"
 
 
 def begin(name):
-    return f"<!-- results {name}: written by doc/results.py from the values of `signoff run signoff/{name}.toml` -->"
+    config = TABLES[name]["config"]
+    return f"<!-- results {name}: written by doc/results.py from the values of `signoff run signoff/{config}.toml` -->"
 
 
 END = "<!-- end of results -->"
@@ -68,13 +85,13 @@ def read_values(name):
 
 
 def table(name):
-    config = CONFIGS[name]
-    values = read_values(name)
+    config = TABLES[name]
+    values = read_values(config["config"])
     lines = [
         "| Row | Unit | Limit | " + " | ".join(CORNERS) + " | Netlist |",
         "|---|---|---|" + "---|" * len(CORNERS) + "---|",
     ]
-    for row in rows(config["files"]):
+    for row in filter(config["rows"], rows(config["files"])):
         key = row["name"]
         if (key, "mismatch") in values:
             samples = values[(key, "mismatch")]
@@ -85,7 +102,7 @@ def table(name):
             cells = [f"{values[(key, c)]:{digits}}" if (key, c) in values else "" for c in CORNERS]
         if not any(cells):
             netlist = "not measured"
-        elif row["figure"].startswith("model."):
+        elif row["figure"].startswith(("model.", "model_915.")):
             netlist = MODEL_NETLIST
         else:
             netlist = config["netlist"]
@@ -100,7 +117,7 @@ def table(name):
 def main():
     readme = ROOT / "README.md"
     text = readme.read_text()
-    for name in CONFIGS:
+    for name in TABLES:
         start = begin(name)
         if start not in text:
             sys.exit(f"README.md has no results markers for {name}")

@@ -18,10 +18,19 @@ import sys
 from pathlib import Path
 
 AREAS = ("ad", "pd", "as", "ps")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(ValueError):
     pass
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, which Magic writes for a large perimeter (1.01674k)."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise NetlistError(f"'{text}' is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
 def parse_mos(fields):
@@ -60,7 +69,7 @@ def merge(lines):
         ends = tuple(sorted((drain, source)))
         key = (ends, gate, bulk, model, params["l"], params["w"])
         flipped = (drain, source) != ends
-        areas = {k: float(params[k]) for k in AREAS}
+        areas = {k: spice_number(params[k]) for k in AREAS}
         if flipped:
             areas = {"ad": areas["as"], "pd": areas["ps"], "as": areas["ad"], "ps": areas["pd"]}
         if key not in groups:
@@ -79,7 +88,7 @@ def merge(lines):
             (drain, source), gate, bulk, model, length, width = item
             group = groups[item]
             count = group["count"]
-            total = float(width) * count
+            total = spice_number(width) * count
             areas = " ".join(f"{k}={group[k]:.6g}" for k in AREAS)
             text.append(
                 f"Xm{index} {drain} {gate} {source} {bulk} {model} {areas} "

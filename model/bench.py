@@ -1,7 +1,8 @@
 """The model bench: block runs at one corner, the model built from them, and its figures.
 
 Run by signoff as a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_VDD set.
+SIGNOFF_NETLIST and SIGNOFF_VDD set, as ``python -m model.bench [CHANNEL]``
+with CHANNEL 2g44 (the default) or 915.
 """
 
 import os
@@ -12,10 +13,12 @@ import numpy as np
 
 from model import blocks
 from model import equations as eq
+from model.channels import CHANNELS
 from model.frontend import FrontEnd, Lna, MixerBuffer
 from rfmeas.errors import MeasurementError
-from rfmeas.post import F_IMAGE, F_WANTED
 from rfmeas.report import emit
+
+MODES = ("hg", "lg")
 
 
 def corner_from_environment():
@@ -31,18 +34,22 @@ def corner_from_environment():
     )
 
 
-def build(corner):
-    """Every block run, then the model. Also returns the chain runs on transistors."""
-    chains = {mode: blocks.lna_compression(corner, mode) for mode in ("hg", "lg")}
-    lnas = {mode: Lna(blocks.small_signal(corner, mode)) for mode in ("hg", "lg")}
-    mixer = MixerBuffer(blocks.mixer_buffer(corner), blocks.if_response(corner))
-    curves = {mode: (chain[0], chain[1] / chain[1][0]) for mode, chain in chains.items()}
-    front_end = FrontEnd(lnas, mixer, curves, blocks.lna_noise(corner))
+def build(corner, channel=CHANNELS["2g44"]):
+    """Every block run, then the model, and the chain runs on transistors that it is compared with."""
+    lnas = {mode: Lna(blocks.small_signal(corner, mode, channel), channel) for mode in MODES}
+    curves = {}
+    for mode in MODES:
+        amplitudes, gains = blocks.lna_compression(corner, mode, channel)
+        curves[mode] = (amplitudes, gains / gains[0])
+    mixer = MixerBuffer(blocks.mixer_buffer(corner, channel), blocks.if_response(corner, channel), channel)
+    front_end = FrontEnd(lnas, mixer, curves, blocks.lna_noise(corner, channel), channel)
+    chains = {mode: blocks.chain_compression(corner, mode, channel) for mode in MODES}
     return front_end, chains
 
 
 def report(front_end, chains):
     db = eq.db20
+    wanted, image = front_end.channel.wanted, front_end.channel.image
     amplitudes, lna_gain, conversion = chains["hg"]
 
     # gain, model against transistors
@@ -53,17 +60,18 @@ def report(front_end, chains):
     emit("cg_error_db", abs(cg_model - cg_transistor))
     emit("cg_lg_model_db", float(db(front_end.conversion_gain("lg"))))
     emit("cg_lg_transistor_db", float(db(chains["lg"][2][0])))
-    emit("lna_gain_model_db", float(db(front_end.lna["hg"].gain(F_WANTED))))
+    emit("lna_gain_model_db", float(db(front_end.lna["hg"].gain(wanted))))
     emit("lna_gain_transistor_db", float(db(lna_gain[0])))
     for mode in ("hg", "lg"):
-        rejection = db(front_end.conversion_gain(mode) / front_end.conversion_gain(mode, F_IMAGE))
+        rejection = db(front_end.conversion_gain(mode) / front_end.conversion_gain(mode, image))
         emit(f"image_rejection_{mode}_model_db", float(rejection))
 
     # input match from the input stage's own run, node B held
+    low, high = front_end.channel.band
     for mode in ("hg", "lg"):
         lna = front_end.lna[mode]
         match = eq.s11(lna.freq, lna.small.z_in)
-        band = (lna.freq >= 2.40e9) & (lna.freq <= 2.48e9)
+        band = (lna.freq >= low) & (lna.freq <= high)
         emit(f"s11_{mode}_model_db", float(np.max(match.s_db[band, 0, 0])))
 
     # compression, model and the chain runs
@@ -80,14 +88,14 @@ def report(front_end, chains):
         emit(f"p1db_{mode}_transistor_dbm", value)
 
     # notch at node B, Eqs. (2) and (3)
-    lumped = front_end.lna["hg"].lumped(F_WANTED)
+    lumped = front_end.lna["hg"].lumped(wanted)
     emit("c_par_pf", lumped["c_par"] * 1e12)
     emit("g_in2_ms", lumped["g_in2"] * 1e3)
-    emit("c_eq_pf", front_end.lna["hg"].lumped(F_IMAGE)["c_eq"] * 1e12)
-    emit("f_image_ghz", front_end.lna["hg"].lumped(F_IMAGE)["f_image"] / 1e9)
+    emit("c_eq_pf", front_end.lna["hg"].lumped(image)["c_eq"] * 1e12)
+    emit("f_image_ghz", front_end.lna["hg"].lumped(image)["f_image"] / 1e9)
     emit("f_wanted_ghz", lumped["f_wanted"] / 1e9)
-    emit("notch_share_wanted", front_end.lna["hg"].notch(F_WANTED))
-    emit("notch_share_image", front_end.lna["hg"].notch(F_IMAGE))
+    emit("notch_share_wanted", front_end.lna["hg"].notch(wanted))
+    emit("notch_share_image", front_end.lna["hg"].notch(image))
 
     # noise, an estimate with the lo stopped
     emit("nf_lna_db", front_end.lna_noise_figure_db())
@@ -98,10 +106,14 @@ def report(front_end, chains):
     emit("if_buffer_bandwidth_mhz", front_end.mixer.buffer_bandwidth() / 1e6)
 
 
-def main():
+def main(argv):
+    if len(argv) > 1 or (argv and argv[0] not in CHANNELS):
+        print(f"usage: python -m model.bench [{' | '.join(CHANNELS)}]", file=sys.stderr)
+        return 2
+    channel = CHANNELS[argv[0] if argv else "2g44"]
     try:
         corner = corner_from_environment()
-        front_end, chains = build(corner)
+        front_end, chains = build(corner, channel)
         report(front_end, chains)
     except (blocks.SimulationError, MeasurementError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -110,4 +122,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

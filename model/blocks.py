@@ -1,9 +1,9 @@
 """Block simulations that give the model its parameters.
 
-Each deck is the front end's own top level (cells/frontend.spice and
-benches/fixture.spice) with the cells that signoff configured, edited only
-where a block is cut out or driven. Every run is ngspice in batch mode in
-the run folder.
+Each deck is the channel's own top level and fixture (cells/frontend.spice
+and benches/fixture.spice for 2.44 GHz) with the cells that signoff
+configured, edited only where a block is cut out or driven. Every run is
+ngspice in batch mode in the run folder.
 """
 
 import re
@@ -13,8 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
+from model.channels import CHANNELS
 from model.equations import amplitude_of_dbm
-from rfmeas.post import F_IF, F_IMAGE, F_LO, F_WANTED, WINDOW
+from rfmeas.post import F_IF
 from rfmeas.tone import tone_amplitude
 from rfmeas.wrdata import need, read_wrdata
 
@@ -28,18 +29,20 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# 20 MHz steps put the image, the lo and the wanted frequency on the grid
-AC_SWEEP = "ac lin 301 0.4e9 6.4e9"
-
-# lna input levels (dBm) for each mode's compression runs, and the drive at
-# lna_out (V peak) for the mixer and buffer
+# input levels (dBm) of each mode's lna and chain runs, and the drive at
+# lna_out (V peak) for the mixer and buffer, in either channel. low gain runs
+# on to +5 dBm with 0 dBm a point of its own, since the conversion bench
+# bounds the gain there
 LNA_LEVELS = {
     "hg": (-50.0, -40.0, -33.0, -29.0, -26.0, -23.0, -20.0, -15.0),
-    "lg": (-40.0, -25.0, -18.0, -14.0, -11.0, -8.0, -5.0, -2.0, 0.0),
+    "lg": (-40.0, -25.0, -18.0, -14.0, -11.0, -8.0, -5.0, -2.0, 0.0, 2.5, 5.0),
 }
 MIXER_DRIVE = (0.002, 0.04, 0.08, 0.11, 0.14, 0.17, 0.2, 0.24)
 
-CELLS_INCLUDED = re.compile(r"^\.include\s+(core|mixer|if_buffer)\.spice\s*$", re.IGNORECASE)
+TWO_G44 = CHANNELS["2g44"]
+
+COILS_INCLUDED = re.compile(r"^\.include\s+coils\.spice\s*$", re.IGNORECASE)
+COIL_INCLUDED = re.compile(r"^\.include\s+coil\.spice\s*$", re.IGNORECASE)
 
 
 # set by the sweeps, which rebuild the model from a finished run folder
@@ -81,17 +84,27 @@ def _elements(text, remove=(), replace=None):
     return out
 
 
-def top_level(corner, mode, remove=(), replace=None, add=()):
-    """The front end with its fixture in one mode, edited for a block."""
-    frontend = (ROOT / "cells/frontend.spice").read_text()
+def _cells_included(channel):
+    names = "|".join(re.escape(name) for name in channel.cells)
+    return re.compile(rf"^\.include\s+({names})\.spice\s*$", re.IGNORECASE)
+
+
+def top_level(corner, mode, remove=(), replace=None, add=(), channel=TWO_G44):
+    """The channel's top level with its fixture in one mode, edited for a block."""
+    frontend = (ROOT / channel.top_level).read_text()
+    cells_included = _cells_included(channel)
     lines = []
     for line in frontend.splitlines():
-        if CELLS_INCLUDED.match(line):
+        if cells_included.match(line):
             continue
-        if re.match(r"^\.include\s+coil\.spice", line, re.IGNORECASE):
+        # the coil instances are written in place, since the blocks cut or replace them
+        if COILS_INCLUDED.match(line):
+            lines += (ROOT / "cells/coils.spice").read_text().splitlines()
+            continue
+        if COIL_INCLUDED.match(line):
             line = f".include {ROOT / 'cells/coil.spice'}"
         lines.append(line)
-    text = "\n".join(lines) + "\n" + (ROOT / "benches/fixture.spice").read_text()
+    text = "\n".join(lines) + "\n" + (ROOT / channel.fixture).read_text()
 
     replace = dict(replace or {})
     if mode == "lg":
@@ -126,14 +139,15 @@ def run(corner, name, title, circuit, control, outputs):
     return text
 
 
-def operating_point(corner, mode):
+def operating_point(corner, mode, channel=TWO_G44):
     """Node B, the coil's far end and lna_out at the operating point."""
+    nodes = (channel.node_b, channel.node_c, channel.lna_out)
     text = run(
-        corner, f"op_{mode}", f"operating point, {mode}", top_level(corner, mode),
-        "op\nprint v(cascode_coil) v(notch_coil) v(lna_out)", [],
+        corner, f"op_{mode}", f"operating point, {mode}", top_level(corner, mode, channel=channel),
+        "op\nprint " + " ".join(f"v({node})" for node in nodes), [],
     )
     values = {}
-    for node in ("cascode_coil", "notch_coil", "lna_out"):
+    for node in nodes:
         found = re.search(rf"^v\({node}\)\s*=\s*(\S+)", text, re.MULTILINE)
         if not found:
             raise SimulationError(f"op_{mode}: v({node}) was not printed")
@@ -148,9 +162,10 @@ class SmallSignal:
     i_sc: np.ndarray  # (n, 2) currents into the core at node B and lna_out per volt of emf
     y: np.ndarray  # (n, 2, 2) the core between node B and lna_out, lna_out's other loads included
     y_c: np.ndarray  # admittance at the far end of L2 (node C and its wiring)
+    y_bc: np.ndarray  # current into node B per volt at node C, the core's path across L2
 
 
-def small_signal(corner, mode):
+def small_signal(corner, mode, channel=TWO_G44):
     """The core cut at L2 and at the load coil, each cut held at its own operating point.
 
     Node B, node C and lna_out are each held by a source at its operating
@@ -158,24 +173,26 @@ def small_signal(corner, mode):
     currents from the RF source, the two-port between node B and lna_out, and
     node C's admittance.
     """
-    op = operating_point(corner, mode)
+    op = operating_point(corner, mode, channel)
+    node_b, node_c, lna_out = channel.node_b, channel.node_c, channel.lna_out
     circuit = top_level(
         corner, mode,
-        remove=("xl2",),
-        replace={"xld": f"vhold_out lna_out 0 dc {op['lna_out']} ac 0"},
+        remove=(channel.notch_coil,),
+        replace={channel.load_coil: f"vhold_out {lna_out} 0 dc {op[lna_out]} ac 0"},
         add=(
-            f"vhold_b cascode_coil 0 dc {op['cascode_coil']} ac 0",
-            f"vhold_c notch_coil 0 dc {op['notch_coil']} ac 0",
+            f"vhold_b {node_b} 0 dc {op[node_b]} ac 0",
+            f"vhold_c {node_c} 0 dc {op[node_c]} ac 0",
         ),
+        channel=channel,
     )
     drives = [("rf", "vrf"), ("b", "vhold_b"), ("out", "vhold_out"), ("c", "vhold_c")]
     control = []
     for label, source in drives:
         for _, other in drives:
             control.append(f"alter {other} ac = {1 if other == source else 0}")
-        control.append(AC_SWEEP)
+        control.append(f"ac {channel.sweep_arguments()}")
         control.append(
-            f"wrdata ss_{mode}_{label}.txt i(vhold_b) i(vhold_out) i(vhold_c) v(rf_in) v(rf_src)"
+            f"wrdata ss_{mode}_{label}.txt i(vhold_b) i(vhold_out) i(vhold_c) v({channel.rf_in}) v(rf_src)"
         )
     outputs = [f"ss_{mode}_{label}.txt" for label, _ in drives]
     run(corner, f"ss_{mode}", f"small signal blocks, {mode}", circuit, "\n".join(control), outputs)
@@ -187,8 +204,8 @@ def small_signal(corner, mode):
         return -need(data[label], f"i({source})")
 
     rf = data["rf"]
-    i_in = (need(rf, "v(rf_src)") - need(rf, "v(rf_in)")) / 50.0
-    z_in = need(rf, "v(rf_in)") / i_in
+    v_in = need(rf, f"v({channel.rf_in})")
+    z_in = v_in / ((need(rf, "v(rf_src)") - v_in) / 50.0)
     i_sc = np.stack([delivered("rf", "vhold_b"), delivered("rf", "vhold_out")], axis=-1)
     y = np.empty((freq.size, 2, 2), dtype=complex)
     y[:, 0, 0] = delivered("b", "vhold_b")
@@ -196,44 +213,90 @@ def small_signal(corner, mode):
     y[:, 0, 1] = delivered("out", "vhold_b")
     y[:, 1, 1] = delivered("out", "vhold_out")
     y_c = delivered("c", "vhold_c")
-    return SmallSignal(freq, z_in, i_sc, y, y_c)
+    y_bc = delivered("c", "vhold_b")
+    return SmallSignal(freq, z_in, i_sc, y, y_c, y_bc)
 
 
-def lna_noise(corner):
+def lna_noise(corner, channel=TWO_G44):
     """The LNA's noise figure against frequency, from .noise at lna_out in high gain."""
     run(
-        corner, "noise_hg", "lna noise, high gain", top_level(corner, "hg"),
-        "noise v(lna_out) vrf lin 301 0.4e9 6.4e9\nsetplot noise1\nwrdata noise_hg.txt inoise_spectrum",
+        corner, "noise_hg", "lna noise, high gain", top_level(corner, "hg", channel=channel),
+        f"noise v({channel.lna_out}) vrf {channel.sweep_arguments()}\n"
+        "setplot noise1\nwrdata noise_hg.txt inoise_spectrum",
         ["noise_hg.txt"],
     )
     data = read_wrdata(corner.folder / "noise_hg.txt")
     return need(data, "frequency").real, need(data, "inoise_spectrum").real
 
 
-def lna_compression(corner, mode):
+def _level_runs(amplitudes, outputs, vectors, channel):
+    lines = []
+    for amplitude, output in zip(amplitudes, outputs):
+        # the source's emf is twice the available amplitude
+        lines.append(f"alter @vrf[sin] = [ 0 {2 * amplitude:.6g} {channel.wanted:.6g} ]")
+        lines.append(channel.tran())
+        lines.append(f"wrdata {output} {vectors}")
+    return "\n".join(lines)
+
+
+def lna_circuit(corner, mode, channel=TWO_G44):
+    """The LNA with the mixer as lna_out's load, its LO sources held at their mean.
+
+    Both switches then sit half on and lna_out carries no LO. The IF buffer
+    and its loads are left out.
+    """
+    return top_level(
+        corner, mode,
+        remove=("xbuffer", "cifp", "cifn"),
+        replace={source: f"{source} {node} 0 dc 0" for source, node in channel.lo_sources},
+        channel=channel,
+    )
+
+
+def lna_compression(corner, mode, channel=TWO_G44):
+    """The LNA alone driven from the RF source at each of the mode's levels.
+
+    Returns the available amplitudes and the gain to lna_out against them.
+    """
+    amplitudes = amplitude_of_dbm(LNA_LEVELS[mode])
+    name = f"lna_{mode}"
+    outputs = [f"{name}_{index}.txt" for index in range(amplitudes.size)]
+    probe = f"v({channel.lna_out})"
+    control = f"save {probe}\n" + _level_runs(amplitudes, outputs, probe, channel)
+    circuit = lna_circuit(corner, mode, channel)
+    run(corner, name, f"lna at rising input, lo held, {mode}", circuit, control, outputs)
+
+    gains = []
+    for output, amplitude in zip(outputs, amplitudes):
+        data = read_wrdata(corner.folder / output)
+        at_lna = tone_amplitude(need(data, "time"), need(data, probe), channel.wanted, *channel.window)
+        gains.append(at_lna / amplitude)
+    return amplitudes, np.asarray(gains)
+
+
+def chain_compression(corner, mode, channel=TWO_G44):
     """The whole chain driven from the RF source at each of the mode's levels.
 
-    Returns the available amplitudes, the LNA's gain to lna_out and the
-    conversion gain, both against available amplitude.
+    The model never reads this run. It is the transistors' own curve that the
+    model is compared with. Returns the available amplitudes, the LNA's gain
+    to lna_out and the conversion gain, both against available amplitude.
     """
     amplitudes = amplitude_of_dbm(LNA_LEVELS[mode])
     name = f"chain_{mode}"
     outputs = [f"{name}_{index}.txt" for index in range(amplitudes.size)]
-    lines = []
-    for amplitude, output in zip(amplitudes, outputs):
-        # the source's emf is twice the available amplitude
-        lines.append(f"alter @vrf[sin] = [ 0 {2 * amplitude:.6g} {F_WANTED} ]")
-        lines.append("tran 2p 80n 0 5p")
-        lines.append(f"wrdata {output} v(if_p) v(if_n) v(lna_out) v(mix_p) v(mix_n)")
-    run(corner, name, f"chain at rising input, {mode}", top_level(corner, mode), "\n".join(lines), outputs)
+    probe = f"v({channel.lna_out})"
+    vectors = f"v(if_p) v(if_n) {probe}"
+    control = f"save {vectors}\n" + _level_runs(amplitudes, outputs, vectors, channel)
+    circuit = top_level(corner, mode, channel=channel)
+    run(corner, name, f"chain at rising input, {mode}", circuit, control, outputs)
 
     lna_gain, conversion_gain = [], []
-    for index, amplitude in enumerate(amplitudes):
-        data = read_wrdata(corner.folder / outputs[index])
+    for output, amplitude in zip(outputs, amplitudes):
+        data = read_wrdata(corner.folder / output)
         t = need(data, "time")
         v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
-        at_lna = tone_amplitude(t, need(data, "v(lna_out)"), F_WANTED, *WINDOW, tones=(F_LO, F_IF))
-        at_if = tone_amplitude(t, v_if, F_IF, *WINDOW, tones=(F_WANTED, F_LO))
+        at_lna = tone_amplitude(t, need(data, probe), channel.wanted, *channel.window, tones=(channel.lo, F_IF))
+        at_if = tone_amplitude(t, v_if, F_IF, *channel.window, tones=(channel.wanted, channel.lo))
         lna_gain.append(at_lna / amplitude)
         conversion_gain.append(at_if / amplitude)
     return amplitudes, np.asarray(lna_gain), np.asarray(conversion_gain)
@@ -242,29 +305,31 @@ def lna_compression(corner, mode):
 @dataclass
 class MixerBlock:
     drive: np.ndarray
-    gain: np.ndarray  # differential IF over the amplitude at lna_out, 2.44 GHz
-    image_gain: float  # the same at 1.84 GHz, smallest drive
-    lo_residue: float  # 2.14 GHz at the buffer's input, smallest drive
+    gain: np.ndarray  # differential IF over the amplitude at lna_out, wanted frequency
+    image_gain: float  # the same at the image, smallest drive
+    lo_residue: float  # the LO at the buffer's input, smallest drive
 
 
-def mixer_buffer(corner):
+def mixer_buffer(corner, channel=TWO_G44):
     """The mixer and IF buffer with the LO running and 1 pF loads, lna_out held by a source.
 
     The core stays in, in high gain, for its bias.
     """
     vdd = corner.vdd
+    wanted, image, lo, window = channel.wanted, channel.image, channel.lo, channel.window
     circuit = top_level(
         corner, "hg",
         replace={
-            "xld": f"vdrive lna_out 0 dc {vdd} sin({vdd} 0 {F_WANTED})",
+            channel.load_coil: f"vdrive {channel.lna_out} 0 dc {vdd} sin({vdd} 0 {wanted:.6g})",
             "vrf": "vrf rf_src 0 dc 0",
         },
+        channel=channel,
     )
-    drives = [(d, F_WANTED) for d in MIXER_DRIVE] + [(MIXER_DRIVE[0], F_IMAGE)]
+    drives = [(d, wanted) for d in MIXER_DRIVE] + [(MIXER_DRIVE[0], image)]
     lines = []
     for index, (amplitude, freq) in enumerate(drives):
-        lines.append(f"alter @vdrive[sin] = [ {vdd} {amplitude} {freq} ]")
-        lines.append("tran 2p 80n 0 5p")
+        lines.append(f"alter @vdrive[sin] = [ {vdd} {amplitude} {freq:.6g} ]")
+        lines.append(channel.tran())
         lines.append(f"wrdata mixer_{index}.txt v(if_p) v(if_n) v(mix_p) v(mix_n)")
     outputs = [f"mixer_{i}.txt" for i in range(len(drives))]
     run(corner, "mixer", "mixer and if buffer, lo running", circuit, "\n".join(lines), outputs)
@@ -274,10 +339,10 @@ def mixer_buffer(corner):
         data = read_wrdata(corner.folder / outputs[index])
         t = need(data, "time")
         v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
-        gains.append(tone_amplitude(t, v_if, F_IF, *WINDOW, tones=(freq, F_LO)) / amplitude)
+        gains.append(tone_amplitude(t, v_if, F_IF, *window, tones=(freq, lo)) / amplitude)
         if index == 0:
             v_mix = need(data, "v(mix_p)") - need(data, "v(mix_n)")
-            residue = tone_amplitude(t, v_mix, F_LO, *WINDOW, tones=(F_WANTED, F_IF))
+            residue = tone_amplitude(t, v_mix, lo, *window, tones=(wanted, F_IF))
     return MixerBlock(np.asarray(MIXER_DRIVE), np.asarray(gains[:-1]), gains[-1], residue)
 
 
@@ -289,7 +354,7 @@ class IfResponse:
     noise_density: float  # differential output noise at F_IF, V^2/Hz, lo stopped at its mean
 
 
-def if_response(corner):
+def if_response(corner, channel=TWO_G44):
     """The mixer's drains to the IF output with the LO stopped, and the output noise.
 
     The LO sources start at their mean, so both switches are half on.
@@ -297,7 +362,8 @@ def if_response(corner):
     circuit = top_level(
         corner, "hg",
         replace={"vrf": "vrf rf_src 0 dc 0"},
-        add=("iinject xmixer.drain_p xmixer.drain_n dc 0 ac 1",),
+        add=("iinject mixer_drain_p mixer_drain_n dc 0 ac 1",),
+        channel=channel,
     )
     control = "\n".join([
         "ac dec 40 1e6 6.4e9",

@@ -29,15 +29,18 @@ def coil_impedance(s, inductance, q, f_q=2.44e9):
     return s * inductance + coil_loss(inductance, q, f_q)
 
 
-def z_b(s, c_par, l2, c_eq, r2=0.0, g_c=0.0):
+def z_b(s, c_par, l2, c_eq, r2=0.0, g_c=0.0, y_bridge=0.0):
     """Impedance of the network at node B, Eq. (1) with the coil's loss.
 
-    With r2 = 0 and g_c = 0 this is
+    With r2 = 0, g_c = 0 and y_bridge = 0 this is
     (s^2 L2 C_eq + 1) / (s (s^2 C_par L2 C_eq + C_par + C_eq)).
-    r2 is the coil's series loss and g_c a conductance at node C (M3 in low gain).
+    r2 is the coil's series loss, g_c a conductance at node C (M3 in low
+    gain) and y_bridge an admittance across the coil.
     """
     y_c = s * c_eq + g_c
-    branch = 1 / (s * l2 + r2 + 1 / y_c)
+    coil = s * l2 + r2
+    coil = coil / (1 + coil * y_bridge)
+    branch = 1 / (coil + 1 / y_c)
     return 1 / (s * c_par + branch)
 
 
@@ -51,9 +54,9 @@ def f_wanted(l2, c_par, c_eq):
     return math.sqrt((1 / c_par + 1 / c_eq) / l2) / (2 * math.pi)
 
 
-def notch_transfer(s, g_in2, c_par, l2, c_eq, r2=0.0, g_c=0.0):
+def notch_transfer(s, g_in2, c_par, l2, c_eq, r2=0.0, g_c=0.0, y_bridge=0.0):
     """Share of M1's signal current that enters M2: g_in2 against 1/Z_B(s)."""
-    return g_in2 / (g_in2 + 1 / z_b(s, c_par, l2, c_eq, r2, g_c))
+    return g_in2 / (g_in2 + 1 / z_b(s, c_par, l2, c_eq, r2, g_c, y_bridge))
 
 
 def load_tank(s, l_d, r_d, y_node):

@@ -1,11 +1,13 @@
 import itertools
 import math
-import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from rfmeas import netlist
 from rfmeas.errors import MeasurementError
+from rfmeas.rawfile import read_raw
 from rfmeas.report import emit
 from rfmeas.tone import tone_amplitude
 from rfmeas.wrdata import need, read_wrdata
@@ -17,125 +19,51 @@ STRIDE = 10e-9
 TOLERANCE_DB = 0.5
 BASELINE = 5e-9
 
-# m1's current is read across the series resistance of the degeneration bond
-# wire, 1.2 nH at q = 20
-SOURCE_COIL_MID = "v(xls.mid)"
-R_SOURCE_COIL = 2 * math.pi * 2.44e9 * 1.2e-9 / 20
 PIN = "v(low_gain_src)"
-BIAS_CASCODE = "v(xcore.bias_cascode)"
+BIAS_CASCODE = "v(bias_cascode)"
 
-NETS = {
-    "vdd": "v(vdd)",
-    "low_gain": "v(low_gain)",
-    "gate": "v(gate)",
-    "g1": "v(xcore.xlna.g1)",
-    "source": "v(source)",
-    "cascode": "v(cascode)",
-    "notch": "v(notch)",
-    "lna_out": "v(lna_out)",
-    "mixer_gate": "v(xmixer.gate)",
-    "cascode_gate": "v(xcore.cascode_gate)",
-    "m2_gate": "v(xcore.xlna.m2_gate)",
-    "bias_gate": "v(xcore.bias_gate)",
-    "bias_cascode": BIAS_CASCODE,
-    "release_ref": "v(xcore.release_ref)",
-    "pref": "v(xcore.pref)",
-    "iref": "v(iref)",
-    "high_gain": "v(xcore.xmode.high_gain)",
-    "m3_gate": "v(xcore.xmode.m3_gate)",
-    "switch_drive": "v(xcore.xmode.switch_drive)",
-    "nand_out": "v(xcore.xmode.nand_out)",
-    "nand_mid": "v(xcore.xmode.nand_mid)",
-    "m3_drive": "v(xcore.xmode.m3_drive)",
-    "nor_mid": "v(xcore.xmode.nor_mid)",
-    "switch_drive_b": "v(xcore.xmode.switch_drive_b)",
-    "switch_feed": "v(xcore.xmode.switch_feed)",
-    "compare": "v(xcore.xmode.compare)",
-    "compare_tail": "v(xcore.xmode.compare_tail)",
-    "ready": "v(xcore.xmode.ready)",
-    "m3_drain": "v(xcore.xmode.m3_drain)",
-    "park": "v(xcore.xmode.park)",
-    "replica_b": "v(xcore.xbias.replica_b)",
-    "cascode_diode": "v(xcore.xbias.cascode_diode)",
+
+# every kit device under these instances is checked, each pair of its
+# terminals, bulk included. the mixer behind its input capacitor and the if
+# buffer are left out, because their nets hold still when the mode changes.
+# coils, wire resistors and wire and pad capacitors are ideal elements, not
+# kit devices
+SCOPE = ("xcore", "xmixer.xcin")
+
+
+@dataclass(frozen=True)
+class ModeChannel:
+    file: str
+    source_coil: str
+    node_b: str
+    rf: float
+    tones: tuple
+    window: float
+    scope: tuple
+
+
+# m1's current is read across the series resistance of each channel's
+# degeneration bond wire. 66.7 ns holds whole periods of 915, 615 and 300 MHz
+CHANNELS = {
+    "2g44": ModeChannel(
+        "mode_switch", "xls", "v(cascode)", 2.44e9, (2.44e9, 2.14e9), WINDOW, SCOPE
+    ),
+    "915": ModeChannel(
+        "mode_switch_915", "xls915", "v(cascode_915)",
+        915e6, (915e6, 615e6), 1 / 15e6, ("xcore", "xcore_915", "xmixer_915"),
+    ),
 }
 
-# every pair of terminals is checked, bulk included. the reference mirror, the
-# mixer, lo and buffer legs of the bias cell, the mixer behind its input
-# capacitor and the if buffer are left out, because their nets hold still when
-# the mode changes. coils, wire resistors and wire and pad capacitors are ideal
-# elements, not kit devices
-DEVICES = {
-    "lna.xm1": ("cascode", "g1", "source", "vss"),
-    "lna.xrstop1": ("cascode_gate", "m2_gate", "vss"),
-    "lna.xrstop2": ("cascode_gate", "m2_gate", "vss"),
-    "lna.xrstop3": ("cascode_gate", "m2_gate", "vss"),
-    "lna.xrstop4": ("cascode_gate", "m2_gate", "vss"),
-    "lna.xrstop5": ("cascode_gate", "m2_gate", "vss"),
-    "lna.xrstop6": ("cascode_gate", "m2_gate", "vss"),
-    "lna.xm2": ("lna_out", "m2_gate", "cascode", "vss"),
-    "lna.xcdc1": ("gate", "g1"),
-    "lna.xcdc2": ("gate", "g1"),
-    "lna.xrb": ("bias_gate", "g1", "vss"),
-    "lna.xcgs": ("g1", "source"),
-    "lna.xcb1": ("cascode", "vss"),
-    "lna.xcb2": ("cascode", "vss"),
-    "lna.xc3a": ("notch", "vss"),
-    "lna.xc3b": ("notch", "vss"),
-    "lna.xcl1": ("lna_out", "vdd"),
-    "lna.xcl2": ("lna_out", "vdd"),
-    "lna.xclg": ("cascode", "lna_out"),
-    "mode.xmpd": ("low_gain", "vdd", "vss", "vss"),
-    "mode.xmi1p": ("high_gain", "low_gain", "vdd", "vdd"),
-    "mode.xmi1n": ("high_gain", "low_gain", "vss", "vss"),
-    "mode.xchg": ("high_gain", "vss"),
-    "mode.xmct": ("compare_tail", "iref", "vss", "vss"),
-    "mode.xmca": ("compare", "cascode_gate", "compare_tail", "vss"),
-    "mode.xmcb": ("vdd", "release_ref", "compare_tail", "vss"),
-    "mode.xmcl": ("compare", "pref", "vdd", "vdd"),
-    "mode.xmrp": ("ready", "compare", "vdd", "vdd"),
-    "mode.xmrn": ("ready", "compare", "vss", "vss"),
-    "mode.xmcrd": ("vss", "ready", "vss", "vss"),
-    "mode.xmnap": ("nand_out", "high_gain", "vdd", "vdd"),
-    "mode.xmnbp": ("nand_out", "ready", "vdd", "vdd"),
-    "mode.xmnbn": ("nand_out", "ready", "nand_mid", "vss"),
-    "mode.xmnan": ("nand_mid", "high_gain", "vss", "vss"),
-    "mode.xmdp": ("m3_drive", "nand_out", "vdd", "vdd"),
-    "mode.xmdn": ("m3_drive", "nand_out", "vss", "vss"),
-    "mode.xrg": ("m3_drive", "m3_gate", "vss"),
-    "mode.xcg": ("m3_gate", "vss"),
-    "mode.xm3": ("m3_drain", "m3_gate", "vdd", "vdd"),
-    "mode.xrdrop1": ("m3_drain", "notch", "vss"),
-    "mode.xrdrop2": ("m3_drain", "notch", "vss"),
-    "mode.xrdrop3": ("m3_drain", "notch", "vss"),
-    "mode.xrdrop4": ("m3_drain", "notch", "vss"),
-    "mode.xmo1p": ("nor_mid", "high_gain", "vdd", "vdd"),
-    "mode.xmo2p": ("switch_drive", "m3_gate", "nor_mid", "vdd"),
-    "mode.xmo1n": ("switch_drive", "high_gain", "vss", "vss"),
-    "mode.xmo2n": ("switch_drive", "m3_gate", "vss", "vss"),
-    "mode.xcsd": ("switch_drive", "vss"),
-    "mode.xrsw": ("bias_cascode", "switch_feed", "vss"),
-    "mode.xmsip": ("switch_drive_b", "switch_drive", "vdd", "vdd"),
-    "mode.xmsin": ("switch_drive_b", "switch_drive", "vss", "vss"),
-    "mode.xmswp": ("cascode_gate", "switch_drive", "switch_feed", "switch_feed"),
-    "mode.xmswt": ("switch_feed", "switch_drive_b", "cascode_gate", "vss"),
-    "mode.xmswn": ("cascode_gate", "switch_drive", "park", "vss"),
-    "mode.xmpk": ("park", "pref", "vdd", "vdd"),
-    "mode.xmpkd": ("park", "park", "vss", "vss"),
-    "mode.xmsh": ("lna_out", "m3_gate", "vdd", "vdd"),
-    "mode.xcbyp": ("cascode_gate", "vss"),
-    "bias.xmpr": ("bias_gate", "pref", "vdd", "vdd"),
-    "bias.xm2r": ("bias_gate", "bias_cascode", "replica_b", "vss"),
-    "bias.xm1r": ("replica_b", "bias_gate", "vss", "vss"),
-    "bias.xcbg": ("bias_gate", "vss"),
-    "bias.xmpc": ("bias_cascode", "pref", "vdd", "vdd"),
-    "bias.xrtap": ("bias_cascode", "release_ref", "vss"),
-    "bias.xrc": ("release_ref", "cascode_diode", "vss"),
-    "bias.xcbc1": ("bias_cascode", "vss"),
-    "bias.xcbc2": ("bias_cascode", "vss"),
-    "bias.xcbc3": ("bias_cascode", "vss"),
-    "bias.xm5": ("cascode_diode", "cascode_diode", "vss", "vss"),
-    "mixer.xcin": ("lna_out", "mixer_gate"),
-}
+
+def coil_current(data, folder, name):
+    """Current through a top-level coil from its first node to its second,
+    read across its series resistance in the run's netlist. Through a
+    degeneration coil, it is M1's current."""
+    _, far, resistance = netlist.coil(Path(folder) / "run.sp", name)
+    mid = need(data, f"v({name}.mid)")
+    if far in netlist.GROUND:
+        return mid / resistance
+    return (mid - need(data, netlist.vector(far))) / resistance
 
 
 def edge_starts(t, pin):
@@ -162,23 +90,23 @@ def window_mean(t, v, start, stop):
     return float(np.trapezoid(values, times) / (stop - start))
 
 
-def window_starts(edge, stop):
-    count = int(math.floor((stop - edge - WINDOW) / STRIDE + 1e-6)) + 1
+def window_starts(edge, stop, window=WINDOW, stride=STRIDE):
+    count = int(math.floor((stop - edge - window) / stride + 1e-6)) + 1
     if count < 1:
         raise MeasurementError(
             f"only {(stop - edge) * 1e9:.1f} ns after the edge at {edge * 1e9:.1f} ns, "
-            f"at least one {WINDOW * 1e9:.0f} ns window is needed"
+            f"at least one {window * 1e9:.0f} ns window is needed"
         )
-    return edge + STRIDE * np.arange(count)
+    return edge + stride * np.arange(count)
 
 
-def settling_time(t, v_if, i_m1, edge, stop):
+def settling_time(t, v_if, i_m1, edge, stop, window=WINDOW, stride=STRIDE, tones=(2.44e9, 2.14e9)):
     """Time from edge until the if tone and m1's mean current stay within
     TOLERANCE_DB of their values in the last window before stop."""
-    starts = window_starts(edge, stop)
-    ends = np.minimum(starts + WINDOW, stop)
+    starts = window_starts(edge, stop, window, stride)
+    ends = np.minimum(starts + window, stop)
     tone = np.array(
-        [tone_amplitude(t, v_if, F_IF, a, b, tones=(2.44e9, 2.14e9)) for a, b in zip(starts, ends)]
+        [tone_amplitude(t, v_if, F_IF, a, b, tones=tones) for a, b in zip(starts, ends)]
     )
     current = np.array([window_mean(t, i_m1, a, b) for a, b in zip(starts, ends)])
 
@@ -198,30 +126,30 @@ def settling_time(t, v_if, i_m1, edge, stop):
     return float(ends[first] - edge)
 
 
-def probe(data, vector):
-    """A probed vector under its schematic name, or under the name it has when
-    the core is extracted: Magic's netlist is flat, so v(xcore.xmode.ready)
-    becomes v(xcore.xmode_ready)."""
-    inner = re.fullmatch(r"v\(xcore\.(\w+)\.(\w+)\)", vector)
-    if inner and vector not in data:
-        flat = f"v(xcore.{inner.group(1)}_{inner.group(2)})"
-        if flat in data:
-            return data[flat]
-    return need(data, vector)
-
-
-def peak_device_voltage(data):
-    """Largest voltage across any terminal pair of DEVICES, as (volts, device, pair)."""
+def peak_device_voltage(data, folder, scope=SCOPE):
+    """Largest voltage across any terminal pair of the kit devices under scope
+    in the netlist the run simulated, as (volts, device, pair)."""
+    folder = Path(folder)
+    chosen = netlist.devices([folder / "run.sp", folder / "cells.spice"], scope)
+    chosen = netlist.merge_resistor_chains(chosen, data)
     t = need(data, "time")
-    waves = {"vss": np.zeros_like(t)}
-    for net, vector in NETS.items():
-        waves[net] = probe(data, vector)
+    waves = {"0": np.zeros_like(t)}
+    for device in chosen:
+        for net in device.terminals:
+            name = netlist.vector(net)
+            if name not in waves:
+                if name not in data:
+                    raise MeasurementError(
+                        f"{device.name} ({device.model}): its net {net} was not saved as {name}"
+                    )
+                waves[name] = data[name]
     peak = (-1.0, "", ("", ""))
-    for device, terminals in DEVICES.items():
-        for first, second in itertools.combinations(sorted(set(terminals)), 2):
+    for device in chosen:
+        names = sorted({netlist.vector(net) for net in device.terminals})
+        for first, second in itertools.combinations(names, 2):
             value = float(np.max(np.abs(waves[first] - waves[second])))
             if value > peak[0]:
-                peak = (value, device, (first, second))
+                peak = (value, device.name, (first, second))
     return peak
 
 
@@ -245,15 +173,15 @@ def running_mean(t, v, span, starts):
     return (np.interp(starts + span, t, integral) - np.interp(starts, t, integral)) / span
 
 
-def undershoot(t, v, edge, stop, span=5 / 2.44e9):
+def undershoot(t, v, edge, stop, span=5 / 2.44e9, window=WINDOW):
     """Largest fall of v below its settled level after edge. v is averaged over
     span, five periods of the rf, and the settled level is its mean over the
-    last WINDOW before stop."""
-    if stop - edge < WINDOW + span:
+    last window before stop."""
+    if stop - edge < window + span:
         raise MeasurementError(
             f"only {(stop - edge) * 1e9:.1f} ns after the edge at {edge * 1e9:.1f} ns"
         )
-    settled = window_mean(t, v, stop - WINDOW, stop)
+    settled = window_mean(t, v, stop - window, stop)
     starts = np.arange(edge, stop - span, span / 4)
     return settled - float(np.min(running_mean(t, v, span, starts)))
 
@@ -272,28 +200,31 @@ def least_current_ratio(t, i_m1, edges, stop, span=10e-9):
     return least / before
 
 
-def mode_switch(folder: Path) -> None:
+def mode_switch(folder: Path, scope=None, channel=CHANNELS["2g44"]) -> None:
     folder = Path(folder)
-    data = read_wrdata(folder / "mode_switch.txt")
+    scope = channel.scope if scope is None else scope
+    data = read_raw(folder / f"{channel.file}.raw")
     t = need(data, "time")
     v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
-    i_m1 = need(data, SOURCE_COIL_MID) / R_SOURCE_COIL
+    i_m1 = coil_current(data, folder, channel.source_coil)
     edges = edge_starts(t, need(data, PIN))
     if [rising for _, rising in edges] != [True, False]:
         raise MeasurementError(
             f"expected one rising and one falling pin edge, found {len(edges)} edges"
         )
     (to_low, _), (to_high, _) = edges
-    settle_low = settling_time(t, v_if, i_m1, to_low, to_high)
-    settle_high = settling_time(t, v_if, i_m1, to_high, float(t[-1]))
-    peak, _, _ = peak_device_voltage(data)
-    sag = droop(t, need(data, BIAS_CASCODE), edges, float(t[-1]))
-    dip = least_current_ratio(t, i_m1, edges, float(t[-1]))
-    node_b_undershoot = undershoot(t, need(data, NETS["cascode"]), to_high, float(t[-1]))
+    stop = float(t[-1])
+    settle_low = settling_time(t, v_if, i_m1, to_low, to_high, channel.window, STRIDE, channel.tones)
+    settle_high = settling_time(t, v_if, i_m1, to_high, stop, channel.window, STRIDE, channel.tones)
+    peak, device, pair = peak_device_voltage(data, folder, scope)
+    print(f"worst device: {device}, between {pair[0]} and {pair[1]}")
+    sag = droop(t, need(data, BIAS_CASCODE), edges, stop)
+    dip = least_current_ratio(t, i_m1, edges, stop)
+    node_b_undershoot = undershoot(t, need(data, channel.node_b), to_high, stop, 5 / channel.rf, channel.window)
 
-    sweep = read_wrdata(folder / "mode_switch_dc.txt")
+    sweep = read_wrdata(folder / f"{channel.file}_dc.txt")
     pin = need(sweep, "v(low_gain)")
-    current = need(sweep, SOURCE_COIL_MID) / R_SOURCE_COIL
+    current = coil_current(sweep, folder, channel.source_coil)
     if current.size < 2:
         raise MeasurementError(f"{sweep.path}: the pin sweep has {current.size} points")
     high_gain = current[np.argmin(pin)]
@@ -313,8 +244,155 @@ def mode_switch(folder: Path) -> None:
     emit("node_b_undershoot_v", node_b_undershoot)
 
 
-def strong_input(folder: Path) -> None:
-    data = read_wrdata(Path(folder) / "strong_input.txt")
-    peak, device, pair = peak_device_voltage(data)
+def strong_input(folder: Path, channel=CHANNELS["2g44"]) -> None:
+    name = "strong_input" if channel is CHANNELS["2g44"] else "strong_input_915"
+    data = read_wrdata(Path(folder) / f"{name}.txt")
+    peak, device, pair = peak_device_voltage(data, folder, channel.scope)
     print(f"worst device: {device}, between {pair[0]} and {pair[1]}")
     emit("peak_device_v", peak)
+
+
+def logic_edges(t, v, supply, floor=0.6, start_low=True):
+    """Edges of a logic net, read against the supply once it exceeds floor.
+    Low and high are under 30 % and over 70 % of the supply. With start_low
+    the net is taken as low before the supply comes up, so a net that starts
+    high has one edge; otherwise its first state is its starting level."""
+    t = np.asarray(t)
+    if t.size < 2:
+        raise MeasurementError(f"only {t.size} time points")
+    if float(np.max(supply)) < floor:
+        raise MeasurementError(f"the supply never exceeds {floor} V")
+    state = 0 if start_low else None
+    edges = 0
+    for value, rail in zip(v, supply):
+        if rail < floor:
+            continue
+        if value > 0.7 * rail:
+            new = 1
+        elif value < 0.3 * rail:
+            new = 0
+        else:
+            continue
+        if state is not None and new != state:
+            edges += 1
+        state = new
+    return edges
+
+
+POWER_UP_RUNS = ("power_up_10us_hg", "power_up_1us_hg", "power_up_10us_lg", "power_up_1us_lg")
+READY = "v(xcore.xmode.ready)"
+
+
+def ready_wave(data):
+    """ready under its schematic name, or its name in the flat extraction."""
+    return data[READY] if READY in data else need(data, "v(xcore.xmode_ready)")
+
+
+def power_up(folder: Path, scope=SCOPE) -> None:
+    folder = Path(folder)
+    counts = {}
+    worst = (-1.0, "", ("", ""), "")
+    for run in POWER_UP_RUNS:
+        data = read_wrdata(folder / f"{run}.txt")
+        ready = ready_wave(data)
+        counts[run] = logic_edges(need(data, "time"), ready, need(data, "v(vdd)"))
+        peak, device, pair = peak_device_voltage(data, folder, scope)
+        if peak > worst[0]:
+            worst = (peak, device, pair, run)
+    print(f"worst device: {worst[1]}, between {worst[2][0]} and {worst[2][1]}, in {worst[3]}")
+    hg = [counts[run] for run in POWER_UP_RUNS if run.endswith("_hg")]
+    emit("ready_edges_hg_min", min(hg), digits=0)
+    emit("ready_edges_max", max(counts.values()), digits=0)
+    emit("peak_device_v", worst[0])
+
+
+def pin_edges(folder: Path, scope=SCOPE) -> None:
+    folder = Path(folder)
+    worst = (-1.0, "", ("", ""), "")
+    for run in ("pin_toggled", "pin_ramp"):
+        data = read_wrdata(folder / f"{run}.txt")
+        peak, device, pair = peak_device_voltage(data, folder, scope)
+        if peak > worst[0]:
+            worst = (peak, device, pair, run)
+        if run == "pin_ramp":
+            ready = ready_wave(data)
+            edges = logic_edges(need(data, "time"), ready, need(data, "v(vdd)"), start_low=False)
+            emit("ramp_ready_edges", edges, digits=0)
+    print(f"worst device: {worst[1]}, between {worst[2][0]} and {worst[2][1]}, in {worst[3]}")
+    emit("peak_device_v", worst[0])
+
+
+# the band change runs both los, so a window holds whole periods of every tone
+# on a 5 MHz grid: 2.44 and 2.45 GHz at the 2.44 GHz input, 915 and 925 MHz at
+# the 915 MHz input, both los and the ifs at 300 and 310 MHz
+BAND_WINDOW = 200e-9
+BAND_STRIDE = 20e-9
+BAND_TONES = (2.44e9, 2.45e9, 2.14e9, 915e6, 925e6, 615e6, 310e6)
+UNSELECTED_IF = 310e6
+# available amplitudes: the selected channel's tone at -50 dBm, the unselected one's at 0 dBm
+SELECTED_AVAILABLE = 1e-3
+UNSELECTED_AVAILABLE = 0.31623
+BAND_PIN = "v(band_915_src)"
+BAND_SCOPE = ("xcore", "xcore_915", "xmixer.xcin", "xmixer_915")
+
+
+def band_change(folder: Path) -> None:
+    folder = Path(folder)
+    data = read_raw(folder / "band_change.raw")
+    t = need(data, "time")
+    v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
+    i_m1 = coil_current(data, folder, "xls")
+    i_m1_915 = coil_current(data, folder, "xls915")
+    edges = edge_starts(t, need(data, BAND_PIN))
+    if [rising for _, rising in edges] != [True, False]:
+        raise MeasurementError(f"expected one rising and one falling band edge, found {len(edges)} edges")
+    (to_915, _), (to_244, _) = edges
+    stop = float(t[-1])
+    settle_915 = settling_time(t, v_if, i_m1_915, to_915, to_244, BAND_WINDOW, BAND_STRIDE, BAND_TONES)
+    settle_244 = settling_time(t, v_if, i_m1, to_244, stop, BAND_WINDOW, BAND_STRIDE, BAND_TONES)
+
+    isolation = []
+    for end in (to_915, to_244, stop):
+        start = end - BAND_WINDOW
+        selected = tone_amplitude(t, v_if, F_IF, start, end, tones=BAND_TONES) / SELECTED_AVAILABLE
+        unselected = tone_amplitude(t, v_if, UNSELECTED_IF, start, end, tones=BAND_TONES + (F_IF,))
+        unselected /= UNSELECTED_AVAILABLE
+        if unselected <= 0:
+            raise MeasurementError(f"no 310 MHz output in the window before {end * 1e9:.0f} ns")
+        isolation.append(20 * math.log10(selected / unselected))
+
+    peak, device, pair = peak_device_voltage(data, folder, BAND_SCOPE)
+    print(f"worst device: {device}, between {pair[0]} and {pair[1]}")
+
+    sweep = read_wrdata(folder / "band_change_dc.txt")
+    pin = need(sweep, "v(band_915)")
+    if pin.size < 2:
+        raise MeasurementError(f"{sweep.path}: the band sweep has {pin.size} points")
+    m1 = coil_current(sweep, folder, "xls")
+    m1_915 = coil_current(sweep, folder, "xls915")
+    low, high = np.argmin(pin), np.argmax(pin)
+    if m1[low] <= 0 or m1_915[high] <= 0:
+        raise MeasurementError(f"{sweep.path}: the selected channel's m1 carries no current")
+    share = np.maximum(m1 / m1[low], m1_915 / m1_915[high])
+    # a dc sweep through the receiver's hysteresis can land on its unstable
+    # midpoint, where both channels are off, so the row bounds the supply
+    # current: a mid-rail pin must never run both channels at once
+    supply = -need(sweep, "i(vdd)")
+    ends = max(supply[low], supply[high])
+    if ends <= 0:
+        raise MeasurementError(f"{sweep.path}: no supply current at the sweep's ends")
+    idle = []
+    for end, coils in ((high, ("xls", "xld", "xl2")), (low, ("xls915", "xld915", "xl2915"))):
+        idle.append(sum(abs(float(coil_current(sweep, folder, name)[end])) for name in coils))
+    emit("settle_to_915_ns", settle_915 * 1e9)
+    emit("settle_to_244_ns", settle_244 * 1e9)
+    emit("settle_max_ns", max(settle_915, settle_244) * 1e9)
+    emit("isolation_244_db", min(isolation[0], isolation[2]))
+    emit("isolation_915_db", isolation[1])
+    emit("isolation_db", min(isolation))
+    emit("peak_device_v", peak)
+    emit("m1_current_ratio_min", float(np.min(share)))
+    emit("supply_ratio_max", float(np.max(supply)) / ends)
+    emit("unselected_244_ua", idle[0] * 1e6)
+    emit("unselected_915_ua", idle[1] * 1e6)
+    emit("unselected_ua", max(idle) * 1e6)

@@ -24,3 +24,20 @@ def figures(text):
         name, value = line.split(" = ")
         values[name] = float(value)
     return values
+
+
+def write_raw(path, columns):
+    """Write real columns as ngspice's binary raw file, the first being the scale."""
+    names = list(columns)
+    table = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [
+        "Title: test",
+        "Plotname: Transient Analysis",
+        "Flags: real",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {table.shape[0]}",
+        "Variables:",
+    ]
+    lines += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
+    header = ("\n".join(lines) + "\nBinary:\n").encode("ascii")
+    path.write_bytes(header + table.astype("<f8").tobytes())

@@ -6,9 +6,6 @@ import pytest
 
 from rfmeas import MeasurementError
 from rfmeas.modeswitch import (
-    DEVICES,
-    NETS,
-    R_SOURCE_COIL,
     STRIDE,
     TOLERANCE_DB,
     WINDOW,
@@ -16,12 +13,13 @@ from rfmeas.modeswitch import (
     edge_starts,
     least_current_ratio,
     mode_switch,
+    logic_edges,
+    power_up,
     peak_device_voltage,
-    probe,
     settling_time,
 )
 
-from support import figures, write_wrdata
+from support import figures, write_raw, write_wrdata
 
 F_IF = 0.30e9
 # short enough for the 2.44 GHz rf that the if tone is measured beside
@@ -108,66 +106,86 @@ def test_settling_needs_a_whole_window(time):
         settling_time(time, v_if, i_m1, TO_LOW, TO_LOW + 40e-9)
 
 
+SMALL_RUN = Path(__file__).parent / "cases" / "small_run"
+# the degeneration coil of the small run, 1.2 nH at q 20 stated at 2.44 GHz
+R_SOURCE_COIL = 2 * math.pi * 2.44e9 * 1.2e-9 / 20
+SMALL_NETS = ("v(in)", "v(out)", "v(bias)", "v(vdd)", "v(xcore.tail)", "v(load)")
+
+
 def quiet_nets(t, supply=1.8):
     data = {"time": t}
-    for vector in NETS.values():
+    for vector in SMALL_NETS:
         data[vector] = np.zeros_like(t)
-    data[NETS["vdd"]] = np.full_like(t, supply)
+    data["v(vdd)"] = np.full_like(t, supply)
     return data
 
 
 def test_peak_above_supply(time):
     data = quiet_nets(time)
-    data[NETS["switch_drive"]][400] = 1.97
-    volts, device, pair = peak_device_voltage(data)
+    data["v(load)"][400] = 1.97
+    volts, device, pair = peak_device_voltage(data, SMALL_RUN, ("xcore", "xra", "xrb"))
     assert volts == pytest.approx(1.97)
-    assert device.startswith("mode.")
-    assert "switch_drive" in pair
+    # the two bodies in series through the unsaved net_1 count as one device
+    assert device == "xra+xrb"
+    assert pair == ("0", "v(load)")
 
 
 def test_peak_below_ground(time):
     data = quiet_nets(time)
-    data[NETS["ready"]][1234] = -0.21
-    volts, device, pair = peak_device_voltage(data)
+    data["v(out)"][1234] = -0.21
+    volts, device, pair = peak_device_voltage(data, SMALL_RUN, ("xcore",))
     assert volts == pytest.approx(2.01)
-    assert pair == ("ready", "vdd")
-    assert {"ready", "vdd"} <= set(DEVICES[device])
+    assert device == "xcore.xr1"
+    assert pair == ("v(out)", "v(vdd)")
+
+
+def test_peak_reads_inner_nets(time):
+    data = quiet_nets(time)
+    data["v(bias)"] = np.full_like(time, 0.4)
+    data["v(xcore.tail)"][99] = -1.6
+    volts, device, pair = peak_device_voltage(data, SMALL_RUN, ("xcore",))
+    assert volts == pytest.approx(2.0)
+    assert device == "xcore.xmt"
+    assert pair == ("v(bias)", "v(xcore.tail)")
 
 
 def test_peak_of_quiet_circuit_is_the_supply(time):
-    volts, _, _ = peak_device_voltage(quiet_nets(time, supply=1.7))
+    volts, _, _ = peak_device_voltage(quiet_nets(time, supply=1.7), SMALL_RUN, ("xcore",))
     assert volts == pytest.approx(1.7)
 
 
-def kit_devices(cell):
-    """Kit devices of one cell as {name: terminal nets}, read from its netlist."""
-    counts = {"nfet": 4, "pfet": 4, "res_high_po": 3, "cap_mim": 2}
-    devices = {}
-    for line in (Path(__file__).parent.parent / "cells" / f"{cell}.spice").read_text().splitlines():
-        fields = line.split()
-        if not fields or not fields[0].startswith("x"):
-            continue
-        model = next((f for f in fields if f.startswith("sky130_fd_pr__")), None)
-        if model is None:
-            continue
-        count = next(n for kind, n in counts.items() if kind in model)
-        devices[fields[0]] = tuple(fields[1 : 1 + count])
-    return devices
+def test_peak_needs_every_net(time):
+    data = quiet_nets(time)
+    del data["v(xcore.tail)"]
+    with pytest.raises(MeasurementError, match=r"xcore\.tail was not saved"):
+        peak_device_voltage(data, SMALL_RUN, ("xcore",))
 
 
-@pytest.mark.parametrize("cell", ["lna", "mode", "bias"])
-def test_device_table_follows_the_netlists(cell):
-    # the bias legs that hold still when the mode changes are left out on purpose
-    still = {"xmn0", "xmn1", "xmp0", "xmpm", "xmm", "xmpb", "xmb", "xmpl", "xrl", "xml", "xcbl"}
-    drawn = kit_devices(cell)
-    listed = {name.split(".", 1)[1]: nets for name, nets in DEVICES.items() if name.startswith(cell + ".")}
-    expected = {name: nets for name, nets in drawn.items() if cell != "bias" or name not in still}
-    assert listed == expected
+def test_peak_needs_the_scope_in_the_netlist(time):
+    with pytest.raises(MeasurementError, match="no kit device under xmixer"):
+        peak_device_voltage(quiet_nets(time), SMALL_RUN, ("xcore", "xmixer"))
 
 
-def test_every_device_net_is_probed():
-    for device, terminals in DEVICES.items():
-        assert set(terminals) <= set(NETS) | {"vss"}, device
+def test_peak_needs_the_netlist(tmp_path, time):
+    with pytest.raises(MeasurementError, match="run.sp: netlist not found"):
+        peak_device_voltage(quiet_nets(time), tmp_path, ("xcore",))
+
+
+def test_logic_edges_count_from_power_up():
+    t = np.linspace(0, 10e-6, 1001)
+    supply = np.clip(t / 5e-6, 0, 1) * 1.8
+    clean = np.where(t > 4e-6, supply, 0.0)
+    assert logic_edges(t, clean, supply) == 1
+    chatter = np.where((t > 4e-6) & ~((t > 6e-6) & (t < 6.5e-6)), supply, 0.0)
+    assert logic_edges(t, chatter, supply) == 3
+    assert logic_edges(t, np.zeros_like(t), supply) == 0
+    # a net high as soon as the supply is up rose once
+    assert logic_edges(t, supply, supply) == 1
+    # a glitch that stays between the thresholds is no edge
+    assert logic_edges(t, np.where(t > 6e-6, 0.5 * supply, 0.0), supply) == 0
+    # read from its starting level, a net high from the start has no edge
+    assert logic_edges(t, supply, supply, start_low=False) == 0
+    assert logic_edges(t, np.where(t > 6e-6, 0.0, supply), supply, start_low=False) == 1
 
 
 def pin_source(t, supply=1.8):
@@ -211,12 +229,12 @@ def test_least_current_needs_current_before_the_edge(time):
 def transient(t):
     data = quiet_nets(t)
     data["v(low_gain_src)"] = pin_source(t)
-    data[NETS["low_gain"]] = pin_source(t)
-    data[NETS["bias_cascode"]] = 1.38 - 0.030 * np.where(
+    data["v(in)"] = pin_source(t)
+    data["v(bias_cascode)"] = 1.38 - 0.030 * np.where(
         t >= TO_HIGH, np.exp(-np.clip(t - TO_HIGH, 0, None) / 40e-9), 0.0
     )
-    data[NETS["switch_drive"]] = np.where(t > TO_LOW + 1e-9, 1.8, 0.0)
-    data[NETS["switch_drive"]][round((TO_HIGH + 0.5e-9) / STEP)] = 1.93
+    data["v(out)"] = np.where(t > TO_LOW + 1e-9, 1.8, 0.0)
+    data["v(out)"][round((TO_HIGH + 0.5e-9) / STEP)] = 1.93
 
     low_gain = (t >= TO_LOW) & (t < TO_HIGH)
     envelope = np.where(low_gain, 0.1, 1.0)
@@ -229,7 +247,7 @@ def transient(t):
     # node b: 0.8 V in low gain, back to 0.5 V with a 60 mV dip 80 ns after the return
     node_b = np.where(low_gain, 0.8, 0.5)
     node_b -= np.where(t > TO_HIGH, 0.06 * np.exp(-(((t - TO_HIGH - 80e-9) / 20e-9) ** 2)), 0.0)
-    data[NETS["cascode"]] = node_b
+    data["v(cascode)"] = node_b
     return data
 
 
@@ -244,12 +262,18 @@ def sweep():
     }, current
 
 
+def small_run(folder):
+    for name in ("run.sp", "cells.spice"):
+        (folder / name).write_text((SMALL_RUN / name).read_text())
+
+
 def test_figures_of_synthetic_run(tmp_path, time, capsys):
-    write_wrdata(tmp_path / "mode_switch.txt", transient(time))
+    small_run(tmp_path)
+    write_raw(tmp_path / "mode_switch.raw", transient(time))
     columns, current = sweep()
     write_wrdata(tmp_path / "mode_switch_dc.txt", columns)
-    mode_switch(tmp_path)
-    values = figures(capsys.readouterr().out)
+    mode_switch(tmp_path, scope=("xcore",))
+    values = figures(capsys.readouterr().out.split("\n", 1)[1])
 
     assert list(values) == [
         "settle_to_low_ns",
@@ -277,45 +301,83 @@ def test_figures_of_synthetic_run(tmp_path, time, capsys):
 
 
 def test_missing_files(tmp_path, time):
-    with pytest.raises(MeasurementError, match=r"mode_switch\.txt: file not found"):
-        mode_switch(tmp_path)
-    write_wrdata(tmp_path / "mode_switch.txt", transient(time))
+    with pytest.raises(MeasurementError, match=r"mode_switch\.raw: file not found"):
+        mode_switch(tmp_path, scope=("xcore",))
+    small_run(tmp_path)
+    write_raw(tmp_path / "mode_switch.raw", transient(time))
     with pytest.raises(MeasurementError, match=r"mode_switch_dc\.txt: file not found"):
-        mode_switch(tmp_path)
+        mode_switch(tmp_path, scope=("xcore",))
 
 
-def test_garbled_transient(tmp_path):
-    (tmp_path / "mode_switch.txt").write_text(
-        " time            v(if_p)\n"
-        " 0.00000000e+00  1.70000000e+00 \n"
-        " 1.00000000e-12  Transient \n"
-    )
-    with pytest.raises(MeasurementError, match="non-numeric value 'Transient'"):
+def test_garbled_transient(tmp_path, time):
+    write_raw(tmp_path / "mode_switch.raw", transient(time))
+    path = tmp_path / "mode_switch.raw"
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(MeasurementError, match="cut short"):
         mode_switch(tmp_path)
 
 
 def test_missing_vector(tmp_path, time):
+    small_run(tmp_path)
     data = transient(time)
-    del data[NETS["m3_gate"]]
-    write_wrdata(tmp_path / "mode_switch.txt", data)
+    del data["v(xcore.tail)"]
+    write_raw(tmp_path / "mode_switch.raw", data)
     write_wrdata(tmp_path / "mode_switch_dc.txt", sweep()[0])
-    with pytest.raises(MeasurementError, match=r"no vector 'v\(xcore\.xmode\.m3_gate\)'"):
-        mode_switch(tmp_path)
+    with pytest.raises(MeasurementError, match=r"xcore\.tail was not saved as v\(xcore\.tail\)"):
+        mode_switch(tmp_path, scope=("xcore",))
 
 
 def test_single_edge_is_refused(tmp_path, time):
+    small_run(tmp_path)
     data = transient(time)
     data["v(low_gain_src)"] = np.where(time > TO_LOW, 1.8, 0.0)
-    write_wrdata(tmp_path / "mode_switch.txt", data)
+    write_raw(tmp_path / "mode_switch.raw", data)
     with pytest.raises(MeasurementError, match="one rising and one falling"):
         mode_switch(tmp_path)
 
 
-def test_probe_takes_the_extracted_name():
-    wave = np.arange(3.0)
-    assert probe({"v(xcore.xmode_ready)": wave}, "v(xcore.xmode.ready)") is wave
-    assert probe({"v(xcore.xmode.ready)": wave}, "v(xcore.xmode.ready)") is wave
-    # a core-level net has one name in both netlists
-    assert probe({"v(xcore.cascode_gate)": wave}, "v(xcore.cascode_gate)") is wave
-    with pytest.raises(MeasurementError, match=r"no vector 'v\(xcore\.xmode\.ready\)'"):
-        probe({"v(xcore.xmode_nand_out)": wave}, "v(xcore.xmode.ready)")
+def test_coil_resistance_from_the_netlist():
+    from rfmeas.netlist import coil_series_resistance
+    assert coil_series_resistance(SMALL_RUN / "run.sp", "xls") == pytest.approx(R_SOURCE_COIL)
+    with pytest.raises(MeasurementError, match="no coil xls915"):
+        coil_series_resistance(SMALL_RUN / "run.sp", "xls915")
+    with pytest.raises(MeasurementError, match="not a coil"):
+        coil_series_resistance(SMALL_RUN / "run.sp", "xra")
+
+
+def power_up_run(t, ramp, ready_at, chatter=False, spike=None):
+    supply = np.clip(t / ramp, 0, 1) * 1.8
+    ready = np.where(t > ready_at, supply, 0.0)
+    if chatter:
+        ready = np.where((t > ready_at + 0.1e-6) & (t < ready_at + 0.2e-6), 0.0, ready)
+    data = {"time": t, "v(vdd)": supply, "v(xcore.xmode.ready)": ready}
+    for vector in SMALL_NETS:
+        data.setdefault(vector, np.zeros_like(t))
+    data["v(vdd)"] = supply
+    if spike is not None:
+        data["v(out)"][spike] = -0.2
+    return data
+
+
+def test_power_up_counts_edges_and_reads_the_peak(tmp_path, capsys):
+    small_run(tmp_path)
+    t = np.linspace(0, 13e-6, 2601)
+    write_wrdata(tmp_path / "power_up_10us_hg.txt", power_up_run(t, 10e-6, 7e-6, chatter=True))
+    write_wrdata(tmp_path / "power_up_1us_hg.txt", power_up_run(t, 1e-6, 2e-6, spike=1500))
+    write_wrdata(tmp_path / "power_up_10us_lg.txt", power_up_run(t, 10e-6, 20e-6))
+    write_wrdata(tmp_path / "power_up_1us_lg.txt", power_up_run(t, 1e-6, 20e-6))
+    power_up(tmp_path, scope=("xcore",))
+    values = figures(capsys.readouterr().out.split("\n", 1)[1])
+    # one clean rise, and one rise with a dip: three edges
+    assert values["ready_edges_hg_min"] == 1
+    assert values["ready_edges_max"] == 3
+    # out at -0.2 V against the 1.8 V supply across the load resistor
+    assert values["peak_device_v"] == pytest.approx(2.0)
+
+
+def test_power_up_needs_every_run(tmp_path):
+    small_run(tmp_path)
+    t = np.linspace(0, 13e-6, 101)
+    write_wrdata(tmp_path / "power_up_10us_hg.txt", power_up_run(t, 10e-6, 7e-6))
+    with pytest.raises(MeasurementError, match=r"power_up_1us_hg\.txt: file not found"):
+        power_up(tmp_path, scope=("xcore",))

@@ -39,7 +39,10 @@ def write_run(folder, run, gain_db, lo_mv=0.0, t=None):
 
 
 def test_conversion_figures(tmp_path, capsys):
-    gains = {"hg_wanted": 25.0, "hg_image": 1.0, "hg_strong": 24.9, "hg_35dbm": 24.5, "lg_wanted": 3.0, "lg_image": -15.0}
+    gains = {
+        "hg_wanted": 25.0, "hg_image": 1.0, "hg_strong": 24.9, "hg_35dbm": 24.5,
+        "lg_wanted": 3.0, "lg_image": -15.0, "lg_0dbm": 4.5,
+    }
     for run, gain in gains.items():
         write_run(tmp_path, run, gain, lo_mv=40.0)
     conversion(tmp_path)
@@ -57,15 +60,21 @@ def test_conversion_figures(tmp_path, capsys):
     assert values["cg_compression_db"] == pytest.approx(0.1, abs=0.01)
     assert values["cg_compression_35dbm_db"] == pytest.approx(0.5, abs=0.01)
     assert values["lo_residue_mv"] == pytest.approx(40.0, rel=2e-3)
+    assert values["cg_lg_expansion_db"] == pytest.approx(1.5, abs=0.01)
 
 
 def test_conversion_lower_rejection_in_high_gain(tmp_path, capsys):
-    gains = {"hg_wanted": 25.0, "hg_image": 10.0, "hg_strong": 25.0, "hg_35dbm": 25.0, "lg_wanted": 3.0, "lg_image": -20.0}
+    gains = {
+        "hg_wanted": 25.0, "hg_image": 10.0, "hg_strong": 25.0, "hg_35dbm": 25.0,
+        "lg_wanted": 3.0, "lg_image": -20.0, "lg_0dbm": -1.0,
+    }
     for run, gain in gains.items():
         write_run(tmp_path, run, gain)
     conversion(tmp_path)
     values = figures(capsys.readouterr().out)
     assert values["image_rejection_db"] == pytest.approx(15.0, abs=0.02)
+    # compression at 0 dBm reads as a negative rise
+    assert values["cg_lg_expansion_db"] == pytest.approx(-4.0, abs=0.02)
 
 
 def test_match_worst_over_the_band(tmp_path, capsys):
@@ -114,7 +123,7 @@ def test_unknown_bench_fails():
     assert main(["post", "nobench"]) == 2
 
 
-GAINS = {"hg_wanted": 25.0, "hg_image": 1.0, "hg_strong": 24.9, "hg_35dbm": 24.5, "lg_wanted": 3.0, "lg_image": -15.0}
+GAINS = {"hg_wanted": 25.0, "hg_image": 1.0, "hg_strong": 24.9, "hg_35dbm": 24.5, "lg_wanted": 3.0, "lg_image": -15.0, "lg_0dbm": 2.0}
 
 
 def test_image_runs_name_the_image_tone(tmp_path, capsys):
@@ -163,3 +172,31 @@ def test_spoiled_run_prints_no_figure(tmp_path, spoil, message):
     assert result.returncode == 1
     assert result.stdout == ""
     assert re.search(message, result.stderr)
+
+
+def test_conversion_of_the_915_channel(tmp_path, capsys):
+    # 130 ns holds the 66.7 ns window from 40 ns and the one 20 ns later
+    t = uneven_time(stop=130e-9, step=8e-12)
+    gains = {
+        "hg_wanted": 22.0, "hg_image": -9.0, "hg_strong": 21.9, "hg_35dbm": 21.0,
+        "lg_wanted": -5.0, "lg_image": -40.0, "lg_0dbm": -6.0,
+    }
+    for run, gain in gains.items():
+        amplitude = AVAILABLE[run] * 10 ** (gain / 20)
+        v_if = amplitude * np.cos(2 * np.pi * F_IF * t)
+        columns = {"time": t, "v(if_p)": 0.9 + v_if / 2, "v(if_n)": 0.9 - v_if / 2}
+        if run in ("hg_wanted", "lg_wanted"):
+            lo = 30e-3 * np.sin(2 * np.pi * 615e6 * t)
+            columns["v(mix_p)"] = 1.4 + lo / 2
+            columns["v(mix_n)"] = 1.4 - lo / 2
+            columns["i(vdd)"] = np.full_like(t, -5e-3)
+            columns["v(vdd)"] = np.full_like(t, 1.8)
+        write_wrdata(tmp_path / f"{run}.txt", columns)
+    assert main(["post", "conversion_915", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["cg_hg_db"] == pytest.approx(22.0, abs=0.01)
+    assert values["image_rejection_db"] == pytest.approx(31.0, abs=0.02)
+    assert values["gain_step_db"] == pytest.approx(27.0, abs=0.02)
+    assert values["lo_residue_mv"] == pytest.approx(30.0, rel=2e-3)
+    assert values["cg_window_shift_db"] < 0.01
+
