@@ -59,10 +59,12 @@ xrdmp4 damp damp_switch vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrdmp5 damp damp_switch vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xmdmp damp_switch damp_gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=123.5 ps=143.5
 * the switch's gate is driven one threshold below the supply by a follower,
-* because its drain swings below ground at 0 dBm and a full-swing gate would
-* put more than 1.95 V across it at 1.9 V. about 10 uA pulls it down and
-* holds it against node b's fall when m3 lets go
-xmdfol vdd damp_on damp_gate vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* because its drain swings below ground at 0 dBm and a full-swing gate puts
+* 2.0 V across it at ff_cold. the follower is low-vt, since a standard one
+* left the gate near 0.7 V at ss_cold, where the weak switch let node b dip
+* to -0.26 V and put 1.953 V across m2 on the drawn core. about 10 uA pulls
+* the gate down and holds it against node b's fall when m3 lets go
+xmdfol vdd damp_on damp_gate vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdpd damp_gate vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * load

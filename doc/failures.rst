@@ -426,3 +426,18 @@ which lowers the high-gain P1dB at the same power. The model bench read 11.22
 dB at ss_hot_low_rc on the schematic and 0.38 dB more conversion gain there.
 On the extracted core the signoff run reads a step of 13.2 to 19.5 dB over the
 corners.
+
+Node B damper switch weak at ss_cold
+------------------------------------
+
+The damper switch's gate came from a standard NMOS follower, whose threshold
+with body effect left the gate at 0.62 to 0.74 V at ss_cold, so the 60 um
+switch barely conducted. At 0 dBm in low gain node B then dipped to -0.26 V
+and the strong_input bench read 1.9531 V across M2 on the extracted core. A
+full-swing gate from nand_out put 1.998 V from the switch's gate to its drain
+at ff_cold, and a switch of twice the width with that gate read 1.946 V there
+on the schematic.
+
+Fix: the follower is a low-Vt NMOS. `signoff sim` of strong_input on the
+extracted core reads 1.8274 to 1.9334 V over the five corners, the worst at
+ff_cold across the load shunt.

@@ -4,6 +4,9 @@ drc off
 load core -force
 box 0 0 0 0
 
+# logic devices drawn low-vt
+set low_vt {mdfol}
+
 # drawing primitives, all in um
 proc grid {v} {expr {round($v * 200.0) / 200.0}}
 
@@ -177,6 +180,9 @@ proc mos {name kind w l nf} {
     global dev
     if {$kind eq "n"} {
         place $name sky130_fd_pr__nfet_01v8 w $w l $l nf $nf viagt 100 viagb 100
+        set dev($name,polygap) 0.275
+    } elseif {$kind eq "nlvt"} {
+        place $name sky130_fd_pr__nfet_01v8_lvt w $w l $l nf $nf viagt 100 viagb 100
         set dev($name,polygap) 0.275
     } else {
         place $name sky130_fd_pr__pfet_01v8 w $w l $l nf $nf viagt 100 viagb 100
@@ -1116,7 +1122,7 @@ proc draw_logic {where x0 y0 nmos pmos resistors {wells {}}} {
     lappend nets vdd
     set info(nets) $nets
 
-    foreach {name w l nf d g s} $nmos {mos $name n $w $l $nf}
+    foreach {name w l nf d g s} $nmos {mos $name [expr {$name in $::low_vt ? "nlvt" : "n"}] $w $l $nf}
     foreach {name w l nf d g s} $pmos {mos $name p $w $l $nf}
     foreach {name w l net1 net2} $resistors {
         set bodies($name) [expr {2 * int(ceil($l / 30.0))}]
