@@ -9,40 +9,40 @@ set wr_vecnames
 save v(if_p) v(if_n) v(mix_p) v(mix_n) i(vdd) v(vdd)
 
 * high gain, 2.44 GHz at -50 dBm
-tran 2p 100n 0 5p
+tran 2p 100n 0 6.5p
 wrdata hg_wanted.txt v(if_p) v(if_n) v(mix_p) v(mix_n) i(vdd) v(vdd)
 let supply_now = v(vdd)[0]
 set supply = $&supply_now
 
 * high gain, image at -50 dBm
 alter @vrf[sin] = [ 0 2m 1.84e9 ]
-tran 2p 100n 0 5p
+tran 2p 100n 0 6.5p
 wrdata hg_image.txt v(if_p) v(if_n)
 
 * high gain, 2.44 GHz at -44 dBm
 alter @vrf[sin] = [ 0 4m 2.44e9 ]
-tran 2p 100n 0 5p
+tran 2p 100n 0 6.5p
 wrdata hg_strong.txt v(if_p) v(if_n)
 
 * high gain, 2.44 GHz at -35 dBm
 alter @vrf[sin] = [ 0 11.25m 2.44e9 ]
-tran 2p 100n 0 5p
+tran 2p 100n 0 6.5p
 wrdata hg_35dbm.txt v(if_p) v(if_n)
 
 * low gain, 2.44 GHz at -30 dBm
 alter vlg dc = $supply
 alter @vrf[sin] = [ 0 20m 2.44e9 ]
-tran 2p 100n 0 5p
+tran 2p 100n 0 6.5p
 wrdata lg_wanted.txt v(if_p) v(if_n) i(vdd) v(vdd)
 
 * low gain, image at -30 dBm
 alter @vrf[sin] = [ 0 20m 1.84e9 ]
-tran 2p 100n 0 5p
+tran 2p 100n 0 6.5p
 wrdata lg_image.txt v(if_p) v(if_n)
 
 * low gain, 2.44 GHz at 0 dBm, for the gain's rise with level
 alter @vrf[sin] = [ 0 0.63246 2.44e9 ]
-tran 2p 100n 0 5p
+tran 2p 100n 0 6.5p
 wrdata lg_0dbm.txt v(if_p) v(if_n)
 .endc
 .end

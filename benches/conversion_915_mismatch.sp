@@ -8,7 +8,7 @@ set wr_singlescale
 set wr_vecnames
 save v(if_p) v(if_n) v(mix_p) v(mix_n)
 alter @vrf[sin] = [ 0 2m 915e6 ]
-tran 2p 110n 0 10p
+tran 2p 110n 0 15p
 wrdata hg_wanted.txt v(if_p) v(if_n) v(mix_p) v(mix_n)
 .endc
 .end

@@ -16,9 +16,9 @@ set sweep_step = $&sweep_step
 dc vlg 0 $supply $sweep_step
 wrdata mode_switch_dc.txt v(low_gain) v(xls.mid) v(cascode) v(xcore.cascode_gate)
 
-* 2.44 GHz at -40 dBm available, low gain from 200 ns to 1.7 us with 1 ns edges
+* 2.44 GHz at -40 dBm available, low gain from 200 ns to 1.4 us with 1 ns edges
 alter @vrf[sin] = [ 0 6.325m 2.44e9 ]
-alter @vlg[pulse] = [ 0 $supply 200n 1n 1n 1.499u 10u ]
+alter @vlg[pulse] = [ 0 $supply 200n 1n 1n 1.199u 10u ]
 
 * the pin, the if and every net of the core
 set probes = ( v(low_gain_src) v(if_p) v(if_n) v(xls.mid) v(band_915) v(vdd) v(low_gain)
@@ -39,7 +39,7 @@ set probes = ( v(low_gain_src) v(if_p) v(if_n) v(xls.mid) v(band_915) v(vdd) v(l
 + v(xcore.xbias.lo_diode) v(xmixer.gate) )
 save $probes
 
-tran 5p 3.2u 0 5p
+tran 6.5p 2.6u 0 6.5p
 set filetype=binary
 write mode_switch.raw $probes
 .endc

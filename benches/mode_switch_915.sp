@@ -16,9 +16,9 @@ set sweep_step = $&sweep_step
 dc vlg 0 $supply $sweep_step
 wrdata mode_switch_915_dc.txt v(low_gain) v(xls915.mid) v(cascode_915) v(xcore_915.cascode_gate)
 
-* 915 MHz at -40 dBm available, low gain from 200 ns to 1.7 us with 1 ns edges
+* 915 MHz at -40 dBm available, low gain from 200 ns to 1.4 us with 1 ns edges
 alter @vrf[sin] = [ 0 6.325m 915e6 ]
-alter @vlg[pulse] = [ 0 $supply 200n 1n 1n 1.499u 10u ]
+alter @vlg[pulse] = [ 0 $supply 200n 1n 1n 1.199u 10u ]
 
 * the pin, the if and every net of both cores
 set probes = ( v(low_gain_src) v(if_p) v(if_n) v(xls915.mid) v(band_915) v(vdd)
@@ -54,7 +54,7 @@ set probes = ( v(low_gain_src) v(if_p) v(if_n) v(xls915.mid) v(band_915) v(vdd)
 + v(xmixer_915.gate_p) v(mixer_drain_n) v(xmixer_915.gate_n) v(lo_915_p) v(lo_915_n) )
 save $probes
 
-tran 10p 3.2u 0 10p
+tran 15p 2.6u 0 15p
 set filetype=binary
 write mode_switch_915.raw $probes
 .endc

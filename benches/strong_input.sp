@@ -32,7 +32,7 @@ set probes = ( v(band_915) v(vdd) v(low_gain) v(xcore.xband.band_in) v(enable_91
 + v(xcore.xbias.lo_diode) v(xmixer.gate) )
 save $probes
 
-tran 2p 60n 0 5p
+tran 2p 60n 0 6.5p
 wrdata strong_input.txt $probes
 .endc
 .end

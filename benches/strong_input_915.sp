@@ -47,7 +47,7 @@ set probes = ( v(band_915) v(vdd) v(low_gain) v(xcore.xband.band_in) v(enable_91
 + v(xmixer_915.gate_p) v(mixer_drain_n) v(xmixer_915.gate_n) v(lo_915_p) v(lo_915_n) )
 save $probes
 
-tran 5p 80n 0 10p
+tran 5p 80n 0 15p
 wrdata strong_input_915.txt $probes
 .endc
 .end

@@ -356,7 +356,7 @@ the bench named.
      - serious
      - The band change is held to 2 us and measured, with the selected
        channel's IF and M1 current.
-     - band_settling row at every corner
+     - band_settling_to_915 and band_settling_to_244 rows at every corner
    * - G4
      - An unselected channel leaves node B floating near the supply, and 0
        dBm at its pin puts more than 2 V across M1 or M2.
@@ -366,7 +366,8 @@ the bench named.
        M2's gate at the notch node and so at vss, and M3 and the comparator
        are off. The 2.44 GHz hold was first a bare 4 um switch, which saw
        2.40 V at ff_cold with 0 dBm at rf_in.
-     - band_device_voltage and unselected_current rows at every corner
+     - band_device_voltage_to_915, band_device_voltage_to_244 and
+       unselected_current rows at every corner
    * - G5
      - With both channels in one top level every bench runs 2.2 to 2.8 times
        slower.

@@ -2,7 +2,8 @@
 
 Run by signoff as a command bench, with SIGNOFF_DIR, SIGNOFF_HEADER,
 SIGNOFF_NETLIST and SIGNOFF_VDD set, as ``python -m model.bench [CHANNEL]``
-with CHANNEL 2g44 (the default) or 915.
+with CHANNEL 2g44 (the default) or 915. MODEL_CHAIN_SWEEP=1 runs the whole
+chain at every level of each mode, for the compression page.
 """
 
 import os
@@ -19,6 +20,8 @@ from rfmeas.errors import MeasurementError
 from rfmeas.report import emit
 
 MODES = ("hg", "lg")
+# set to 1 for the chain runs at every level
+CHAIN_SWEEP = "MODEL_CHAIN_SWEEP"
 
 
 def corner_from_environment():
@@ -34,8 +37,12 @@ def corner_from_environment():
     )
 
 
-def build(corner, channel=CHANNELS["2g44"]):
-    """Every block run, then the model, and the chain runs on transistors that it is compared with."""
+def build(corner, channel=CHANNELS["2g44"], chain_sweep=False):
+    """Every block run, then the model, and the chain runs on transistors that it is compared with.
+
+    The chain runs at its small-signal level alone unless chain_sweep is set,
+    which the sweep pages set for the transistors' compression curve.
+    """
     lnas = {mode: Lna(blocks.small_signal(corner, mode, channel), channel) for mode in MODES}
     curves = {}
     for mode in MODES:
@@ -43,7 +50,7 @@ def build(corner, channel=CHANNELS["2g44"]):
         curves[mode] = (amplitudes, gains / gains[0])
     mixer = MixerBuffer(blocks.mixer_buffer(corner, channel), blocks.if_response(corner, channel), channel)
     front_end = FrontEnd(lnas, mixer, curves, blocks.lna_noise(corner, channel), channel)
-    chains = {mode: blocks.chain_compression(corner, mode, channel) for mode in MODES}
+    chains = {mode: blocks.chain_compression(corner, mode, channel, chain_sweep) for mode in MODES}
     return front_end, chains
 
 
@@ -113,7 +120,7 @@ def main(argv):
     channel = CHANNELS[argv[0] if argv else "2g44"]
     try:
         corner = corner_from_environment()
-        front_end, chains = build(corner, channel)
+        front_end, chains = build(corner, channel, os.environ.get(CHAIN_SWEEP) == "1")
         report(front_end, chains)
     except (blocks.SimulationError, MeasurementError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -221,6 +221,8 @@ def lna_noise(corner, channel=TWO_G44):
     """The LNA's noise figure against frequency, from .noise at lna_out in high gain."""
     run(
         corner, "noise_hg", "lna noise, high gain", top_level(corner, "hg", channel=channel),
+        # ngspice's noise analysis runs on its default solver only
+        "option sparse\n"
         f"noise v({channel.lna_out}) vrf {channel.sweep_arguments()}\n"
         "setplot noise1\nwrdata noise_hg.txt inoise_spectrum",
         ["noise_hg.txt"],
@@ -274,14 +276,16 @@ def lna_compression(corner, mode, channel=TWO_G44):
     return amplitudes, np.asarray(gains)
 
 
-def chain_compression(corner, mode, channel=TWO_G44):
-    """The whole chain driven from the RF source at each of the mode's levels.
+def chain_compression(corner, mode, channel=TWO_G44, sweep=True):
+    """The whole chain driven from the RF source at each of the mode's levels,
+    or at the first level alone without sweep.
 
     The model never reads this run. It is the transistors' own curve that the
     model is compared with. Returns the available amplitudes, the LNA's gain
     to lna_out and the conversion gain, both against available amplitude.
     """
-    amplitudes = amplitude_of_dbm(LNA_LEVELS[mode])
+    levels = LNA_LEVELS[mode] if sweep else LNA_LEVELS[mode][:1]
+    amplitudes = amplitude_of_dbm(levels)
     name = f"chain_{mode}"
     outputs = [f"{name}_{index}.txt" for index in range(amplitudes.size)]
     probe = f"v({channel.lna_out})"
@@ -370,6 +374,7 @@ def if_response(corner, channel=TWO_G44):
         "let drains = v(if_p) - v(if_n)",
         "let buffer = (v(if_p) - v(if_n)) / (v(mix_p) - v(mix_n))",
         "wrdata if_response.txt drains buffer",
+        "option sparse",
         f"noise v(if_p, if_n) iinject lin 3 {F_IF * 0.9} {F_IF * 1.1}",
         "setplot noise1",
         "wrdata if_noise.txt onoise_spectrum",

@@ -56,7 +56,7 @@ CHANNELS = {
         lna_out="lna_out",
         lo_sources=(("vlop", "lo_p_src"), ("vlon", "lo_n_src")),
         stop=80e-9,
-        step=5e-12,
+        step=6.5e-12,
         sweep=(301, 0.4e9, 6.4e9),
     ),
     # the whole front end with band_915 high. 5 MHz steps put 315, 615 and
@@ -76,7 +76,7 @@ CHANNELS = {
         lna_out="lna_out_915",
         lo_sources=(("vlo915p", "lo_915_p_src"), ("vlo915n", "lo_915_n_src")),
         stop=110e-9,
-        step=10e-12,
+        step=15e-12,
         sweep=(381, 0.1e9, 2.0e9),
     ),
 }

@@ -10,6 +10,7 @@ simulation. A corner whose run failed is listed as failed.
 
 import argparse
 import json
+import os
 import re
 import subprocess
 import sys
@@ -25,7 +26,7 @@ import numpy as np  # noqa: E402
 
 from model import blocks  # noqa: E402
 from model import equations as eq  # noqa: E402
-from model.bench import build  # noqa: E402
+from model.bench import CHAIN_SWEEP, build  # noqa: E402
 from model.blocks import LNA_LEVELS, ROOT  # noqa: E402
 from rfmeas.post import F_IMAGE, F_LO, F_WANTED  # noqa: E402
 
@@ -50,7 +51,8 @@ def folder(corner):
 
 def simulate(corner):
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str((BUILD / corner).relative_to(ROOT))]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                            env=os.environ | {CHAIN_SWEEP: "1"})
     text = result.stdout + result.stderr
     last = [line for line in text.splitlines() if line.startswith(f"model {corner}:")]
     # a missed row also makes signoff sim exit non-zero, but the run and its figures stand
@@ -98,7 +100,8 @@ def load():
             continue
         where = folder(corner)
         try:
-            models[corner] = build(blocks.Corner(where, where / "header.spice", where / "cells.spice", _vdd(corner)))
+            models[corner] = build(blocks.Corner(where, where / "header.spice", where / "cells.spice", _vdd(corner)),
+                                   chain_sweep=True)
         except (blocks.SimulationError, ValueError) as error:
             failures[corner] = str(error)
     return models, failures, status

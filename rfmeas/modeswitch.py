@@ -336,35 +336,40 @@ BAND_PIN = "v(band_915_src)"
 BAND_SCOPE = ("xcore", "xcore_915", "xmixer.xcin", "xmixer_915")
 
 
-def band_change(folder: Path) -> None:
+def band_change(folder: Path, to_915: bool) -> None:
+    """One band change, to the 915 MHz channel or back to the 2.44 GHz one,
+    with the band pin's dc sweep in the run to 915 MHz."""
     folder = Path(folder)
-    data = read_raw(folder / "band_change.raw")
+    name = "band_to_915" if to_915 else "band_to_244"
+    data = read_raw(folder / f"{name}.raw")
     t = need(data, "time")
     v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
-    i_m1 = coil_current(data, folder, "xls")
-    i_m1_915 = coil_current(data, folder, "xls915")
+    i_m1 = coil_current(data, folder, "xls915" if to_915 else "xls")
     edges = edge_starts(t, need(data, BAND_PIN))
-    if [rising for _, rising in edges] != [True, False]:
-        raise MeasurementError(f"expected one rising and one falling band edge, found {len(edges)} edges")
-    (to_915, _), (to_244, _) = edges
+    if [rising for _, rising in edges] != [to_915]:
+        raise MeasurementError(f"expected one {'rising' if to_915 else 'falling'} band edge, found {len(edges)} edges")
+    edge = edges[0][0]
     stop = float(t[-1])
-    settle_915 = settling_time(t, v_if, i_m1_915, to_915, to_244, BAND_WINDOW, BAND_STRIDE, BAND_TONES)
-    settle_244 = settling_time(t, v_if, i_m1, to_244, stop, BAND_WINDOW, BAND_STRIDE, BAND_TONES)
+    settle = settling_time(t, v_if, i_m1, edge, stop, BAND_WINDOW, BAND_STRIDE, BAND_TONES)
 
-    isolation = []
-    for end in (to_915, to_244, stop):
-        start = end - BAND_WINDOW
-        selected = tone_amplitude(t, v_if, F_IF, start, end, tones=BAND_TONES) / SELECTED_AVAILABLE
-        unselected = tone_amplitude(t, v_if, UNSELECTED_IF, start, end, tones=BAND_TONES + (F_IF,))
-        unselected /= UNSELECTED_AVAILABLE
-        if unselected <= 0:
-            raise MeasurementError(f"no 310 MHz output in the window before {end * 1e9:.0f} ns")
-        isolation.append(20 * math.log10(selected / unselected))
+    start = stop - BAND_WINDOW
+    selected = tone_amplitude(t, v_if, F_IF, start, stop, tones=BAND_TONES) / SELECTED_AVAILABLE
+    unselected = tone_amplitude(t, v_if, UNSELECTED_IF, start, stop, tones=BAND_TONES + (F_IF,))
+    unselected /= UNSELECTED_AVAILABLE
+    if unselected <= 0:
+        raise MeasurementError(f"no 310 MHz output in the window before {stop * 1e9:.0f} ns")
 
     peak, device, pair = peak_device_voltage(data, folder, BAND_SCOPE)
     print(f"worst device: {device}, between {pair[0]} and {pair[1]}")
+    emit("settle_ns", settle * 1e9)
+    emit("isolation_db", 20 * math.log10(selected / unselected))
+    emit("peak_device_v", peak)
+    if to_915:
+        band_pin_sweep(folder)
 
-    sweep = read_wrdata(folder / "band_change_dc.txt")
+
+def band_pin_sweep(folder: Path) -> None:
+    sweep = read_wrdata(folder / "band_to_915_dc.txt")
     pin = need(sweep, "v(band_915)")
     if pin.size < 2:
         raise MeasurementError(f"{sweep.path}: the band sweep has {pin.size} points")
@@ -384,13 +389,6 @@ def band_change(folder: Path) -> None:
     idle = []
     for end, coils in ((high, ("xls", "xld", "xl2")), (low, ("xls915", "xld915", "xl2915"))):
         idle.append(sum(abs(float(coil_current(sweep, folder, name)[end])) for name in coils))
-    emit("settle_to_915_ns", settle_915 * 1e9)
-    emit("settle_to_244_ns", settle_244 * 1e9)
-    emit("settle_max_ns", max(settle_915, settle_244) * 1e9)
-    emit("isolation_244_db", min(isolation[0], isolation[2]))
-    emit("isolation_915_db", isolation[1])
-    emit("isolation_db", min(isolation))
-    emit("peak_device_v", peak)
     emit("m1_current_ratio_min", float(np.min(share)))
     emit("supply_ratio_max", float(np.max(supply)) / ends)
     emit("unselected_244_ua", idle[0] * 1e6)

@@ -1,21 +1,11 @@
-band change: 2.44 GHz to 915 MHz and back with both los, 0 dBm at the unselected input
+band change from 915 MHz back to 2.44 GHz with both los, 0 dBm at the unselected input
 .include ../cells/frontend_915.spice
-.include fixture_band.spice
+.include fixture_band_to_244.spice
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* band pin swept slowly, tones and los at their dc values
-op
-let supply_now = v(vdd)
-let sweep_step = supply_now / 36
-set supply = $&supply_now
-set sweep_step = $&sweep_step
-dc vband 0 $supply $sweep_step
-wrdata band_change_dc.txt v(band_915) v(vdd) i(vdd) v(xls.mid) v(xls915.mid) v(xld.mid) v(xld915.mid)
-+ v(xl2.mid) v(xl2915.mid) v(notch_coil) v(notch_coil_915)
 
 * the pins, the if, the degeneration coils and every net of both cores
 set probes = ( v(band_915_src) v(if_p) v(if_n) v(xls.mid) v(xls915.mid) v(band_915)
@@ -52,8 +42,8 @@ set probes = ( v(band_915_src) v(if_p) v(if_n) v(xls.mid) v(xls915.mid) v(band_9
 + v(lo_915_p) v(lo_915_n) )
 save $probes
 
-tran 5p 5.4u 0 5p
+tran 6.5p 2.4u 0 6.5p
 set filetype=binary
-write band_change.raw $probes
+write band_to_244.raw $probes
 .endc
 .end

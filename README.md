@@ -39,9 +39,7 @@ and a 100 uA reference current come from outside. Nothing is trimmed.
 
 The tables hold the figures of `signoff run signoff/frontend.toml` and
 `signoff run signoff/core.toml` from `.ci/run` on a clean clone of this
-revision's circuits, written by doc/results.py. The band-change bench did not
-finish within signoff's 30 minutes a run there, so its rows read "not
-measured" and stand in signoff/pending. In both, the core
+revision's circuits, written by doc/results.py. In both, the core
 (2.44 GHz LNA, mode branch, bias of both channels and band select) is its
 capacitance-only extraction by Magic from build/layout/core.gds, with its
 parallel fingers merged into multi-finger devices by layout/merge_fingers.py.
@@ -226,7 +224,7 @@ The damper (node B through the 3.6 pF mims, the resistors and the 60 um switch) 
 | low_gain | input | 1.8 V CMOS, high for low gain on the selected channel, about 0.3 V of hysteresis, pulled down with about 25 uA so that an open pin gives high gain |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
-The unselected channel's LO can be left running: the band-change bench runs
+The unselected channel's LO can be left running: the band-change benches run
 with both LOs.
 
 ## Use
