@@ -10,14 +10,17 @@ xcdc2 gate g1 sky130_fd_pr__cap_mim_m3_1 w=24.75 l=24.75
 xmpass bias_gate enable rb_feed vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb rb_feed g1 vss sky130_fd_pr__res_high_po w=0.35 l=60
 
-* m1's gate and node b at vss while the channel is off, about 100 ohm and
+* m1's gate and node b at vss while the channel is off, about 5 ohm and
 * 2 kohm. a tone at this channel's pin would otherwise swing a floating
-* node b past the supply
-xmholdg g1 enable_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* node b past the supply. 0 dBm there swings m1's gate by 0.6 V against a
+* 100 ohm hold, 2.4 V from the hold's gate to its drain, so the gate hold is
+* 80 um wide and leaves about 50 mV
+xmholdg g1 enable_b vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 xmholdb cascode enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* extra gate-source capacitance, 0.14 pF, sets the match with lg of 8 nH and ls
-* of 1.2 nH once the extraction adds the plates' fringe and m1's wiring
-xcgs g1 source sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
+* extra gate-source capacitance, 0.13 pF, sets the match with lg of 8 nH and ls
+* of 1.2 nH once the extraction adds the plates' fringe, m1's wiring and the
+* gate hold's drain
+xcgs g1 source sky130_fd_pr__cap_mim_m3_1 w=8.0 l=8.0
 
 * gain device, 3 mA, 2 um fingers to keep the gate resistance near 2 ohm
 xm1 cascode g1 source vss sky130_fd_pr__nfet_01v8 w=192 l=0.15 nf=96 ad=27.84 as=28.42 pd=219.8 ps=224.4

@@ -76,15 +76,22 @@ xmdampp damp_mid damp_gate_p notch notch sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf
 xmdampn damp_mid damp_gate_n notch vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 
 * damping switch drive, from m3's gate. the switch channels couple node b's
-* swing into their gates, so each gate sits on its own mim behind 3 kohm
+* swing into their gates, so each gate sits on its own mim behind a resistor
 xmdi1p damp_on m3_gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdi1n damp_on m3_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdi2p damp_off damp_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdi2n damp_off damp_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* on selection the notch node rises to the supply in about 90 ns with the
+* pfet's gate still high, and the pfet's gate capacitance pushes a few tens of
+* ua into its gate. through 3 kohm and a 2 um pull-up that lifted the gate 0.1 V
+* past the supply at ff_cold, so the pfet's gate has 390 ohm, 5.4 pF and an
+* 8 um pull-up, which still keep 0 dbm's swing at its gate off the inverter
+xmdi2p damp_off damp_on vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xmdi2n damp_off damp_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrgn damp_on damp_gate_n vss sky130_fd_pr__res_high_po w=0.35 l=2
 xcgn damp_gate_n vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrgp damp_off damp_gate_p vss sky130_fd_pr__res_high_po w=0.35 l=2
-xcgp damp_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrgp damp_off damp_gate_p vss sky130_fd_pr__res_high_po w=1.41 l=0.51
+xcgp1 damp_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcgp2 damp_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcgp3 damp_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * load
 * 7.3 pF with ld of 4 nH and 230 ohm across the tank, about 109 ohm at a

@@ -53,6 +53,10 @@ xmcrd vss ready vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=
 xmnep nand_top enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnap nand_out high_gain nand_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnbp nand_out ready nand_top vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate capacitance on the stack's top, which floats while the channel is off
+* and both inputs are high, so that the enable's edge cannot kick it past the
+* supply through the enable device
+xmntc vss nand_top vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * high_gain's device at the output, so that ready's device holds the stack's
 * midpoint at vss when high_gain falls, instead of leaving it to float
 xmnan nand_out high_gain nand_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -364,8 +364,10 @@ the bench named.
      - M1's gate is held at vss through about 210 ohm of resistor and a
        switch whose gate sits on its own MIM, node B through about 2 kohm,
        M2's gate at the notch node and so at vss, and M3 and the comparator
-       are off. The 2.44 GHz hold was first a bare 4 um switch, which saw
-       2.40 V at ff_cold with 0 dBm at rf_in.
+       are off. The 2.44 GHz channel's gate hold was first a bare 4 um
+       switch, which saw 2.40 V at ff_cold with 0 dBm at rf_in and 2.41 V at
+       tt in the band-change benches. It is now 80 um, about 5 ohm, which
+       leaves the gate within about 50 mV of vss.
      - band_device_voltage_to_915, band_device_voltage_to_244 and
        unselected_current rows at every corner
    * - G5

@@ -441,3 +441,60 @@ on the schematic.
 Fix: the follower is a low-Vt NMOS. `signoff sim` of strong_input on the
 extracted core reads 1.8274 to 1.9334 V over the five corners, the worst at
 ff_cold across the load shunt.
+
+Unselected M1 gate swung by its own input
+-----------------------------------------
+
+M1's gate hold in the unselected 2.44 GHz channel was a 4 um NMOS, about 100
+ohm. With 0 dBm at that channel's pin in the band-change benches, the gate
+swung to -0.585 V and the hold, its gate at the enable, saw 2.4 V from gate to
+drain: `signoff sim` of band_to_915 and band_to_244 at tt read 2.4142 and
+2.4102 V, both on that device. Holds of 20, 40 and 80 um in a 40 ns scratch
+run at tt left the gate's lowest point at -0.18, -0.095 and -0.049 V.
+
+Fix: the hold is 80 um in ten fingers, about 5 ohm, drawn with rails of both
+parities and four cuts to the gate bus. band_to_915 at tt then read 1.8972 V.
+The hold's drain adds to the input's capacitance: the match bench at tt read
+-10.88 dB at 2.48 GHz in high gain, against -13.45 dB before, and the noise
+bench 2.96 dB. The gate-source MIM went from 8.4 to 8.0 um a side, which read
+-11.02 dB at 2.40 GHz and 2.88 dB (match and noise at tt on the extracted
+core); 7.6 um, and L_g of 7.7 nH, read -11.04 and -11.16 dB.
+
+Floating NAND top kicked by the enable
+--------------------------------------
+
+In a channel being switched off, the mode branch's NAND holds its output low
+and the series enable PMOS turns off, leaving the node between it and the two
+input PMOS devices floating at the supply while both inputs are high. The
+enable's 1.5 ns edge coupled through that PMOS into the node: band_to_915 at
+ff_cold read 1.9875 V from nand_out to the node in the drawn 2.44 GHz core,
+and band_to_244 at ff_cold read 1.981 V on the same node of the 915 MHz
+channel.
+
+Fix: a 4 by 4 um NMOS gate capacitance on the node, as on the pull-down's
+midpoint. The same runs then read 1.9401 and 1.9397 V, on other devices (M2',
+cascode to load), with the node itself at most 1.925 V.
+
+915 MHz damper's PMOS gate kicked on selection
+----------------------------------------------
+
+On selection of the 915 MHz channel M3' conducts until the release
+comparator is ready, and the notch node rises from ground to the supply in
+about 90 ns while the damping PMOS's gate is still held high through 3 kohm
+from a 2 um pull-up. The PMOS's gate capacitance to the notch node pushes
+current into its gate: band_to_915 at ff_cold read 2.0086 V from that gate to
+vss (its MIM). Three drives that failed:
+
+- 100 ohm and a 4 um pull-up left the gate at 1.931 V, but with the gate's
+  RC pole near 900 MHz 0 dBm in low gain reached the inverter, and
+  strong_input_915 at ff_cold read 1.9814 V across the pull-up.
+- A 4 um PMOS from the supply straight to the gate, on while the damper is
+  off, read 2.0315 V across itself in strong_input_915 at ff_cold, as the gate
+  swings 0.13 V below ground in low gain.
+- The notch node as the pull-up's source read 1.94 V in band_to_915, but the
+  notch node sits near 0.47 V in high gain, so the damper stayed on there.
+
+Fix: 390 ohm into three 30 um MIMs (5.4 pF) from an 8 um pull-up and a 2 um
+pull-down. band_to_915 at ff_cold read the gate at most 1.922 V (1.9401 V
+worst, on M2'), strong_input_915 at ff_cold 1.9371 V and mode_switch_915 at
+ff_cold 1.9257 V, all on the schematic.

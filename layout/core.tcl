@@ -644,7 +644,7 @@ proc draw_lna {x0 y0} {
     foreach name {cb1 cb2} {mim $name 26.1}
     foreach name {cl1 cl2} {mim $name 26.36}
     foreach name {c3a c3b} {mim $name 26.4}
-    mim cgs 8.4
+    mim cgs 8.0
     mim clg 3
     mos m1b n 2 0.15 48
     mos m1a n 2 0.15 48
@@ -960,26 +960,40 @@ proc draw_lna {x0 y0} {
 
     # holds for the channel off, east of the replicas: m1's gate onto the g1 bus, node b's
     # onto the c_b plate, gates from the enable column
-    mos mholdg n 4 0.15 1
+    mos mholdg n 8 0.15 10
     mos mholdb n 1 0.5 1
     set x [expr {([edge d2 e] + [edge cb2 w]) / 2.0}]
     put mholdg $x [expr {$lna(g1) + 1.0 + [height mholdg] / 2.0}]
     put mholdb $x [expr {[edge mholdg n] + 0.6 + [height mholdb] / 2.0}]
     set y_low [gate_y mholdg n]
     foreach name {mholdg mholdb} {
-        set cy $dev($name,cy)
         straps $name
-        taps $name 0 $cy
-        set x [strip $name 0]
-        wire m2 0.26 $x $cy $x [ring $name s]
-        via $x [ring $name s] m1 m2
-        via [strip $name 1] $cy m1 m4 v
         via [finger $name 0] [gate_y $name n] m1 m3 h
         wire m3 0.3 $lna(enable_x) [gate_y $name n] [finger $name 0] [gate_y $name n]
     }
-    set x [strip mholdg 1]
-    wire m4 0.5 $x $dev(mholdg,cy) $x $lna(g1)
+    set cy $dev(mholdb,cy)
+    taps mholdb 0 $cy
+    set x [strip mholdb 0]
+    wire m2 0.26 $x $cy $x [ring mholdb s]
+    via $x [ring mholdb s] m1 m2
+    via [strip mholdb 1] $cy m1 m4 v
+    # m1's gate hold carries the unselected input's rf current, a few ma, on rails
+    # of both parities and a stack of four cuts down to the g1 bus
+    set cy $dev(mholdg,cy)
+    rail mholdg 0 [expr {$cy - 2.0}] [strip mholdg 0] [strip mholdg 10] 0.5 2
+    set x [strip mholdg 0]
+    wire m2 0.5 $x [expr {$cy - 2.0}] $x [ring mholdg s]
+    via $x [ring mholdg s] m1 m2 "" 2
+    rail mholdg 1 [expr {$cy + 2.0}] [strip mholdg 1] [strip mholdg 9] 0.5 2
+    set x [strip mholdg 5]
+    via $x [expr {$cy + 2.0}] m2 m4 "" 4
+    wire m4 0.8 $x [expr {$cy + 2.0}] $x $lna(g1)
     wire m4 0.8 $lna(g1_east) $lna(g1) $x $lna(g1)
+    # short fingers have their gate contacts at alternate ends, so both straps meet on metal3
+    set x [finger mholdg 9]
+    via $x [gate_y mholdg s] m1 m3 h
+    via $x [gate_y mholdg n] m1 m3 h
+    wire m3 0.3 $x [gate_y mholdg s] $x [gate_y mholdg n]
     lassign [plate cb2] px1 py1 px2 py2
     wire m4 0.5 [strip mholdb 1] $dev(mholdb,cy) [expr {$px1 + 1.0}] $dev(mholdb,cy)
     set lna(enable_low) $y_low
@@ -1284,6 +1298,7 @@ proc draw_mode {x0 y0} {
         mnan  1    0.15 1 nand_out high_gain nand_mid
         mnbn  1    0.15 1 nand_mid ready vss
         mnmc  4    4    1 vss nand_mid vss
+        mntc  4    4    1 vss nand_top vss
         mnen  1    0.15 1 nand_out enable_915 vss
         mdn   1    0.15 1 m3_drive nand_out vss
         mo1n  1    0.15 1 switch_drive high_gain nor_foot

@@ -170,7 +170,7 @@ replica and dummies in the same rows. The PMOS mirror devices share one
 common-centroid row with dummies, the bias resistors one array with dummies,
 and every MIM unit is at most 30 um square. The band select, the enable
 switches, the node B damper and the pin receivers sit beside the mode branch.
-The core measures 47,366 um2 (signoff's core.area_um2, from `signoff run
+The core measures 47,788 um2 (signoff's core.area_um2, from `signoff run
 signoff/core.toml` on this layout). core_915 is not drawn yet.
 
 ### Current paths
@@ -206,7 +206,7 @@ The mean covers 40 to 100 ns, or 60 to 100 ns at 0 dBm. A 500 ns run at ff_cold 
 | vss | bias ground bus to the west spine and the vss pin | 0.44 mA | every run, ff_cold | metal1 bus 0.8 um, metal2 spine 1.2 um | 4 via1 | 2.2 mA; 3.4 mA; 1.16 mA | 5.1; 7.6; 2.6 |
 | vss | reference pair's sources to the bias ground bus | 0.20 mA | every run, ff_cold | metal2 0.26 um | 2 via1 | 0.73 mA; 0.58 mA | 3.7; 2.9 |
 
-The damper (node B through the 3.6 pF mims, the resistors and the 60 um switch) and the M2 gate switch to the notch node carry AC only, so their mean current is zero. Their saved drain current reads 3.7 mA and 1.5 mA at ff_cold and 0 dBm because the model reports the channel current in its own drain-source sense, which rectifies a current that reverses. Every other path of the core carries under 0.2 mA, including the replica pair at 0.12 mA, the damper's follower at 0.04 mA and the pin pull-downs.
+The damper (node B through the 3.6 pF mims, the resistors and the 60 um switch) and the M2 gate switch to the notch node carry AC only, so their mean current is zero. Their saved drain current reads 3.7 mA and 1.5 mA at ff_cold and 0 dBm because the model reports the channel current in its own drain-source sense, which rectifies a current that reverses. M1's gate hold, which holds the gate at vss in the unselected channel, carries only the RF current of a tone at that channel's pin (0 dBm in the band-change benches) and no mean; it is drawn as ten fingers on metal2 rails of both parities with two cuts each and a stack of four cuts to the gate bus. Every other path of the core carries under 0.2 mA, including the replica pair at 0.12 mA, the damper's follower at 0.04 mA and the pin pull-downs.
 
 ![Core layout](doc/core_layout.png)
 
