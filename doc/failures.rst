@@ -498,3 +498,17 @@ Fix: 390 ohm into three 30 um MIMs (5.4 pF) from an 8 um pull-up and a 2 um
 pull-down. band_to_915 at ff_cold read the gate at most 1.922 V (1.9401 V
 worst, on M2'), strong_input_915 at ff_cold 1.9371 V and mode_switch_915 at
 ff_cold 1.9257 V, all on the schematic.
+
+Enable net pulled below ground by the selected input
+----------------------------------------------------
+
+With the 80 um gate hold in the 2.44 GHz channel, 0 dBm at the selected
+2.44 GHz pin couples about 0.5 mA through the hold's gate overlap into
+enable_915, which a 1 um NMOS held low. The net dipped about 0.1 V below
+ground, and `signoff sim` of strong_input at the crossings on the extracted
+core read 2.0034 V (ff, high R and C, -20 C, 1.9 V), 2.0103 V (ff, 85 C, 1.9 V)
+and 2.0049 V (tt, -20 C, 1.9 V), each from enable_915 to vdd across the
+enable's PMOS driver.
+
+Fix: the enable's pull-down is 8 um. The same runs read 1.9649 V (on M2,
+cascode to load), 1.9361 V and 1.9352 V.

@@ -1263,7 +1263,7 @@ proc draw_select {x0 y0} {
         mpdb 0.42 1    1 band_915 vdd vss
         mpdl 0.42 1    1 low_gain vdd vss
         mb1n 0.42 0.15 1 band_b band_in vss
-        men  1    0.15 1 enable_915 band_b vss
+        men  4    0.15 2 enable_915 band_b vss
         mebn 2    0.15 1 enable_915_b enable_915 vss
         mi1n 0.42 0.15 1 pin_b pin_in vss
         mi4n 0.42 0.15 1 pin_buf pin_b vss

@@ -206,7 +206,7 @@ The mean covers 40 to 100 ns, or 60 to 100 ns at 0 dBm. A 500 ns run at ff_cold 
 | vss | bias ground bus to the west spine and the vss pin | 0.44 mA | every run, ff_cold | metal1 bus 0.8 um, metal2 spine 1.2 um | 4 via1 | 2.2 mA; 3.4 mA; 1.16 mA | 5.1; 7.6; 2.6 |
 | vss | reference pair's sources to the bias ground bus | 0.20 mA | every run, ff_cold | metal2 0.26 um | 2 via1 | 0.73 mA; 0.58 mA | 3.7; 2.9 |
 
-The damper (node B through the 3.6 pF mims, the resistors and the 60 um switch) and the M2 gate switch to the notch node carry AC only, so their mean current is zero. Their saved drain current reads 3.7 mA and 1.5 mA at ff_cold and 0 dBm because the model reports the channel current in its own drain-source sense, which rectifies a current that reverses. M1's gate hold, which holds the gate at vss in the unselected channel, carries only the RF current of a tone at that channel's pin (0 dBm in the band-change benches) and no mean; it is drawn as ten fingers on metal2 rails of both parities with two cuts each and a stack of four cuts to the gate bus. Every other path of the core carries under 0.2 mA, including the replica pair at 0.12 mA, the damper's follower at 0.04 mA and the pin pull-downs.
+The damper (node B through the 3.6 pF mims, the resistors and the 60 um switch) and the M2 gate switch to the notch node carry AC only, so their mean current is zero. Their saved drain current reads 3.7 mA and 1.5 mA at ff_cold and 0 dBm because the model reports the channel current in its own drain-source sense, which rectifies a current that reverses. M1's gate hold, which holds the gate at vss in the unselected channel, carries only the RF current of a tone at that channel's pin (0 dBm in the band-change benches) and no mean; it is drawn as ten fingers on metal2 rails of both parities with two cuts each and a stack of four cuts to the gate bus. In the selected channel the hold's gate overlap couples about 0.5 mA of a 0 dBm input into enable_915, again with no mean, which the enable's 8 um pull-down takes. Every other path of the core carries under 0.2 mA, including the replica pair at 0.12 mA, the damper's follower at 0.04 mA and the pin pull-downs.
 
 ![Core layout](doc/core_layout.png)
 
