@@ -65,14 +65,18 @@ xc3i notch vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * low-gain damping across l2, 17 ohm and a transmission gate, about 45 ohm
 * in all. with m2 off, node b is otherwise a tank of a few hundred ohms that
 * detunes the match and swings past the supply at a strong input. the pfet
-* alone fades when the notch node sags at 0 dBm, so an nfet runs beside it
+* alone fades when the notch node sags at 0 dBm, so an nfet runs beside it.
+* the pfet is low-vt, at that kind's shortest length of 0.35 um. at ss_cold
+* the notch node sits near 1.0 V, where a standard pfet left about 140 ohm
+* across l2 and its resistance moved with node b's swing, which took the
+* low-gain gain 1 dB down at -18 dbm
 xrdamp1 cascode damp_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrdamp2 cascode damp_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrdamp3 cascode damp_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrdamp4 cascode damp_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrdamp5 cascode damp_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 xrdamp6 cascode damp_mid vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-xmdampp damp_mid damp_gate_p notch notch sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+xmdampp damp_mid damp_gate_p notch notch sky130_fd_pr__pfet_01v8_lvt w=320 l=0.35 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
 xmdampn damp_mid damp_gate_n notch vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 
 * damping switch drive, from m3's gate. the switch channels couple node b's
@@ -82,16 +86,17 @@ xmdi1n damp_on m3_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 a
 * on selection the notch node rises to the supply in about 90 ns with the
 * pfet's gate still high, and the pfet's gate capacitance pushes a few tens of
 * ua into its gate. through 3 kohm and a 2 um pull-up that lifted the gate 0.1 V
-* past the supply at ff_cold, so the pfet's gate has 390 ohm, 5.4 pF and an
-* 8 um pull-up, which still keep 0 dbm's swing at its gate off the inverter
-xmdi2p damp_off damp_on vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xmdi2n damp_off damp_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* past the supply at ff_cold, so the pfet's gate has 390 ohm, 7.2 pF and a
+* 16 um pull-up, which still keep 0 dbm's swing at its gate off the inverter
+xmdi2p damp_off damp_on vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+xmdi2n damp_off damp_on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=5.16 ps=10.32
 xrgn damp_on damp_gate_n vss sky130_fd_pr__res_high_po w=0.35 l=2
 xcgn damp_gate_n vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrgp damp_off damp_gate_p vss sky130_fd_pr__res_high_po w=1.41 l=0.51
 xcgp1 damp_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgp2 damp_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgp3 damp_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcgp4 damp_gate_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * load
 * 7.3 pF with ld of 4 nH and 230 ohm across the tank, about 109 ohm at a

@@ -494,10 +494,11 @@ vss (its MIM). Three drives that failed:
 - The notch node as the pull-up's source read 1.94 V in band_to_915, but the
   notch node sits near 0.47 V in high gain, so the damper stayed on there.
 
-Fix: 390 ohm into three 30 um MIMs (5.4 pF) from an 8 um pull-up and a 2 um
-pull-down. band_to_915 at ff_cold read the gate at most 1.922 V (1.9401 V
-worst, on M2'), strong_input_915 at ff_cold 1.9371 V and mode_switch_915 at
-ff_cold 1.9257 V, all on the schematic.
+Fix: 390 ohm into four 30 um MIMs (7.2 pF) from a 16 um pull-up and a 4 um
+pull-down, sized with the low-Vt damper PMOS of the next note. band_to_915 at
+ff_cold read the gate at most 1.931 V (1.9399 V worst, on the damper PMOS),
+strong_input_915 at ff_cold 1.9329 V and mode_switch_915 at ff_cold 1.9257 V,
+all on the schematic.
 
 Enable net pulled below ground by the selected input
 ----------------------------------------------------
@@ -512,3 +513,24 @@ enable's PMOS driver.
 
 Fix: the enable's pull-down is 8 um. The same runs read 1.9649 V (on M2,
 cascode to load), 1.9361 V and 1.9352 V.
+
+915 MHz low-gain P1dB early at ss_cold
+--------------------------------------
+
+The model bench read a P1dB step of 7.64 dB at ss_cold (low gain -18.72 dBm,
+high gain -26.36 dBm), against 12 dB. The low-gain LNA block run compressed
+early, not the mixer. In low gain the notch node sits near 1.0 V at ss_cold,
+so the damper's NMOS is nearly off from body effect and its PMOS has about
+1.0 V of gate drive. The switch put about 120 ohm, 140 ohm in all, across L2'
+(45 ohm at tt), which left the low-gain gain 10 dB above tt, and the switch's
+resistance fell with node B's swing (123 ohm at -18 dBm), so the gain moved
+with the level. Two attempts failed: a low-Vt NMOS (4.01 dB, the low-gain
+gain expanding by about 1 dB at ss_cold) and a 640 um PMOS (5.30 dB, the same
+expansion).
+
+Fix: the damper's PMOS is low-Vt, 320 um at 0.35 um, about 54 ohm across L2'
+at ss_cold. The model bench read 14.95 dB at ss_cold, 17.05 dB at tt and
+12.36 dB at ss_hot, where the old PMOS's slight expansion had hidden the
+compression. Its larger gate needed the gate drive above to be firmer (four
+MIMs and a 16 um pull-up): with three MIMs and 8 um, strong_input_915 at
+ff_cold read 1.948 V across the pull-up.
