@@ -335,7 +335,8 @@ the bench named.
        ohms, which detunes the match (S11 -3.3 dB in the review's check).
      - serious
      - About 46 ohm across L2' (six 17 ohm units and a transmission gate)
-       turned on with M3'. S11 in low gain is -22.6 dB at tt and at most
+       turned on with M3'. The gate's PMOS is low-Vt, since a standard one
+       left about 140 ohm at ss_cold, where the notch node sits near 1.0 V. S11 in low gain is -22.6 dB at tt and at most
        -11.3 dB over the corners (schematic).
      - s11_low_gain_915, strong_input_device_voltage_915 and
        low_gain_expansion_915 rows at every corner
