@@ -61,40 +61,40 @@ The 2.44 GHz channel, on its own top level (cells/frontend.spice):
 <!-- results frontend: written by doc/results.py from the values of `signoff run signoff/frontend.toml` -->
 | Row | Unit | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low_rc | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain, high gain, 2.44 GHz to 300 MHz, typical (transistors) | dB | at least 12 | 19.23 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| Conversion gain, high gain, 2.44 GHz to 300 MHz (transistors) | dB | at least 12 | 19.23 | 13.27 | 19.54 | 16.38 | 14.18 | extracted core, schematic mixer and if_buffer |
-| Conversion gain, high gain, over mismatch samples (transistors) | dB | at least 12 | 18.82 to 20 over 10 samples |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| LNA noise figure at 2.44 GHz, high gain, from .noise (transistors) | dB | at most 5 | 2.716 | 3.862 | 2.272 | 2.62 | 3.684 | extracted core, schematic mixer and if_buffer |
-| Image rejection, lower of the two modes, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 15.94 | 14.87 | 13.58 | 15.33 | 18.27 | extracted core, schematic mixer and if_buffer |
-| Gain step between modes at 2.44 GHz (transistors) | dB | at least 15 | 38.56 | 32.55 | 40.8 | 32.03 | 35.47 | extracted core, schematic mixer and if_buffer |
-| S11, worst over 2.40 to 2.48 GHz, high gain (transistors) | dB | at most -6 | -13.45 | -13.85 | -11.67 | -15.72 | -10.87 | extracted core, schematic mixer and if_buffer |
-| S11, worst over 2.40 to 2.48 GHz, low gain (transistors) | dB | at most -6 | -19.77 | -17.98 | -15.36 | -22 | -13.77 | extracted core, schematic mixer and if_buffer |
-| Low-gain input P1dB above high-gain input P1dB (model) | dB | at least 12 | 19.45 | 13.19 | 19.15 | 15.04 | 16.24 | model |
+| Conversion gain, high gain, 2.44 GHz to 300 MHz, typical (transistors) | dB | at least 12 | 19.02 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| Conversion gain, high gain, 2.44 GHz to 300 MHz (transistors) | dB | at least 12 | 19.02 | 13.04 | 19.4 | 16.19 | 13.95 | extracted core, schematic mixer and if_buffer |
+| Conversion gain, high gain, over mismatch samples (transistors) | dB | at least 12 | 18.41 to 19.41 over 10 samples |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| LNA noise figure at 2.44 GHz, high gain, from .noise (transistors) | dB | at most 5 | 2.878 | 4.064 | 2.395 | 2.765 | 3.916 | extracted core, schematic mixer and if_buffer |
+| Image rejection, lower of the two modes, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 14.61 | 13.9 | 12.8 | 14.58 | 17.05 | extracted core, schematic mixer and if_buffer |
+| Gain step between modes at 2.44 GHz (transistors) | dB | at least 15 | 39.96 | 33.57 | 41.53 | 32.8 | 36.68 | extracted core, schematic mixer and if_buffer |
+| S11, worst over 2.40 to 2.48 GHz, high gain (transistors) | dB | at most -6 | -10.89 | -10.46 | -10.26 | -11.59 | -9.151 | extracted core, schematic mixer and if_buffer |
+| S11, worst over 2.40 to 2.48 GHz, low gain (transistors) | dB | at most -6 | -14.6 | -12.63 | -14.83 | -15.56 | -11.65 | extracted core, schematic mixer and if_buffer |
+| Low-gain input P1dB above high-gain input P1dB (model) | dB | at least 12 | 18.08 | 12.08 | 18.65 | 15.44 | 15.24 | model |
 | Power from the supply, high gain, typical (transistors) | mW | at most 11 | 8.664 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| LNA stability factor mu, least over 0.1 to 20 GHz and both modes (transistors) |  | at least 1 | 1.001671 | 1.001402 | 1.001994 | 1.001474 | 1.001915 | extracted core, schematic mixer and if_buffer |
-| Model against transistors, high-gain conversion gain, absolute difference (model) | dB | at most 1 | 0.0713 | 0.0833 | 0.056 | 0.0981 | 0.0496 | model |
-| LNA noise figure at 2.44 GHz, typical (transistors) | dB | at most 3.5 (stretch) | 2.716 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| S11 across the band, high gain, typical (transistors) | dB | at most -10 (stretch) | -13.45 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| S11 across the band, low gain, typical (transistors) | dB | at most -10 (stretch) | -19.77 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| Image rejection in low gain, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 15.94 | 14.87 | 13.58 | 15.33 | 18.27 | extracted core, schematic mixer and if_buffer |
-| High-gain conversion gain at -44 dBm against -50 dBm, absolute difference (transistors) | dB | at most 0.2 | 0.0272 | 0.0022 | 0.0391 | 0.0127 | 0.0235 | extracted core, schematic mixer and if_buffer |
-| High-gain conversion gain at -35 dBm against -50 dBm, absolute difference (transistors) | dB | at most 1 | 0.2951 | 0.0456 | 0.4005 | 0.1311 | 0.1598 | extracted core, schematic mixer and if_buffer |
-| High-gain conversion gain from a DFT window 20 ns later, absolute difference (transistors) | dB | at most 0.1 | 0.0007 | 0.0011 | 0.0003 | 0.0011 | 0.0005 | extracted core, schematic mixer and if_buffer |
-| 2.14 GHz amplitude at the IF buffer input, differential, high gain (transistors) | mV | at most 70 | 31.06 | 23.62 | 40.82 | 22.93 | 41.19 | extracted core, schematic mixer and if_buffer |
+| LNA stability factor mu, least over 0.1 to 20 GHz and both modes (transistors) |  | at least 1 | 1.001671 | 1.001402 | 1.001995 | 1.001474 | 1.001915 | extracted core, schematic mixer and if_buffer |
+| Model against transistors, high-gain conversion gain, absolute difference (model) | dB | at most 1 | 0.082 | 0.1121 | 0.0792 | 0.1262 | 0.0731 | model |
+| LNA noise figure at 2.44 GHz, typical (transistors) | dB | at most 3.5 (stretch) | 2.878 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| S11 across the band, high gain, typical (transistors) | dB | at most -10 (stretch) | -10.89 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| S11 across the band, low gain, typical (transistors) | dB | at most -10 (stretch) | -14.6 |  |  |  |  | extracted core, schematic mixer and if_buffer |
+| Image rejection in low gain, conversion gain at 2.44 GHz over 1.84 GHz (transistors) | dB | at least 12 | 14.61 | 13.9 | 12.8 | 14.58 | 17.05 | extracted core, schematic mixer and if_buffer |
+| High-gain conversion gain at -44 dBm against -50 dBm, absolute difference (transistors) | dB | at most 0.2 | 0.0256 | 0.0018 | 0.0377 | 0.0119 | 0.0224 | extracted core, schematic mixer and if_buffer |
+| High-gain conversion gain at -35 dBm against -50 dBm, absolute difference (transistors) | dB | at most 1 | 0.2808 | 0.042 | 0.3857 | 0.1258 | 0.1523 | extracted core, schematic mixer and if_buffer |
+| High-gain conversion gain from a DFT window 20 ns later, absolute difference (transistors) | dB | at most 0.1 | 0.0006 | 0.0011 | 0.0003 | 0.001 | 0.0005 | extracted core, schematic mixer and if_buffer |
+| 2.14 GHz amplitude at the IF buffer input, differential, high gain (transistors) | mV | at most 70 | 31.04 | 23.61 | 40.79 | 22.91 | 41.16 | extracted core, schematic mixer and if_buffer |
 | Power from the supply, low gain, typical (transistors) | mW | at most 11 | 10.71 |  |  |  |  | extracted core, schematic mixer and if_buffer |
-| Low-gain conversion gain at 0 dBm above its value at -30 dBm (transistors) | dB | at most 1 | -7.306 | -7.654 | -8.139 | -9.127 | -7.722 | extracted core, schematic mixer and if_buffer |
+| Low-gain conversion gain at 0 dBm above its value at -30 dBm (transistors) | dB | at most 1 | -7.67 | -7.496 | -8.774 | -8.653 | -7.729 | extracted core, schematic mixer and if_buffer |
 | Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, high to low gain (transistors) | ns | at most 1000 | 210 | 300 | 190 | 220 | 160 | extracted core, schematic mixer and if_buffer |
-| Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, low to high gain (transistors) | ns | at most 1000 | 430 | 480 | 360 | 430 | 430 | extracted core, schematic mixer and if_buffer |
-| Largest voltage across any pair of device terminals during both mode changes (transistors) | V | at most 1.95 | 1.834 | 1.731 | 1.937 | 1.734 | 1.736 | extracted core, schematic mixer and if_buffer |
-| Droop of bias_cascode on either mode change (transistors) | mV | at most 100 | 17.57 | 26.45 | 7.15 | 12.81 | 18.46 | extracted core, schematic mixer and if_buffer |
+| Time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, low to high gain (transistors) | ns | at most 1000 | 420 | 480 | 360 | 400 | 420 | extracted core, schematic mixer and if_buffer |
+| Largest voltage across any pair of device terminals during both mode changes (transistors) | V | at most 1.95 | 1.833 | 1.73 | 1.937 | 1.734 | 1.736 | extracted core, schematic mixer and if_buffer |
+| Droop of bias_cascode on either mode change (transistors) | mV | at most 100 | 16.64 | 26.59 | 7.314 | 11.34 | 17.7 | extracted core, schematic mixer and if_buffer |
 | Least M1 current over a DC sweep of low_gain from vss to vdd, as a share of its high-gain value (transistors) |  | at least 0.5 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | extracted core, schematic mixer and if_buffer |
-| Least 10 ns mean of M1's current during both mode changes, as a share of its high-gain value (transistors) |  | at least 0.5 | 0.890300 | 0.936800 | 0.830000 | 0.924600 | 0.897700 | extracted core, schematic mixer and if_buffer |
-| Fall of node B below its settled high-gain level on the return to high gain (transistors) | V | at most 0.1 | 0.0225 | 0.0213 | 0.0194 | 0.0177 | 0.0145 | extracted core, schematic mixer and if_buffer |
-| Largest voltage across any pair of device terminals in low gain with 0 dBm at 2.44 GHz (transistors) | V | at most 1.95 | 1.898 | 1.88 | 1.935 | 1.953 | 1.75 | extracted core, schematic mixer and if_buffer |
+| Least 10 ns mean of M1's current during both mode changes, as a share of its high-gain value (transistors) |  | at least 0.5 | 0.889800 | 0.937400 | 0.830700 | 0.929100 | 0.898200 | extracted core, schematic mixer and if_buffer |
+| Fall of node B below its settled high-gain level on the return to high gain (transistors) | V | at most 0.1 | 0.0232 | 0.0222 | 0.0202 | 0.019 | 0.0153 | extracted core, schematic mixer and if_buffer |
+| Largest voltage across any pair of device terminals in low gain with 0 dBm at 2.44 GHz (transistors) | V | at most 1.95 | 1.837 | 1.811 | 1.931 | 1.909 | 1.742 | extracted core, schematic mixer and if_buffer |
 | Most edges of the M3 release signal ready on a 1 or 10 us supply ramp, pin held low or high (transistors) |  | at most 1 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | extracted core, schematic mixer and if_buffer |
 | Fewest edges of ready on a 1 or 10 us supply ramp with the pin low, so that M3 is released (transistors) |  | at least 1 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | extracted core, schematic mixer and if_buffer |
-| Largest voltage across any pair of device terminals on the supply ramps (transistors) | V | at most 1.95 | 1.819 | 1.724 | 1.913 | 1.718 | 1.732 | extracted core, schematic mixer and if_buffer |
-| Largest voltage across any pair of device terminals with low_gain ramped over 1 ms each way or toggled every 200 ns (transistors) | V | at most 1.95 | 1.83 | 1.737 | 1.934 | 1.727 | 1.733 | extracted core, schematic mixer and if_buffer |
+| Largest voltage across any pair of device terminals on the supply ramps (transistors) | V | at most 1.95 | 1.819 | 1.724 | 1.913 | 1.718 | 1.731 | extracted core, schematic mixer and if_buffer |
+| Largest voltage across any pair of device terminals with low_gain ramped over 1 ms each way or toggled every 200 ns (transistors) | V | at most 1.95 | 1.829 | 1.726 | 1.931 | 1.727 | 1.732 | extracted core, schematic mixer and if_buffer |
 | IF buffer bandwidth, its input to the 1 pF loads, from the model bench's AC run (transistors) | MHz | at least 700 | 851 | 726.1 | 1014 | 756.8 | 955.1 | model |
 <!-- end of results -->
 
@@ -105,41 +105,44 @@ The 915 MHz channel and the band change, on the top level with both channels
 | Row | Unit | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low_rc | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | Conversion gain, 915 MHz channel, high gain, 915 MHz to 300 MHz, typical (transistors) | dB | at least 12 | 16.83 |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| Conversion gain, 915 MHz channel, high gain, 915 MHz to 300 MHz (transistors) | dB | at least 12 | 16.83 | 13.2 | 17.88 | 16.06 | 12.74 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| Conversion gain, 915 MHz channel, high gain, over mismatch samples (transistors) | dB | at least 12 | 16.62 to 17.74 over 10 samples |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Conversion gain, 915 MHz channel, high gain, 915 MHz to 300 MHz (transistors) | dB | at least 12 | 16.83 | 13.19 | 17.88 | 16.05 | 12.75 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Conversion gain, 915 MHz channel, high gain, over mismatch samples (transistors) | dB | at least 12 | 16.46 to 17.73 over 10 samples |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
 | LNA noise figure at 915 MHz, high gain, from .noise (transistors) | dB | at most 5 | 2.311 | 3.14 | 1.786 | 2.198 | 2.77 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| Image rejection, 915 MHz channel, lower of the two modes, conversion gain at 915 MHz over 315 MHz (transistors) | dB | at least 12 | 22.81 | 26.76 | 18.68 | 30.57 | 24.65 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| Gain step between modes at 915 MHz (transistors) | dB | at least 15 | 35.59 | 31.12 | 37.3 | 24.78 | 33.85 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Image rejection, 915 MHz channel, lower of the two modes, conversion gain at 915 MHz over 315 MHz (transistors) | dB | at least 12 | 22.29 | 26.38 | 18.1 | 25.81 | 24.64 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Gain step between modes at 915 MHz (transistors) | dB | at least 15 | 36.29 | 31.65 | 38.13 | 31.52 | 34.15 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
 | S11, worst over 902 to 928 MHz, high gain (transistors) | dB | at most -6 | -15.9 | -13.65 | -12.41 | -16.15 | -11.6 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| S11, worst over 902 to 928 MHz, low gain (transistors) | dB | at most -6 | -19.92 | -15.63 | -12.31 | -15.1 | -13.5 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, low-gain input P1dB above high-gain input P1dB (model) | dB | at least 12 | 18.15 | 13.64 | 19.83 | 7.618 | 15.61 | model |
+| S11, worst over 902 to 928 MHz, low gain (transistors) | dB | at most -6 | -19.71 | -15.81 | -12.1 | -19.77 | -13.48 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel, low-gain input P1dB above high-gain input P1dB (model) | dB | at least 12 | 17.05 | 12.36 | 18.73 | 14.95 | 14.36 | model |
 | Power from the supply, 915 MHz channel, high gain, typical (transistors) | mW | at most 11 | 9.57 |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz LNA stability factor mu, least over 0.1 to 20 GHz and both modes (transistors) |  | at least 1 | 1.000681 | 1.000535 | 1.000860 | 1.000547 | 1.000877 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| Model against transistors, 915 MHz channel, high-gain conversion gain, absolute difference (model) | dB | at most 1 | 0.0114 | 0.024 | 0.0027 | 0.0259 | 0.008 | model |
+| 915 MHz LNA stability factor mu, least over 0.1 to 20 GHz and both modes (transistors) |  | at least 1 | 1.000681 | 1.000535 | 1.000859 | 1.000547 | 1.000876 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Model against transistors, 915 MHz channel, high-gain conversion gain, absolute difference (model) | dB | at most 1 | 0.0138 | 0.0402 | 0.0118 | 0.0417 | 0.0174 | model |
 | LNA noise figure at 915 MHz, typical (transistors) | dB | at most 3.5 (stretch) | 2.311 |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
 | S11 across 902 to 928 MHz, high gain, typical (transistors) | dB | at most -10 (stretch) | -15.9 |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| S11 across 902 to 928 MHz, low gain, typical (transistors) | dB | at most -10 (stretch) | -19.92 |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| Image rejection in low gain, 915 MHz channel, conversion gain at 915 MHz over 315 MHz (transistors) | dB | at least 12 | 22.81 | 26.76 | 18.68 | 33.66 | 24.65 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, high-gain conversion gain at -44 dBm against -50 dBm, absolute difference (transistors) | dB | at most 0.2 | 0.0169 | 0.0058 | 0.0263 | 0.0125 | 0.012 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, high-gain conversion gain at -35 dBm against -50 dBm, absolute difference (transistors) | dB | at most 1 | 0.1751 | 0.0701 | 0.2741 | 0.1289 | 0.1066 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| S11 across 902 to 928 MHz, low gain, typical (transistors) | dB | at most -10 (stretch) | -19.71 |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Image rejection in low gain, 915 MHz channel, conversion gain at 915 MHz over 315 MHz (transistors) | dB | at least 12 | 22.29 | 26.38 | 18.1 | 25.81 | 24.64 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel, high-gain conversion gain at -44 dBm against -50 dBm, absolute difference (transistors) | dB | at most 0.2 | 0.0166 | 0.0058 | 0.0261 | 0.0122 | 0.0121 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel, high-gain conversion gain at -35 dBm against -50 dBm, absolute difference (transistors) | dB | at most 1 | 0.1726 | 0.069 | 0.2724 | 0.1266 | 0.1056 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
 | 915 MHz channel, high-gain conversion gain from a DFT window 20 ns later, absolute difference (transistors) | dB | at most 0.1 | 0.0004 | 0.0006 | 0.0003 | 0.0006 | 0.0003 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 615 MHz amplitude at the IF buffer input, differential, high gain (transistors) | mV | at most 70 | 0.195 | 0.0906 | 0.273 | 0.1366 | 0.1653 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 615 MHz amplitude at the IF buffer input over mismatch samples (transistors) | mV | at most 70 | 0.2892 to 5.752 over 10 samples |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 615 MHz amplitude at the IF buffer input, differential, high gain (transistors) | mV | at most 70 | 0.1949 | 0.0904 | 0.273 | 0.1362 | 0.1653 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 615 MHz amplitude at the IF buffer input over mismatch samples (transistors) | mV | at most 70 | 0.7273 to 4.985 over 10 samples |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
 | Power from the supply, 915 MHz channel, low gain, typical (transistors) | mW | at most 11 | 11.58 |  |  |  |  | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, low-gain conversion gain at 0 dBm above its value at -30 dBm (transistors) | dB | at most 1 | -10.22 | -11.2 | -9.37 | -19.75 | -11.48 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, high to low gain (transistors) | ns | at most 1000 | 236.7 | 276.7 | 186.7 | 416.7 | 206.7 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, low to high gain (transistors) | ns | at most 1000 | 266.7 | 376.7 | 166.7 | 266.7 | 266.7 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, largest voltage across any pair of device terminals during both mode changes (transistors) | V | at most 1.95 | 1.822 | 1.877 | 1.925 | 1.867 | 1.759 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, droop of bias_cascode on either mode change (transistors) | mV | at most 100 | 13.79 | 24.3 | 5.419 | 5.124 | 14.98 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, least M1 current over a DC sweep of low_gain, as a share of its high-gain value (transistors) |  | at least 0.5 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, least 10 ns mean of M1's current during both mode changes, as a share of its high-gain value (transistors) |  | at least 0.5 | 0.947200 | 0.968600 | 0.921000 | 0.961200 | 0.956400 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| 915 MHz channel, fall of node B below its settled high-gain level on the return to high gain (transistors) | V | at most 0.1 | 0.0422 | 0.0383 | 0.0387 | 0.0306 | 0.0344 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| Largest voltage across any pair of device terminals in low gain with 0 dBm at 915 MHz (transistors) | V | at most 1.95 | 1.834 | 1.877 | 1.937 | 1.867 | 1.786 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
-| Time from band_915's edge until the selected channel's M1 current and IF amplitude stay within 0.5 dB, worse of both changes (transistors) | ns | at most 2000 |  |  |  |  |  | not measured |
-| Largest voltage across any pair of device terminals over both band changes, 0 dBm at the unselected input (transistors) | V | at most 1.95 |  |  |  |  |  | not measured |
-| Selected channel's IF at -50 dBm over the unselected channel's IF at 0 dBm, per available input power, least of both bands (transistors) | dB | at least 40 |  |  |  |  |  | not measured |
-| Largest supply current over a DC sweep of band_915 from vss to vdd, as a share of the larger of its values at the two ends (transistors) |  | at most 1.25 |  |  |  |  |  | not measured |
-| DC current through the unselected channel's degeneration, notch and load coils, either band (transistors) | uA | at most 10 |  |  |  |  |  | not measured |
+| 915 MHz channel, low-gain conversion gain at 0 dBm above its value at -30 dBm (transistors) | dB | at most 1 | -9.535 | -10.68 | -8.576 | -13 | -11.23 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel, time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, high to low gain (transistors) | ns | at most 1000 | 216.7 | 236.7 | 166.7 | 286.7 | 186.7 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel, time from the pin's edge until M1's current and the IF amplitude stay within 0.5 dB, low to high gain (transistors) | ns | at most 1000 | 256.7 | 386.7 | 166.7 | 256.7 | 266.7 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel, largest voltage across any pair of device terminals during both mode changes (transistors) | V | at most 1.95 | 1.822 | 1.877 | 1.926 | 1.866 | 1.758 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel, droop of bias_cascode on either mode change (transistors) | mV | at most 100 | 12.17 | 24.34 | 5.443 | 4.535 | 13.42 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel, least M1 current over a DC sweep of low_gain, as a share of its high-gain value (transistors) |  | at least 0.5 | 0.999600 | 1.000000 | 1.000000 | 1.000000 | 1.000000 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel, least 10 ns mean of M1's current during both mode changes, as a share of its high-gain value (transistors) |  | at least 0.5 | 0.947300 | 0.968700 | 0.921400 | 0.960700 | 0.956300 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel, fall of node B below its settled high-gain level on the return to high gain (transistors) | V | at most 0.1 | 0.0418 | 0.0383 | 0.038 | 0.0306 | 0.0344 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Largest voltage across any pair of device terminals in low gain with 0 dBm at 915 MHz (transistors) | V | at most 1.95 | 1.832 | 1.876 | 1.933 | 1.865 | 1.787 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Time from band_915's rising edge until the 915 MHz channel's M1 current and IF amplitude stay within 0.5 dB (transistors) | ns | at most 2000 | 1000 | 1300 | 800 | 1680 | 880 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Time from band_915's falling edge until the 2.44 GHz channel's M1 current and IF amplitude stay within 0.5 dB (transistors) | ns | at most 2000 | 1240 | 1620 | 980 | 2000 | 1180 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Largest voltage across any pair of device terminals over the change to 915 MHz, 0 dBm at the unselected input (transistors) | V | at most 1.95 | 1.851 | 1.868 | 1.94 | 1.857 | 1.768 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Largest voltage across any pair of device terminals over the change to 2.44 GHz, 0 dBm at the unselected input (transistors) | V | at most 1.95 | 1.851 | 1.877 | 1.94 | 1.867 | 1.764 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 915 MHz channel's IF at -50 dBm over the 2.44 GHz channel's IF at 0 dBm, per available input power, 2 us after the change (transistors) | dB | at least 40 | 137 | 118.2 | 126 | 120.2 | 141.2 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| 2.44 GHz channel's IF at -50 dBm over the 915 MHz channel's IF at 0 dBm, per available input power, 2 us after the change (transistors) | dB | at least 40 | 124.9 | 118.1 | 126.4 | 102.1 | 124.9 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| Largest supply current over a DC sweep of band_915 from vss to vdd, as a share of the larger of its values at the two ends (transistors) |  | at most 1.25 | 1.001200 | 1.000700 | 1.002500 | 1.000800 | 1.001100 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
+| DC current through the unselected channel's degeneration, notch and load coils, either band (transistors) | uA | at most 10 | 0.0117 | 0.0469 | 0.0109 | 0 | 0.2975 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
 <!-- end of results -->
 
 The core alone, on its extraction:
@@ -147,7 +150,7 @@ The core alone, on its extraction:
 <!-- results core: written by doc/results.py from the values of `signoff run signoff/core.toml` -->
 | Row | Unit | Limit | tt | ss_hot | ff_cold | ss_cold | ss_hot_low_rc | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| LNA noise figure at 2.44 GHz, high gain, from .noise, on the drawn core (transistors, extracted) | dB | at most 5 | 2.716 | 3.862 | 2.272 | 2.62 | 3.684 | extracted core |
+| LNA noise figure at 2.44 GHz, high gain, from .noise, on the drawn core (transistors, extracted) | dB | at most 5 | 2.878 | 4.064 | 2.395 | 2.765 | 3.916 | extracted core |
 <!-- end of results -->
 
 Image rejection is the lower of the two modes. The noise figure of the clocked
