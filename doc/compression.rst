@@ -22,16 +22,16 @@ chain's between its points.
 =============  =========  ===========================  ===========================  =======================  =======================
 Corner         Mode       Conversion gain, model (dB)  Conversion gain, chain (dB)  Input P1dB, model (dBm)  Input P1dB, chain (dBm)
 =============  =========  ===========================  ===========================  =======================  =======================
-tt             high gain  19.08                        19.11                        -28.5                    -28.6                  
-tt             low gain   -29.54                       -29.81                       -12.6                    -12.6                  
-ss_hot         high gain  16.09                        16.01                        -25.1                    -25.1                  
-ss_hot         low gain   -27.38                       -27.55                       -12.1                    -12.2                  
-ff_cold        high gain  16.62                        16.70                        -26.7                    -26.9                  
-ff_cold        low gain   -33.08                       -33.41                       -13.5                    -13.5                  
-ss_cold        high gain  19.02                        18.94                        -27.7                    -27.7                  
-ss_cold        low gain   -23.49                       -23.64                       -12.1                    -12.0                  
-ss_hot_low_rc  high gain  11.23                        11.29                        -22.7                    -22.8                  
-ss_hot_low_rc  low gain   -33.56                       -34.05                       -13.0                    -13.0                  
+tt             high gain  19.06                        19.02                        -29.6                    -29.8                  
+tt             low gain   -20.86                       -20.93                       -11.5                    -11.4                  
+ss_hot         high gain  13.14                        13.04                        -23.3                    -23.3                  
+ss_hot         low gain   -20.45                       -20.51                       -11.3                    -11.2                  
+ff_cold        high gain  19.26                        19.40                        -30.9                    -31.1                  
+ff_cold        low gain   -22.07                       -22.13                       -12.3                    -12.2                  
+ss_cold        high gain  16.29                        16.19                        -26.3                    -26.4                  
+ss_cold        low gain   -16.48                       -16.60                       -10.9                    -10.8                  
+ss_hot_low_rc  high gain  13.85                        13.95                        -26.4                    -26.5                  
+ss_hot_low_rc  low gain   -22.59                       -22.72                       -11.1                    -11.0                  
 =============  =========  ===========================  ===========================  =======================  =======================
 
 Low gain
@@ -45,18 +45,14 @@ In its own run, the conversion bench bounds the low-gain gain at 0 dBm to
 =============  ==============  ==============  =============  =============  ============  ============  =============  =============
 Corner         -11 dBm, model  -11 dBm, chain  -5 dBm, model  -5 dBm, chain  0 dBm, model  0 dBm, chain  +5 dBm, model  +5 dBm, chain
 =============  ==============  ==============  =============  =============  ============  ============  =============  =============
-tt             -1.61           -1.60           -5.79          -5.78          -10.51        -10.51        -16.48         -16.48       
-ss_hot         -1.36           -1.36           -5.33          -5.32          -10.21        -10.20        -16.19         -16.19       
-ff_cold        -2.45           -2.44           -7.53          -7.54          -11.19        -11.20        -15.88         -15.89       
-ss_cold        -1.42           -1.41           -5.93          -5.91          -11.02        -11.00        -16.89         -16.88       
-ss_hot_low_rc  -1.86           -1.86           -6.35          -6.35          -10.47        -10.47        -15.50         -15.51       
+tt             -1.14           -1.11           -3.95          -3.87          -7.77         -7.68         -12.22         -12.13       
+ss_hot         -1.06           -1.04           -3.70          -3.66          -7.57         -7.52         -12.16         -12.11       
+ff_cold        -1.46           -1.42           -4.91          -4.83          -8.90         -8.78         -13.38         -13.23       
+ss_cold        -0.97           -0.92           -4.48          -4.41          -8.74         -8.67         -13.55         -13.48       
+ss_hot_low_rc  -1.03           -1.00           -3.98          -3.95          -7.77         -7.75         -12.48         -12.52       
 =============  ==============  ==============  =============  =============  ============  ============  =============  =============
 
 Every corner's model bench ran.
-
-These rows of signoff/frontend.toml were missed in the runs:
-
-- ss_hot_low_rc: p1db_step, missed on the schematic: 9.7254 dB (at least 12) at ss_hot_low_rc
 
 The runs:
 

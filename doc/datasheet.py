@@ -334,7 +334,9 @@ def page():
     )
     crossing_text = (
         f"doc/crossings.rst runs the shortest bench of each block at eight crossings of process, supply, "
-        f"temperature and R and C that CI does not run, on the extracted core. Of its {crossing_rows} rows, "
+        f"temperature and R and C that CI does not run, on the extracted core. That page is written by its "
+        f"own run (make crossings), which may be older than the circuits above, and signoff/pending says "
+        f"where it is. Of its {crossing_rows} rows, "
     )
     if missed:
         crossing_text += (

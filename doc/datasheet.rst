@@ -10,10 +10,10 @@ differential 300 MHz IF into 1 pF loads. An inductively degenerated cascode LNA
 A low-side LO at 2.14 GHz puts the image at 1.84 GHz, where a series-parallel
 network at the cascode node B notches it. L2 runs from node B to the notch
 node, where C3 returns to vss. The series resonance of L2 with C3 sits below the
-image, at 1.76 GHz at tt and 1.66 to 1.86 GHz over the corners (Eq. (2)
+image, at 1.75 GHz at tt and 1.66 to 1.86 GHz over the corners (Eq. (2)
 with the capacitances of the model's block runs), and the response bench at tt
-puts the minimum of the LNA's gain at 1.75 GHz. The parallel resonance with
-node B's own capacitance, at 2.43 GHz at tt (2.31 to 2.57 GHz), tunes out
+puts the minimum of the LNA's gain at 1.69 GHz. The parallel resonance with
+node B's own capacitance, at 2.41 GHz at tt (2.29 to 2.55 GHz), tunes out
 that capacitance and the noise of M2 behind it. A single-balanced active mixer
 with a two-pole RC filter on its drains feeds a degenerated differential IF
 buffer with resistive loads. This datasheet covers the 2.44 GHz channel only,
@@ -85,14 +85,14 @@ the model bench, both in `signoff run signoff/frontend.toml` at tt.
      - Power at tt (mW)
    * - High gain
      - low or open
-     - 19.45
-     - -28.7
-     - 8.75
+     - 19.02
+     - -29.6
+     - 8.66
    * - Low gain
      - high
-     - -16.57
-     - -8.9
-     - 10.79
+     - -20.93
+     - -11.5
+     - 10.71
 
 Operating conditions
 --------------------
@@ -182,7 +182,7 @@ Electrical characteristics
 --------------------------
 
 Min and max are taken over the five corners and typ is tt. Each figure comes
-from `signoff run signoff/frontend.toml` (verdict PASS): rows marked
+from `signoff run signoff/frontend.toml` (verdict OPEN): rows marked
 transistors come from the benches on the extracted core with the schematic
 mixer and IF buffer, and rows marked model from the model bench, which runs
 its own block simulations of the same netlists at each corner and cascades
@@ -205,185 +205,193 @@ both switches half on.
      - Source
    * - Conversion gain, high gain
      - -50 dBm at 2.44 GHz to 300 MHz
-     - 13.78
-     - 19.45
-     - 19.45
+     - 13.04
+     - 19.02
+     - 19.40
      - dB
      - at least 12
      - transistors, extracted core, schematic mixer and IF buffer
    * - Conversion gain, low gain
      - -30 dBm at 2.44 GHz to 300 MHz
-     - -20.18
-     - -16.57
-     - -15.09
+     - -22.74
+     - -20.93
+     - -16.61
      - dB
      - 
      - transistors, extracted core, schematic mixer and IF buffer
    * - Gain step between modes
      - 2.44 GHz
-     - 31.55
-     - 36.02
-     - 36.76
+     - 32.80
+     - 39.96
+     - 41.53
      - dB
      - at least 15
      - transistors, extracted core, schematic mixer and IF buffer
    * - Image rejection
      - lower of the two modes
-     - 16.07
-     - 18.15
-     - 19.07
+     - 12.80
+     - 14.61
+     - 17.05
      - dB
      - at least 12
      - transistors, extracted core, schematic mixer and IF buffer
    * - Image rejection, high gain
      - 2.44 GHz over 1.84 GHz
-     - 16.20
-     - 24.68
-     - 26.54
+     - 15.20
+     - 23.92
+     - 26.44
      - dB
      - 
      - transistors, extracted core, schematic mixer and IF buffer
    * - Image rejection, low gain
      - 2.44 GHz over 1.84 GHz
-     - 16.07
-     - 18.15
-     - 19.07
+     - 12.80
+     - 14.61
+     - 17.05
      - dB
      - at least 12
      - transistors, extracted core, schematic mixer and IF buffer
    * - Gain compression, high gain
      - -35 dBm against -50 dBm
      - 0.04
-     - 0.23
-     - 0.26
+     - 0.28
+     - 0.39
+     - dB
+     - at most 1
+     - transistors, extracted core, schematic mixer and IF buffer
+   * - Gain change, low gain
+     - 0 dBm against -30 dBm
+     - -8.77
+     - -7.67
+     - -7.50
      - dB
      - at most 1
      - transistors, extracted core, schematic mixer and IF buffer
    * - Input P1dB, high gain
      - 2.44 GHz
-     - -29.22
-     - -28.70
-     - -22.73
+     - -30.90
+     - -29.61
+     - -23.33
      - dBm
      - 
      - model, from block runs on the extracted core and schematic mixer and IF buffer
    * - Input P1dB, low gain
      - 2.44 GHz, gain within 1 dB either way
-     - -10.21
-     - -8.91
-     - -8.91
+     - -12.26
+     - -11.53
+     - -10.90
      - dBm
      - 
      - model, from block runs on the extracted core and schematic mixer and IF buffer
    * - Input P1dB step between modes
      - low gain over high gain
-     - 12.52
-     - 19.79
-     - 19.79
+     - 12.08
+     - 18.08
+     - 18.65
      - dB
      - at least 12
      - model, from block runs on the extracted core and schematic mixer and IF buffer
    * - LNA noise figure
      - 2.44 GHz, high gain, .noise at lna_out
-     - 2.30
-     - 2.66
-     - 3.73
+     - 2.40
+     - 2.88
+     - 4.06
      - dB
      - at most 5, at most 3.5 (stretch)
      - transistors, extracted core, schematic mixer and IF buffer
    * - LNA noise figure, worst in band
      - 2.40 to 2.48 GHz, high gain
-     - 2.46
-     - 2.69
-     - 3.99
+     - 2.52
+     - 2.94
+     - 4.29
      - dB
      - 
      - transistors, extracted core, schematic mixer and IF buffer
    * - Noise figure of the chain
      - 2.44 GHz, high gain, Friis over LNA and IF path
-     - 6.95
-     - 6.95
-     - 11.57
+     - 7.02
+     - 7.02
+     - 11.85
      - dB
      - 
      - model estimate, IF noise with the LO stopped, see the note
    * - S11, high gain
      - worst over 2.40 to 2.48 GHz
-     - -16.20
-     - -13.35
-     - -10.82
+     - -11.59
+     - -10.89
+     - -9.15
      - dB
      - at most -6, at most -10 (stretch)
      - transistors, extracted core, schematic mixer and IF buffer
    * - S11, low gain
      - worst over 2.40 to 2.48 GHz
-     - -20.94
-     - -18.64
-     - -13.34
+     - -15.56
+     - -14.60
+     - -11.65
      - dB
      - at most -6, at most -10 (stretch)
      - transistors, extracted core, schematic mixer and IF buffer
    * - LNA stability factor mu
      - least over 0.1 to 20 GHz, both modes
-     - 1.00138
-     - 1.00165
-     - 1.00197
+     - 1.00140
+     - 1.00167
+     - 1.00199
      - 
      - at least 1
      - transistors, extracted core, schematic mixer and IF buffer
    * - LO at the IF buffer input
      - 2.14 GHz, differential, high gain
-     - 22.45
-     - 30.27
-     - 40.15
+     - 22.91
+     - 31.04
+     - 41.16
      - mV
      - at most 70
      - transistors, extracted core, schematic mixer and IF buffer
    * - IF buffer bandwidth
      - its input to the 1 pF loads
-     - 728
-     - 854
-     - 1021
+     - 726
+     - 851
+     - 1014
      - MHz
      - at least 700
      - transistors, schematic IF buffer, from the model bench's AC run
    * - Notch series resonance
      - Eq. (2), from the block runs
      - 1.66
-     - 1.76
+     - 1.75
      - 1.86
      - GHz
      - 
      - model, from block runs on the extracted core and schematic mixer and IF buffer
    * - Notch parallel resonance
      - Eq. (3), from the block runs
-     - 2.31
-     - 2.43
-     - 2.57
+     - 2.29
+     - 2.41
+     - 2.55
      - GHz
      - 
      - model, from block runs on the extracted core and schematic mixer and IF buffer
    * - Model against transistors
      - high-gain conversion gain, absolute
-     - 0.04
      - 0.07
-     - 0.10
+     - 0.08
+     - 0.13
      - dB
      - at most 1
      - model, from block runs on the extracted core and schematic mixer and IF buffer
    * - Mode change, high to low gain
      - pin edge to within 0.5 dB
      - 160
-     - 240
-     - 250
+     - 210
+     - 300
      - ns
      - at most 1000
      - transistors, extracted core, schematic mixer and IF buffer
    * - Mode change, low to high gain
      - pin edge to within 0.5 dB
-     - 400
-     - 450
-     - 510
+     - 360
+     - 420
+     - 480
      - ns
      - at most 1000
      - transistors, extracted core, schematic mixer and IF buffer
@@ -397,8 +405,8 @@ both switches half on.
      - transistors, extracted core, schematic mixer and IF buffer
    * - Largest device voltage, 0 dBm
      - low gain, 0 dBm at 2.44 GHz
-     - 1.77
-     - 1.87
+     - 1.74
+     - 1.84
      - 1.93
      - V
      - at most 1.95
@@ -423,22 +431,22 @@ low gain to the same bound at tt.
      - ss_cold
      - ss_hot_low_rc
    * - High gain
-     - 8.75
-     - 8.27
-     - 9.26
-     - 7.98
-     - 8.25
+     - 8.66
+     - 8.20
+     - 9.15
+     - 7.89
+     - 8.18
    * - Low gain
-     - 10.79
-     - 9.29
-     - 13.02
-     - 9.34
-     - 9.84
+     - 10.71
+     - 9.22
+     - 12.91
+     - 9.23
+     - 9.76
 
 Area
 ----
 
-The core (LNA, mode branch and bias) measures 32,599 um2, signoff's
+The core (LNA, mode branch and bias) measures 47,788 um2, signoff's
 core.area_um2 from `signoff run signoff/core.toml` (verdict PASS). The
 mixer and the IF buffer are not drawn.
 
@@ -447,14 +455,14 @@ Mismatch
 
 The mismatch bench (conversion_mismatch in `signoff run
 signoff/frontend.toml`, extracted core with schematic mixer and IF buffer)
-draws 10 fixed-seed samples at tt. The high-gain
-conversion gain lies between 19.01 and 20.08 dB, with a mean of
-19.50 dB and a standard deviation of 0.35 dB.
+draws 30 fixed-seed samples at tt. The high-gain
+conversion gain lies between 0.73 and 19.41 dB, with a mean of
+12.75 dB and a standard deviation of 7.50 dB.
 
 Crossings
 ---------
 
-doc/crossings.rst runs the shortest bench of each block at eight crossings of process, supply, temperature and R and C that CI does not run, on the extracted core. Of its 73 rows, these are missed at one crossing or more. A row whose limit holds at tt only is shown against it for information.
+doc/crossings.rst runs the shortest bench of each block at eight crossings of process, supply, temperature and R and C that CI does not run, on the extracted core. That page is written by its own run (make crossings), which may be older than the circuits above, and signoff/pending says where it is. Of its 73 rows, these are missed at one crossing or more. A row whose limit holds at tt only is shown against it for information.
 
 .. list-table::
    :header-rows: 1
@@ -480,7 +488,7 @@ The model bench and the mismatch run are not run at the crossings, so the P1dB s
 Rows not met
 ------------
 
-At the five corners every row of the specification and of the project is met, and the verdict of `signoff run` is PASS on signoff/frontend.toml and PASS on signoff/core.toml. signoff/pending lists what is not met or not built, and `signoff run` reads it:
+At the five corners every row of the specification and of the project is met, and the verdict of `signoff run` is OPEN on signoff/frontend.toml and PASS on signoff/core.toml. signoff/pending lists what is not met or not built, and `signoff run` reads it:
 
 .. list-table::
    :header-rows: 1
@@ -488,10 +496,12 @@ At the five corners every row of the specification and of the project is met, an
 
    * - Item
      - Reason
+   * - core_915_layout
+     - core_915 (the 915 MHz LNA with its notch capacitors, damping across L2', unselected holds and its mode instance) is a schematic with estimated wire loads; its layout script, its configuration (kind analog, DRC, LVS, extraction) and its locked limits come with its drawing
+   * - frontend:spec:low_gain_power_915
+     - 11.58 mW at tt against 11 mW (`signoff sim` of conversion_915 at tt on this revision). M1' rises about 40 % in low gain from drain-induced barrier lowering, as M1 does, and the 915 MHz mixer carries two gm devices. Three attempts are recorded: the shared 100 ohm drop under M3' (11.96 mW), 133 ohm (11.45 mW, 1.960 V at 0 dBm at ff_cold) and 200 ohm (10.8 mW, 2.015 V across M1' at 0 dBm), the last two in scratch runs with the first input network; the mend needs a drop of the 915 MHz channel's own that the strong-input row allows, or less mixer current
    * - crossing_strong_input
-     - the strong-input row is missed at three crossings on the extracted core: 2.021 V at ff with high R and C, -20 C, 1.9 V; 1.961 V at ff, 85 C, 1.9 V; 1.973 V at tt, -20 C, 1.9 V (the schematic misses 2.017 V and 1.953 V at the first and the third). At 0 dBm in low gain node B is pulled below ground each cycle and M2, parked one threshold up, pumps the load tank; a lower park level moved the stress to M2's drain-source voltage (2.021 V) and a higher one to lna_out (2.108 V), both at ff with high R and C on the schematic of the circuit with the 200 ohm drop, and a load shunt of twice the width gave 1.989 V there on the schematic of the present circuit (best figure after three recorded attempts). Node B's swing at 0 dBm, set by L2 resonating with node B's capacitance in low gain, is the cause; the mend needs damping of that network in low gain or a clamp from node B to vdd, a new device in the drawn core; doc/crossings.rst and doc/crossings_schematic.rst hold every figure
-   * - second_channel
-     - the 915 MHz channel, which the specification names as later work, is not built
+     - the strong-input row at the crossings CI does not run: `signoff sim` of strong_input on the extracted core of this revision at the eight crossings of doc/crossings.py reads 1.9649 V at ff with high R and C, -20 C, 1.9 V (M2, cascode to load, node B dipping below ground), 15 mV over; the other seven read 1.7376 to 1.9361 V. Recorded attempts: the node B damper with M2's gate following the notch node (2.021 V before, on the schematic), its low-Vt follower (1.9792 V on the extraction), and the 8 um enable pull-down (2.0034 V before it, across the enable's driver, with the 80 um gate hold). doc/crossings.rst and doc/crossings_schematic.rst still hold the figures of an earlier circuit
 
 Curves
 ------

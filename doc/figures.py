@@ -20,17 +20,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from rfmeas.errors import MeasurementError  # noqa: E402
 from rfmeas.modeswitch import (  # noqa: E402
+    CHANNELS,
     F_IF,
-    NETS,
     PIN,
-    R_SOURCE_COIL,
-    SOURCE_COIL_MID,
     WINDOW,
+    coil_current,
     edge_starts,
     running_mean,
     window_starts,
 )
 from rfmeas.post import F_LO, F_WANTED  # noqa: E402
+from rfmeas.rawfile import read_raw  # noqa: E402
 from rfmeas.rf import noise_figure_db, s11_db, value_at, worst_s11_db  # noqa: E402
 from rfmeas.tone import tone_amplitude  # noqa: E402
 from rfmeas.wrdata import need, read_wrdata  # noqa: E402
@@ -198,18 +198,20 @@ def level(t, values, start, stop):
 
 
 def read_mode_change():
-    data = read_wrdata(run_folder("mode_switch") / "mode_switch.txt")
+    folder = run_folder("mode_switch")
+    data = read_raw(folder / "mode_switch.raw")
     t = need(data, "time")
     edges = edge_starts(t, need(data, PIN))
     if [rising for _, rising in edges] != [True, False]:
         raise MeasurementError(f"expected one rising and one falling pin edge, found {len(edges)} edges")
     (to_low, _), (to_high, _) = edges
 
-    current_time, current = smoothed(t, need(data, SOURCE_COIL_MID) / R_SOURCE_COIL)
-    node_time, node_b = smoothed(t, need(data, NETS["cascode"]))
+    current_time, current = smoothed(t, coil_current(data, folder, CHANNELS["2g44"].source_coil))
+    node_time, node_b = smoothed(t, need(data, CHANNELS["2g44"].node_b))
 
     v_if = need(data, "v(if_p)") - need(data, "v(if_n)")
-    starts = window_starts(float(t[0]), float(t[-1]))
+    # a window ending on the last sample itself is read as outside the data
+    starts = window_starts(float(t[0]), float(t[-1]) - 1e-12)
     envelope = np.array(
         [tone_amplitude(t, v_if, F_IF, start, start + WINDOW, tones=(F_WANTED, F_LO)) for start in starts]
     )
@@ -229,7 +231,7 @@ def read_mode_change():
         )
 
     traces = [
-        (t, need(data, NETS["low_gain"]), "low_gain (V)"),
+        (t, need(data, "v(low_gain)"), "low_gain (V)"),
         (current_time, current * 1e3, "M1 current (mA)"),
         (node_time, node_b, "node B (V)"),
         (envelope_time, envelope * 1e3, "IF amplitude (mV)"),

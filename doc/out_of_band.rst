@@ -8,28 +8,24 @@ the LO at 2.14 GHz. The LNA's response comes from its small-signal blocks,
 and the mixer and IF buffer's gain at 300 MHz from their run with the LO
 going, scaled by the IF path's own response at the difference frequency (with
 the LO stopped). At 2.14 GHz the IF is at DC, read at 1 MHz. Conversion by
-the LO's harmonics is not in the model. The runs use the schematic core, mixer and IF buffer.
+the LO's harmonics is not in the model. The runs use the extracted core, schematic mixer and IF buffer.
 
 =============  =========  =======  =====  =======  ========  ========  ========  =====  =====  =====  ======
 Corner         Mode       0.5 GHz  1 GHz  1.5 GHz  1.84 GHz  2.14 GHz  2.44 GHz  3 GHz  4 GHz  5 GHz  6 GHz 
 =============  =========  =======  =====  =======  ========  ========  ========  =====  =====  =====  ======
-tt             high gain  -35.2    -23.8  -14.6    -7.9      11.9      19.1      -4.5   -35.2  -56.2  -72.3 
-tt             low gain   -84.2    -69.8  -57.5    -46.6     -31.8     -29.5     -43.4  -69.8  -89.4  -104.5
-ss_hot         high gain  -40.7    -29.5  -20.3    -5.9      16.3      16.1      -12.3  -43.8  -64.9  -81.0 
-ss_hot         low gain   -88.2    -73.9  -60.7    -45.2     -26.0     -27.4     -48.1  -76.8  -96.5  -111.3
-ff_cold        high gain  -29.5    -18.1  -8.8     -6.0      8.2       16.6      4.1    -26.0  -46.6  -62.6 
-ff_cold        low gain   -79.1    -65.8  -54.4    -46.4     -36.3     -33.1     -40.8  -62.9  -82.0  -97.0 
-ss_cold        high gain  -36.5    -25.0  -16.0    -2.1      19.0      19.0      -8.5   -39.3  -60.4  -76.6 
-ss_cold        low gain   -83.1    -69.6  -57.1    -42.1     -22.9     -23.5     -44.3  -72.9  -92.8  -107.9
-ss_hot_low_rc  high gain  -36.5    -25.7  -16.6    -13.2     1.9       11.2      -2.6   -33.9  -54.9  -71.1 
-ss_hot_low_rc  low gain   -85.2    -71.5  -59.8    -51.3     -39.5     -33.6     -42.3  -68.8  -88.5  -103.6
+tt             high gain  -35.0    -23.7  -14.7    -5.0      14.9      19.1      -7.6   -38.5  -59.6  -75.9 
+tt             low gain   -74.9    -60.4  -47.5    -35.4     -20.5     -20.9     -36.6  -63.6  -83.1  -98.1 
+ss_hot         high gain  -40.6    -29.4  -20.4    -2.8      18.9      13.1      -15.2  -46.9  -68.1  -84.4 
+ss_hot         low gain   -80.0    -65.0  -51.3    -34.2     -16.0     -20.4     -41.8  -70.7  -90.3  -105.2
+ff_cold        high gain  -29.3    -17.9  -8.9     -5.4      11.5      19.3      0.5    -29.6  -50.3  -66.4 
+ff_cold        low gain   -68.5    -55.3  -43.7    -35.0     -23.8     -22.1     -32.6  -56.5  -75.4  -90.3 
+ss_cold        high gain  -36.3    -24.8  -16.1    0.9       21.6      16.3      -11.2  -42.4  -63.7  -80.0 
+ss_cold        low gain   -74.8    -60.6  -47.7    -31.1     -12.6     -16.5     -37.9  -66.9  -86.9  -102.0
+ss_hot_low_rc  high gain  -36.5    -25.7  -16.7    -12.5     5.4       13.9      -6.6   -37.8  -58.7  -75.0 
+ss_hot_low_rc  low gain   -75.5    -61.3  -49.1    -39.7     -26.6     -22.6     -35.0  -62.0  -81.4  -96.4 
 =============  =========  =======  =====  =======  ========  ========  ========  =====  =====  =====  ======
 
 Every corner's model bench ran.
-
-These rows of signoff/frontend.toml were missed in the runs:
-
-- ss_hot_low_rc: p1db_step, missed on the schematic: 9.7254 dB (at least 12) at ss_hot_low_rc
 
 The runs:
 
