@@ -462,7 +462,7 @@ conversion gain lies between 0.73 and 19.41 dB, with a mean of
 Crossings
 ---------
 
-doc/crossings.rst runs the shortest bench of each block at eight crossings of process, supply, temperature and R and C that CI does not run, on the extracted core. That page is written by its own run (make crossings), which may be older than the circuits above, and signoff/pending says where it is. Of its 73 rows, these are missed at one crossing or more. A row whose limit holds at tt only is shown against it for information.
+doc/crossings.rst runs the shortest bench of each block at eight crossings of process, supply, temperature and R and C that CI does not run, on the extracted core. That page is written by its own run (make crossings), which may be older than the circuits above, and signoff/pending says where it is. Of its 119 rows, these are missed at one crossing or more. A row whose limit holds at tt only is shown against it for information.
 
 .. list-table::
    :header-rows: 1
@@ -472,16 +472,36 @@ doc/crossings.rst runs the shortest bench of each block at eight crossings of pr
      - Worst
      - Crossing
      - Verdict
+   * - image_rejection
+     - at least 12 dB
+     - 10.697
+     - ff_cold_high_rc
+     - missed, 1 of 8 crossings not met
+   * - noise_figure_stretch
+     - at most 3.5 dB (holds at tt only, stretch)
+     - 3.5378
+     - tt_hot_1v7
+     - missed, 1 of 8 crossings not met
+   * - s11_high_gain_stretch
+     - at most -10 dB (holds at tt only, stretch)
+     - -9.9654
+     - ss_cold_low_rc
+     - missed, 1 of 8 crossings not met
+   * - image_rejection_low_gain
+     - at least 12 dB
+     - 10.697
+     - ff_cold_high_rc
+     - missed, 1 of 8 crossings not met
    * - low_gain_power
      - at most 11 mW (holds at tt only)
-     - 11.991
-     - tt_cold_1v9
+     - 11.915
+     - ff_hot_1v9
      - missed, 4 of 8 crossings not met
    * - strong_input_device_voltage
      - at most 1.95 V
-     - 2.0206
+     - 1.9649
      - ff_cold_high_rc
-     - missed, 3 of 8 crossings not met
+     - missed, 1 of 8 crossings not met
 
 The model bench and the mismatch run are not run at the crossings, so the P1dB step is known at the five corners only.
 
@@ -501,7 +521,9 @@ At the five corners every row of the specification and of the project is met, an
    * - frontend:spec:low_gain_power_915
      - 11.58 mW at tt against 11 mW (`signoff sim` of conversion_915 at tt on this revision). M1' rises about 40 % in low gain from drain-induced barrier lowering, as M1 does, and the 915 MHz mixer carries two gm devices. Three attempts are recorded: the shared 100 ohm drop under M3' (11.96 mW), 133 ohm (11.45 mW, 1.960 V at 0 dBm at ff_cold) and 200 ohm (10.8 mW, 2.015 V across M1' at 0 dBm), the last two in scratch runs with the first input network; the mend needs a drop of the 915 MHz channel's own that the strong-input row allows, or less mixer current
    * - crossing_strong_input
-     - the strong-input row at the crossings CI does not run: `signoff sim` of strong_input on the extracted core of this revision at the eight crossings of doc/crossings.py reads 1.9649 V at ff with high R and C, -20 C, 1.9 V (M2, cascode to load, node B dipping below ground), 15 mV over; the other seven read 1.7376 to 1.9361 V. Recorded attempts: the node B damper with M2's gate following the notch node (2.021 V before, on the schematic), its low-Vt follower (1.9792 V on the extraction), and the 8 um enable pull-down (2.0034 V before it, across the enable's driver, with the 80 um gate hold). doc/crossings.rst and doc/crossings_schematic.rst still hold the figures of an earlier circuit
+     - the strong-input row at the crossings CI does not run: `signoff sim` of strong_input on the extracted core of this revision at the eight crossings (make crossings, doc/crossings.rst) reads 1.9649 V at ff with high R and C, -20 C, 1.9 V (M2, cascode to load, node B dipping below ground), 15 mV over; the other seven read 1.7376 to 1.9361 V. Recorded attempts: the node B damper with M2's gate following the notch node (2.021 V before, on the schematic), its low-Vt follower (1.9792 V on the extraction), and the 8 um enable pull-down (2.0034 V before it, across the enable's driver, with the 80 um gate hold). doc/crossings_schematic.rst, the same crossings on the core's schematic, still holds the figures of an earlier circuit
+   * - crossing_image_rejection
+     - the image-rejection rows at the crossings CI does not run: `make crossings` on the extracted core of this revision (doc/crossings.rst) reads 10.697 dB in low gain at ff with high R and C, -20 C, 1.9 V, against 12 dB; the other seven crossings are met, and CI's ff_cold corner reads 12.8 dB. This revision's smaller gate-source MIM and the gate hold's drain moved the input network, and the earlier circuit's crossing page had no miss here. No attempt is recorded yet; the notch's tuning at high R and C (C3's MIMs at their high corner) is the first place to look
 
 Curves
 ------
