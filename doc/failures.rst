@@ -473,7 +473,8 @@ channel.
 
 Fix: a 4 by 4 um NMOS gate capacitance on the node, as on the pull-down's
 midpoint. The same runs then read 1.9401 and 1.9397 V, on other devices (M2',
-cascode to load), with the node itself at most 1.925 V.
+cascode to load), with the node itself at most 1.925 V, and the clean-clone
+signoff run of the finished circuit reads 1.94 V for both at ff_cold.
 
 915 MHz damper's PMOS gate kicked on selection
 ----------------------------------------------
