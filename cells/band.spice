@@ -1,8 +1,10 @@
 * band select: the pins' pull-downs and one enable for each channel
 .subckt band band_915 low_gain enable_915 enable_915_b vdd vss
 
-* open pins read as 2.44 ghz and high gain, about 25 uA each, enough to pull
-* an open pin down against the feedback of both channels' receivers
+* open pins read as 2.44 ghz and high gain. each pull-down is a weak nmos,
+* in saturation while its pin is high, where it draws several tens of uA from
+* the pin's driver. that is enough to pull an open pin down against the
+* feedback of both channels' receivers
 xmpdb band_915 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpdl low_gain vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

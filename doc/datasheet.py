@@ -179,20 +179,30 @@ def power_table(figures):
     return list_table(("Mode", *CORNERS), table)
 
 
-def mismatch():
-    path = FRONTEND / "spec/values.csv"
+MISMATCH_FIGURE = "conversion_mismatch.cg_hg_db"
+
+
+def mismatch(rows, path=FRONTEND / "spec/values.csv"):
+    """The high-gain conversion gain of each mismatch sample, from the row that judges it alone.
+
+    values.csv holds one entry a row and sample, and the mismatch benches print
+    other per-seed rows beside this one (the 915 MHz gain, its LO residue)."""
+    names = {row["name"] for row in rows.get(MISMATCH_FIGURE, [])}
+    if len(names) != 1:
+        fail(f"the limits hold {len(names)} rows of {MISMATCH_FIGURE}, not one")
+    name = names.pop()
     if not path.is_file():
-        fail(f"{path.relative_to(ROOT)} is missing")
+        fail(f"{path} is missing")
     samples = []
     with path.open() as handle:
         for entry in csv.DictReader(handle):
-            if " sample " in entry["where"]:
+            if entry["row"] == name and " sample " in entry["where"]:
                 samples.append(float(entry["value"]))
-    if not samples:
-        fail("values.csv holds no mismatch samples")
+    if len(samples) < 2:
+        fail(f"values.csv holds {len(samples)} samples of row {name}")
     mean = sum(samples) / len(samples)
     spread = (sum((s - mean) ** 2 for s in samples) / (len(samples) - 1)) ** 0.5
-    return len(samples), min(samples), max(samples), mean, spread
+    return name, len(samples), min(samples), max(samples), mean, spread
 
 
 def area():
@@ -289,8 +299,9 @@ PORTS = [
     ("if_p, if_n", "output", "differential 300 MHz IF into 1 pF each"),
     ("lo_p, lo_n", "input", "2.14 GHz LO, 0.8 V peak to peak from 50 ohm each side, AC coupled"),
     ("iref", "input", "100 uA reference current, sourced from vdd"),
-    ("low_gain", "input", "1.8 V CMOS, high for low gain, weakly pulled down so that an open pin gives high gain"),
-    ("vdd, vss", "supply", "1.7 to 1.9 V"),
+    ("low_gain", "input", "1.8 V CMOS, high for low gain, pulled down by a weak NMOS, which draws several tens of uA "
+     "while the pin is high, so that an open pin gives high gain"),
+    ("vdd, vss", "supply", "1.7 to 1.9 V, vss on a low-inductance ground (see Operating conditions)"),
 ]
 
 CONDITIONS = [
@@ -307,7 +318,7 @@ CONDITIONS = [
 def page():
     rows = limits()
     figures = collect()
-    count, low, high, mean, spread = mismatch()
+    mismatch_row, count, low, high, mean, spread = mismatch(rows)
     missed, crossing_rows = crossings()
     core_area = area()
     unmet = pending()
@@ -390,6 +401,15 @@ Operating conditions
 
 {list_table(("Condition", "Min", "Typ", "Max", "Unit"), CONDITIONS)}
 
+The 0 dBm bound holds in low gain only. In high gain lna_out rides on the
+supply, and the device voltages pass 1.95 V at inputs far below 0 dBm, so
+low_gain must be set before a strong input arrives.
+
+The figures assume vss joined to the ground of the source coil Ls and of
+the RF source with no series inductance, and the die has no supply
+decoupling of its own. Inductance in that ground return degrades the input
+match and the noise figure, so vss needs a low-inductance ground.
+
 Every figure below is judged or printed at five corners, with the typical
 value at tt.
 
@@ -433,9 +453,10 @@ Mismatch
 
 The mismatch bench (conversion_mismatch in `signoff run
 signoff/frontend.toml`, extracted core with schematic mixer and IF buffer)
-draws {count} fixed-seed samples at tt. The high-gain
-conversion gain lies between {low:.2f} and {high:.2f} dB, with a mean of
-{mean:.2f} dB and a standard deviation of {spread:.2f} dB.
+draws {count} fixed-seed samples at tt, and the row {mismatch_row} judges
+each of them. The high-gain conversion gain lies between {low:.2f} and
+{high:.2f} dB, with a mean of {mean:.2f} dB and a standard deviation of
+{spread:.2f} dB.
 
 Crossings
 ---------

@@ -8,7 +8,7 @@ the review of the first cut's measured figures, F1 to F5 from the review of
 the plan's changes after it, F6 from the model's first runs, E1 to E7 from
 the review of the drawn core, and G1 to G5 from the review of the 915 MHz
 channel's plan, whose figures came from a hand-check deck and are replaced
-here by those of the first cut. Figures of
+here by those of the first cut, and D1 from the review of the documents. Figures of
 the present circuit are those of `signoff run signoff/frontend.toml` with the
 core's extraction, unless a row names another run. Figures of earlier circuits come from `signoff sim` runs of
 the bench named.
@@ -381,3 +381,10 @@ the bench named.
        both channels, since the drawn core and the 2.44 GHz mixer carry parts
        that both share.
      - the CI time printed by .ci/run
+   * - D1
+     - The datasheet pooled three per-seed rows as gain; the pin pull-down
+       current, the ss_cold band return, the ground return and the high-gain
+       input limit were misstated or unsaid.
+     - minor
+     - Each statement corrected.
+     - tests/test_model_blocks.py (mismatch rows)

@@ -362,9 +362,10 @@ lightly loaded output still left 1.95 V at tt.
 
 Fix: the receivers of low_gain and band_915 are two plain inverters with 120
 kohm of feedback against a 20 kohm input resistor and a 0.2 pF MIM, about 0.3
-V of hysteresis and no floating node. The pins' pull-downs are about 25 uA, so
-that an open pin still reads low against the feedback of both channels'
-receivers.
+V of hysteresis and no floating node. Each pin has a weak NMOS pull-down
+(0.42 by 1 um, gate at vdd), so that an open pin still reads low against the
+feedback of both channels' receivers. It draws several tens of uA while the
+pin is held high.
 
 Trapezoidal ringing read as overshoot
 -------------------------------------

@@ -134,6 +134,25 @@ def test_datasheet_refuses_an_unknown_run():
         load_datasheet().level_dbm("lg_strong")
 
 
+def test_datasheet_mismatch_takes_the_gain_row_alone():
+    # a values.csv with the 915 MHz gain and LO residue samples beside the 2.44 GHz gain
+    datasheet = load_datasheet()
+    name, count, low, high, mean, spread = datasheet.mismatch(
+        datasheet.limits(), ROOT / "tests/cases/mismatch_values.csv")
+    assert name == "conversion_gain_mismatch"
+    assert (count, low, high) == (3, 18.5, 19.5)
+    assert mean == pytest.approx(19.0)
+    assert spread == pytest.approx(0.5)
+
+
+def test_datasheet_mismatch_refuses_a_run_without_samples(tmp_path):
+    datasheet = load_datasheet()
+    empty = tmp_path / "values.csv"
+    empty.write_text("row,where,value,unit,netlist\nconversion_gain,tt,19.0,dB,schematic\n")
+    with pytest.raises(SystemExit, match="0 samples of row conversion_gain_mismatch"):
+        datasheet.mismatch(datasheet.limits(), empty)
+
+
 def test_datasheet_needs_the_response_run(tmp_path, monkeypatch):
     datasheet = load_datasheet()
     monkeypatch.setattr(datasheet, "ROOT", tmp_path)

@@ -145,6 +145,14 @@ The 915 MHz channel and the band change, on the top level with both channels
 | DC current through the unselected channel's degeneration, notch and load coils, either band (transistors) | uA | at most 10 | 0.0117 | 0.0469 | 0.0109 | 0 | 0.2975 | extracted core, schematic core_915, mixer, mixer_915 and if_buffer |
 <!-- end of results -->
 
+The two band-change settling rows judge each window against the run's last
+one, which ends 2.2 us after the pin's edge. At ss_cold the return to 2.44 GHz
+does not settle within 2 us: in that last window M1's current is itself still
+rising, so the 2000 ns read there is against a reference that has not settled.
+M1's gate re-biases from the gate hold through the NMOS pass switch and the 56
+kohm feed, and at ss_cold and 1.7 V that switch has little gate drive left. The
+specification sets no band-change time, and the 2 us bound is the project's own.
+
 The core alone, on its extraction:
 
 <!-- results core: written by doc/results.py from the values of `signoff run signoff/core.toml` -->
@@ -223,12 +231,17 @@ The damper (node B through the 3.6 pF mims, the resistors and the 60 um switch) 
 | lo_p, lo_n | input | 2.14 GHz LO, 0.8 V peak to peak from 50 ohm each side, AC coupled |
 | lo_915_p, lo_915_n | input | 615 MHz LO, the same drive, AC coupled |
 | iref | input | 100 uA reference current, sourced from vdd |
-| band_915 | input | 1.8 V CMOS, high for the 915 MHz channel, about 0.3 V of hysteresis, pulled down with about 25 uA so that an open pin gives the 2.44 GHz channel |
-| low_gain | input | 1.8 V CMOS, high for low gain on the selected channel, about 0.3 V of hysteresis, pulled down with about 25 uA so that an open pin gives high gain |
-| vdd, vss | supply | 1.7 to 1.9 V |
+| band_915 | input | 1.8 V CMOS, high for the 915 MHz channel, about 0.3 V of hysteresis, pulled down by a weak NMOS, which draws several tens of uA while the pin is high, so that an open pin gives the 2.44 GHz channel |
+| low_gain | input | 1.8 V CMOS, high for low gain on the selected channel, about 0.3 V of hysteresis, pulled down by a weak NMOS, which draws several tens of uA while the pin is high, so that an open pin gives high gain |
+| vdd, vss | supply | 1.7 to 1.9 V, vss on a low-inductance ground (below) |
 
 The unselected channel's LO can be left running: the band-change benches run
 with both LOs.
+
+Every figure here assumes vss joined to the ground of the source coils (Ls
+and Ls') and of the RF sources with no series inductance, and the die has no
+supply decoupling of its own. Inductance in that ground return degrades the
+input match and the noise figure, so vss needs a low-inductance ground.
 
 ## Use
 
