@@ -59,10 +59,10 @@ Ports
      - 100 uA reference current, sourced from vdd
    * - low_gain
      - input
-     - 1.8 V CMOS, high for low gain, weakly pulled down so that an open pin gives high gain
+     - 1.8 V CMOS, high for low gain, pulled down by a weak NMOS, which draws several tens of uA while the pin is high, so that an open pin gives high gain
    * - vdd, vss
      - supply
-     - 1.7 to 1.9 V
+     - 1.7 to 1.9 V, vss on a low-inductance ground (see Operating conditions)
 
 Modes
 -----
@@ -140,6 +140,15 @@ Operating conditions
      - 
      - 0
      - dBm
+
+The 0 dBm bound holds in low gain only. In high gain lna_out rides on the
+supply, and the device voltages pass 1.95 V at inputs far below 0 dBm, so
+low_gain must be set before a strong input arrives.
+
+The figures assume vss joined to the ground of the source coil Ls and of
+the RF source with no series inductance, and the die has no supply
+decoupling of its own. Inductance in that ground return degrades the input
+match and the noise figure, so vss needs a low-inductance ground.
 
 Every figure below is judged or printed at five corners, with the typical
 value at tt.
@@ -455,9 +464,10 @@ Mismatch
 
 The mismatch bench (conversion_mismatch in `signoff run
 signoff/frontend.toml`, extracted core with schematic mixer and IF buffer)
-draws 30 fixed-seed samples at tt. The high-gain
-conversion gain lies between 0.73 and 19.41 dB, with a mean of
-12.75 dB and a standard deviation of 7.50 dB.
+draws 10 fixed-seed samples at tt, and the row conversion_gain_mismatch judges
+each of them. The high-gain conversion gain lies between 18.41 and
+19.41 dB, with a mean of 18.93 dB and a standard deviation of
+0.36 dB.
 
 Crossings
 ---------
@@ -523,7 +533,7 @@ At the five corners every row of the specification and of the project is met, an
    * - crossing_strong_input
      - the strong-input row at the crossings CI does not run: `signoff sim` of strong_input on the extracted core of this revision at the eight crossings (make crossings, doc/crossings.rst) reads 1.9649 V at ff with high R and C, -20 C, 1.9 V (M2, cascode to load, node B dipping below ground), 15 mV over; the other seven read 1.7376 to 1.9361 V. Recorded attempts: the node B damper with M2's gate following the notch node (2.021 V before, on the schematic), its low-Vt follower (1.9792 V on the extraction), and the 8 um enable pull-down (2.0034 V before it, across the enable's driver, with the 80 um gate hold). doc/crossings_schematic.rst, the same crossings on the core's schematic, still holds the figures of an earlier circuit
    * - crossing_image_rejection
-     - the image-rejection rows at the crossings CI does not run: `make crossings` on the extracted core of this revision (doc/crossings.rst) reads 10.697 dB in low gain at ff with high R and C, -20 C, 1.9 V, against 12 dB; the other seven crossings are met, and CI's ff_cold corner reads 12.8 dB. This revision's smaller gate-source MIM and the gate hold's drain moved the input network, and the earlier circuit's crossing page had no miss here. No attempt is recorded yet; the notch's tuning at high R and C (C3's MIMs at their high corner) is the first place to look
+     - the image-rejection rows at the crossings CI does not run: `make crossings` on the extracted core of this revision (doc/crossings.rst) reads 10.697 dB in low gain at ff with high R and C, -20 C, 1.9 V, against 12 dB; the other seven crossings are met, and CI's ff_cold corner reads 12.8 dB. The cause is not found yet: the page of the earlier circuit, before the 80 um gate hold, the 8 um enable pull-down and the 8.0 um gate-source MIM, had no miss here. No attempt is recorded yet
 
 Curves
 ------
