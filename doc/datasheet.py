@@ -1,7 +1,6 @@
 """Write doc/datasheet.rst from the last `signoff run` of both configurations,
 the model sweeps in build/sweeps/ and the crossings page."""
 
-import csv
 import json
 import math
 import re
@@ -12,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from doc.results import values_from  # noqa: E402
 from rfmeas.post import AVAILABLE  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ss_hot_low_rc"]
@@ -183,21 +183,16 @@ MISMATCH_FIGURE = "conversion_mismatch.cg_hg_db"
 
 
 def mismatch(rows, path=FRONTEND / "spec/values.csv"):
-    """The high-gain conversion gain of each mismatch sample, from the row that judges it alone.
-
-    values.csv holds one entry a row and sample, and the mismatch benches print
-    other per-seed rows beside this one (the 915 MHz gain, its LO residue)."""
+    """The high-gain conversion gain of each mismatch sample, from the row that judges it alone,
+    read as the README's results table reads it: values.csv also holds other
+    per-seed rows (the 915 MHz gain, its LO residue)."""
     names = {row["name"] for row in rows.get(MISMATCH_FIGURE, [])}
     if len(names) != 1:
         fail(f"the limits hold {len(names)} rows of {MISMATCH_FIGURE}, not one")
     name = names.pop()
     if not path.is_file():
         fail(f"{path} is missing")
-    samples = []
-    with path.open() as handle:
-        for entry in csv.DictReader(handle):
-            if entry["row"] == name and " sample " in entry["where"]:
-                samples.append(float(entry["value"]))
+    samples = values_from(path).get((name, "mismatch"), [])
     if len(samples) < 2:
         fail(f"values.csv holds {len(samples)} samples of row {name}")
     mean = sum(samples) / len(samples)

@@ -73,6 +73,11 @@ def read_values(name):
     path = ROOT / f"build/signoff/{name}/spec/values.csv"
     if not path.exists():
         sys.exit(f"{path} is missing: run signoff run signoff/{name}.toml first")
+    return values_from(path)
+
+
+def values_from(path):
+    """Each row's value at each corner, and a mismatch row's samples as one list under (row, "mismatch")."""
     values = {}
     with path.open() as handle:
         for entry in csv.DictReader(handle):
